@@ -4,9 +4,12 @@ Siadel replica-bias loop phase margin
 .include $ROOT/circuits/tap_buffer.spice
 .include $ROOT/circuits/replica_bias.spice
 
-* vctrl near lock at each corner, from the line tune testbench. The line has
-* no lock at slow_cold, so that corner uses the lowest vctrl of the window.
-.param vc={vdd > 1.26 ? 0.69 : (vdd < 1.14 ? 0.35 : 0.42)}
+* vctrl across the window of the pump and replica, which acquisition sweeps
+.include $ROOT/benches/lock_point.spice
+.param frac=0
+.param vc={vclow + frac * (vchigh - vclow)}
+.csparam vclow={vclow}
+.csparam vchigh={vchigh}
 
 vdd vdd 0 {vdd}
 vvc vctrl 0 {vc}
@@ -38,25 +41,45 @@ XTB6 tb6 bn6 bp6 vdd 0 tap_bias
 XTB7 tb7 bn7 bp7 vdd 0 tap_bias
 
 .control
-* Inject a voltage, then a current
-ac dec 40 1e6 1e11
-alterparam avolt=0
-alterparam acur=1
-reset
-ac dec 40 1e6 1e11
+* Values kept across runs are strings, because each run opens a new plot
+set worst_margin = 1000
+set worst_vctrl = 0
+foreach frac 0 0.25 0.5 0.75 1
+  * Inject a voltage, then a current
+  alterparam frac=$frac
+  alterparam avolt=1
+  alterparam acur=0
+  reset
+  ac dec 40 1e6 1e11
+  set volt_plot = $curplot
+  alterparam avolt=0
+  alterparam acur=1
+  reset
+  ac dec 40 1e6 1e11
 
-* Combine the two runs into the loop gain
-let tvolt = -ac1.v(vbn) / ac1.v(vbr)
-let icur = ac2.i(vprobe)
-let tcur = icur / (1 - icur)
-let loop = (tvolt * tcur - 1) / (tvolt + tcur + 2)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-let margin = 180 + loop_deg
-meas ac unity_hz when loop_db=0 cross=1
-meas ac phase_margin_deg find margin when loop_db=0 cross=1
-let dc_gain_db = loop_db[0]
-print dc_gain_db unity_hz phase_margin_deg
+  * Combine the two runs into the loop gain
+  let tvolt = -{$volt_plot}.v(vbn) / {$volt_plot}.v(vbr)
+  let icur = i(vprobe)
+  let tcur = icur / (1 - icur)
+  let loop = (tvolt * tcur - 1) / (tvolt + tcur + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  let margin = 180 + loop_deg
+  let margin_here = -1000
+  meas ac unity_hz when loop_db=0 cross=1
+  meas ac margin_here find margin when loop_db=0 cross=1
+  let vctrl_here = vclow + $frac * (vchigh - vclow)
+  print vctrl_here unity_hz margin_here
+
+  * Keep the worst margin
+  if margin_here < $worst_margin
+    set worst_margin = "$&margin_here"
+    set worst_vctrl = "$&vctrl_here"
+  end
+end
+let phase_margin_deg = $worst_margin
+let worst_vctrl = $worst_vctrl
+print worst_vctrl phase_margin_deg
 rusage
 .endc
 .end

@@ -6,27 +6,26 @@ import sys
 sys.path.insert(0, os.getcwd())
 from siadel import measure  # noqa: E402
 
-STARTS = {"a": "vss", "b": "vdd"}
+STARTS = ["vss", "vdd"]
 
 
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cold_lock.txt")
-    names = [f"{copy}_{part}" for copy in STARTS for part in ("in", "out", "run")]
-    wave = measure.load(path, [*names, "enable"])
-    time = wave["time"]
-    level = 0.5 * wave["enable"].max()
-    enable = measure.crossings(time, wave["enable"], level)[0]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
     cycles, gains = {}, {}
-    for copy, start in STARTS.items():
+    for start in STARTS:
         print(f"cold_lock: start from vctrl at {start}")
+        wave = measure.load(os.path.join(folder, f"cold_lock_{start}.txt"), ["line_in", "line_out", "run", "enable"])
+        time = wave["time"]
+        level = 0.5 * wave["enable"].max()
+        enable = measure.crossings(time, wave["enable"], level)[0]
 
         # pair edges from the last time the gate opened, after any restart
-        runs = measure.crossings(time, wave[f"{copy}_run"], level)
+        runs = measure.crossings(time, wave["run"], level)
         if len(runs) == 0:
             raise measure.MeasureError(f"start from {start}: the gate never opened")
         print(f"cold_lock: start from {start} opened the gate {len(runs)} times, last at {runs[-1] * 1e9:.4g} ns")
         after = time >= runs[-1]
-        edges, errors = measure.line_errors(time[after], wave[f"{copy}_in"][after], wave[f"{copy}_out"][after])
+        edges, errors = measure.line_errors(time[after], wave["line_in"][after], wave["line_out"][after])
         cycles[start] = measure.lock_cycles(edges, errors, enable)
         gains[start] = measure.loop_gain(errors, high=30e-12)
         print(f"cycles_{start} = {cycles[start]:.4g}")

@@ -9,11 +9,12 @@ Vclk clks 0 pulse(0 {vdd} 0.1n {edge} {edge} {period/2-edge} {period})
 Rclk clks clk 50
 Ven en 0 pwl(0 0 1n 0 1.03n {vdd})
 
-* loop started near the fast end to shorten acquisition
+* loop started at its lock point, so that the record is short
 Xdut clk en div near vdd 0 loop_fixture
-.ic v(xdut.xcore.vctrl)=0.45
+.include $ROOT/benches/lock_point.spice
+.ic v(xdut.xcore.vctrl)={vlock}
 
-.tran 5p 60n
+.tran 5p 40n
 .save v(xdut.xcore.xline.s0p) v(xdut.xcore.xline.s0n) v(xdut.xcore.o16p) v(xdut.xcore.o16n) v(xdut.xcore.vctrl)
 .control
 run
@@ -23,5 +24,6 @@ let vctrl = v(xdut.xcore.vctrl)
 set wr_singlescale
 set wr_vecnames
 wrdata phase_error.txt line_in line_out vctrl
+rusage
 .endc
 .end

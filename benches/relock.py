@@ -22,10 +22,18 @@ def main():
     if len(falls) != 1 or len(rises) != 2:
         raise measure.MeasureError(f"enable should rise, fall and rise again, not {len(rises)} rises and {len(falls)} falls")
     off, on = falls[0], rises[1]
-    cycles, droops = {}, {}
+    cycles, droops, before = {}, {}, {}
     for case, words in CASES.items():
         print(f"relock: case {case}, {words}")
         runs = measure.crossings(time, wave[f"{case}_run"], level)
+
+        # the loop must be locked before it powers down, or the figure measures acquisition
+        if len(runs) == 0 or runs[0] > off:
+            raise measure.MeasureError(f"case {case}: the loop never ran before power-down")
+        ahead = (time >= runs[0]) & (time <= off)
+        edges, errors = measure.line_errors(time[ahead], wave[f"{case}_in"][ahead], wave[f"{case}_out"][ahead])
+        before[case] = measure.locked_before(errors)
+        print(f"error_before_{case}_ps = {before[case] * 1e12:.4g}")
         runs = runs[runs > on]
         if len(runs) == 0:
             raise measure.MeasureError(f"case {case}: the loop never ran after wake-up")

@@ -20,7 +20,8 @@ Rclkb clkb_s clkb 50
 Ven en 0 pwl(0 0 1n 0 {1n + edge} {vdd} {off} {vdd} {off + edge} 0 {on} 0 {on + edge} {vdd})
 Xa clka en diva neara vdd 0 loop_fixture
 Xb clkb en divb nearb vdd 0 loop_fixture
-.ic v(xa.xcore.vctrl)={vdd/2} v(xb.xcore.vctrl)={vdd/2}
+.include $ROOT/benches/lock_point.spice
+.ic v(xa.xcore.vctrl)={vlock} v(xb.xcore.vctrl)={vlock}
 
 * the long hold needs a large maximum step, the active phases are held by truncation error
 .tran 10p {on + 32n} 0 10n
@@ -41,5 +42,6 @@ let enable = v(en)
 set wr_singlescale
 set wr_vecnames
 wrdata relock.txt a_in a_out b_in b_out a_vctrl b_vctrl a_run b_run enable
+rusage
 .endc
 .end

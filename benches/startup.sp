@@ -3,13 +3,17 @@ Siadel replica-bias start-up from enable and from a supply ramp
 .include $ROOT/circuits/delay_line.spice
 .include $ROOT/circuits/tap_buffer.spice
 
-* vctrl near lock at each corner, from the line tune testbench. The line has
-* no lock at slow_cold, so that corner uses the lowest vctrl of the window.
-.param vc={vdd > 1.26 ? 0.69 : (vdd < 1.14 ? 0.35 : 0.42)}
+* vctrl across the window of the pump and replica, which acquisition sweeps
+.include $ROOT/benches/lock_point.spice
+.param frac=0
+.param vc={vclow + frac * (vchigh - vclow)}
+.csparam vclow={vclow}
+.csparam vchigh={vchigh}
 
 * Case a: enable rises at 1 ns with the supply up. Case b: supply ramps from
 * 1 ns to 3 ns with enable tied to it.
 .param sup0={vdd} enrise=30p
+.csparam vdd_value={vdd}
 vsup vdd 0 pwl(0 {sup0} 1n {sup0} 3n {vdd})
 ven en 0 pwl(0 0 1n 0 {1n + enrise} {vdd})
 vvc vctrl 0 {vc}
@@ -38,43 +42,62 @@ XTB7 tb7 bn7 bp7 vdd 0 tap_bias
 .save v(vbn) v(vbp) v(en) v(vdd) i(vsup) v(tb0)
 
 .control
-* Run case a
-tran 5p 14n
-meas tran vbn_end avg v(vbn) from=13n to=14n
-meas tran vbp_end avg v(vbp) from=13n to=14n
-let vbn_err = abs(v(vbn) - vbn_end) - 0.01 * vbn_end
-let vbp_err = abs(v(vbp) - vbp_end) - 0.01 * vbp_end
-meas tran tbn_a when vbn_err=0 cross=last
-meas tran tbp_a when vbp_err=0 cross=last
-meas tran ten when v(en)=0.6 rise=1
-meas tran off_amps avg i(vsup) from=0.5n to=0.9n
-meas tran vbn_off avg v(vbn) from=0.5n to=0.9n
-meas tran vbp_off avg v(vbp) from=0.5n to=0.9n
-meas tran tb0_off avg v(tb0) from=0.5n to=0.9n
-let off_current_ua = -off_amps * 1e6
-print off_current_ua vbn_off vbp_off tb0_off
-let bias_a_ns = (max(tbn_a, tbp_a) - ten) * 1e9
-set bias_a = "$&bias_a_ns"
-echo "vbn_a_v = $&vbn_end"
-echo "vbp_a_v = $&vbp_end"
+* Values kept across runs are strings, because each run opens a new plot
+set slowest = 0
+set worst_vctrl = 0
+foreach frac 0 0.25 0.5 0.75 1
+  * Run case a
+  alterparam frac=$frac
+  alterparam sup0=$&vdd_value
+  alterparam enrise=30p
+  reset
+  tran 5p 14n
+  let tbn_a = -1
+  let tbp_a = -1
+  meas tran vbn_end avg v(vbn) from=13n to=14n
+  meas tran vbp_end avg v(vbp) from=13n to=14n
+  let vbn_err = abs(v(vbn) - vbn_end) - 0.01 * vbn_end
+  let vbp_err = abs(v(vbp) - vbp_end) - 0.01 * vbp_end
+  meas tran tbn_a when vbn_err=0 cross=last
+  meas tran tbp_a when vbp_err=0 cross=last
+  meas tran ten when v(en)=0.6 rise=1
+  let bias_a_ns = (max(tbn_a, tbp_a) - ten) * 1e9
+  if min(tbn_a, tbp_a) < 0
+    let bias_a_ns = 1000
+  end
+  set bias_a = "$&bias_a_ns"
 
-* Run case b
-alterparam sup0=0
-alterparam enrise=2n
-reset
-tran 5p 14n
-meas tran vbn_end avg v(vbn) from=13n to=14n
-meas tran vbp_end avg v(vbp) from=13n to=14n
-let vbn_err = abs(v(vbn) - vbn_end) - 0.01 * vbn_end
-let vbp_err = abs(v(vbp) - vbp_end) - 0.01 * vbp_end
-meas tran tbn_b when vbn_err=0 cross=last
-meas tran tbp_b when vbp_err=0 cross=last
-let bias_b_ns = (max(tbn_b, tbp_b) - 3e-9) * 1e9
-echo "vbn_b_v = $&vbn_end"
-echo "vbp_b_v = $&vbp_end"
-let bias_a_ns = $bias_a
-let bias_ns = max(bias_a_ns, bias_b_ns)
-print bias_a_ns bias_b_ns bias_ns
+  * Run case b
+  alterparam sup0=0
+  alterparam enrise=2n
+  reset
+  tran 5p 14n
+  let tbn_b = -1
+  let tbp_b = -1
+  meas tran vbn_end avg v(vbn) from=13n to=14n
+  meas tran vbp_end avg v(vbp) from=13n to=14n
+  let vbn_err = abs(v(vbn) - vbn_end) - 0.01 * vbn_end
+  let vbp_err = abs(v(vbp) - vbp_end) - 0.01 * vbp_end
+  meas tran tbn_b when vbn_err=0 cross=last
+  meas tran tbp_b when vbp_err=0 cross=last
+  let bias_b_ns = (max(tbn_b, tbp_b) - 3e-9) * 1e9
+  if min(tbn_b, tbp_b) < 0
+    let bias_b_ns = 1000
+  end
+  let bias_a_ns = $bias_a
+  let vctrl_here = vclow + $frac * (vchigh - vclow)
+  print vctrl_here bias_a_ns bias_b_ns
+
+  * Keep the slowest start
+  let slower = max(bias_a_ns, bias_b_ns)
+  if slower > $slowest
+    set slowest = "$&slower"
+    set worst_vctrl = "$&vctrl_here"
+  end
+end
+let bias_ns = $slowest
+let worst_vctrl = $worst_vctrl
+print worst_vctrl bias_ns
 rusage
 .endc
 .end

@@ -553,6 +553,7 @@ while c < 31
   echo step from code $&c $&s ps
   let c = c + 1
 end
+rusage
 .endc
 
 .end

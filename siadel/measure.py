@@ -100,6 +100,16 @@ def loop_gain(errors, high=100e-12, low=3e-12):
     return 1.0 - math.exp(slope)
 
 
+def locked_before(errors, count=8, tolerance=10e-12):
+    """Largest error magnitude over the last count edges, which must lie within tolerance."""
+    if len(errors) < count:
+        raise MeasureError(f"only {len(errors)} edges, {count} needed")
+    worst = float(np.max(np.abs(errors[-count:])))
+    if worst > tolerance:
+        raise MeasureError(f"the error over the last {count} edges reaches {worst * 1e12:.3g} ps, over {tolerance * 1e12:.3g} ps")
+    return worst
+
+
 def static_error(errors, count=16):
     """Magnitude of the mean error over the last count edges."""
     if len(errors) < count:
@@ -136,6 +146,14 @@ def code_errors(event_times, clock_times, codes, lsb=LSB, bins=BINS):
     centre = angle * bins / (2 * np.pi)
     offset = centre + np.median(wrap(raw - centre, bins))
     return wrap(raw - offset, bins)
+
+
+def wrap_covered(codes, wrap_bins=(60, 61, 62, 63, 0)):
+    """Fail unless at least one code falls in the wrap bins, where the ring ladder closes."""
+    hits = [int(code) for code in codes if int(code) in wrap_bins]
+    if not hits:
+        raise MeasureError(f"no code in the wrap bins {wrap_bins}, codes were {[int(code) for code in codes]}")
+    return len(hits)
 
 
 def lock_faults(edge_times, errors, lock_time, lock_level, tolerance=10e-12, windows=4, window=8, period=PERIOD):

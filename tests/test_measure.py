@@ -128,3 +128,24 @@ def test_average_of_a_ramp_and_a_window_outside():
     assert measure.average(time, ramp, 6e-9, 10e-9) > 1.9 * measure.average(time, ramp, 0.0, 4e-9)
     with pytest.raises(measure.MeasureError):
         measure.average(time, ramp, 5e-9, 12e-9)
+
+
+def test_wrap_covered():
+    print("wrap bins: codes 62 and 0 count, a spread without them fails")
+    assert measure.wrap_covered([14, 30, 46, 62]) == 1
+    assert measure.wrap_covered([0, 16, 32, 48]) == 1
+    with pytest.raises(measure.MeasureError):
+        measure.wrap_covered([12, 28, 44, 59])
+    with pytest.raises(measure.MeasureError):
+        measure.wrap_covered([])
+
+
+def test_locked_before():
+    print("locked before power-down: the last 8 errors must stay within 10 ps")
+    settled = np.array([40e-12, 20e-12, 9e-12, -8e-12, 6e-12, -4e-12, 3e-12, 2e-12, -1e-12, 1e-12, 0.5e-12])
+    assert measure.locked_before(settled) == pytest.approx(9e-12)
+    assert measure.locked_before(-settled) == pytest.approx(9e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.locked_before(np.concatenate((settled, [12e-12])))
+    with pytest.raises(measure.MeasureError):
+        measure.locked_before(settled[:5])

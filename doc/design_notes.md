@@ -45,3 +45,23 @@ With data within about 0.15 ps of the decision point, clock-to-q reaches 940 ps 
 ## Logic ports of at most 32 bits
 
 The Icarus co-simulation keeps each Verilog port in one 32-bit word, and a 68-bit test port read its upper bits as 0. The logic wrapper therefore takes q in two 32-bit halves and the controls in a third port, while the SPICE instance still packs one input list and one output list.
+
+## Lighter loop loads did not shorten cold_lock
+
+The loop testbenches now load the cell outputs with copies of the ladder driver's input stage instead of the whole ladder and the 64 tap-buffer inputs. cold_lock at typ still took 25.9 CPU minutes for its two 70 ns copies (`signoff sim signoff/siadel.toml cold_lock --corner typ`, schematic), as before, with the same 75 cycles and loop gain of 0.148. The run time is set by the number of time points, which the two free-running lines and the pump edges fix, and not by the passive ladder. The figures did not move, so the lighter load is kept, and the record length is the next lever.
+
+## Replica loop outside its window
+
+bias_stability and startup now sweep vctrl over the window of the pump and the replica, from 0.2 V to vdd − 0.2 V in five steps. At typ the replica loop has less than unity gain at both ends, so no phase margin exists there, and at 0.8 V the margin is below 45° (`signoff sim signoff/siadel.toml bias_stability --corner typ`, schematic). Start-up from enable takes 12.6 ns at 0.8 V and 12.9 ns at 1.0 V, against 2.6 to 2.9 ns from 0.2 V to 0.6 V (`signoff sim signoff/siadel.toml startup --corner typ`, schematic). The amplifier works with an NMOS pair above about 0.6 V and a PMOS pair below about 0.7 V, and the failures lie in the upper part, but the cause has not been analysed yet. The first cut was judged at one vctrl a corner and never saw this. The amplifier must be reworked together with the line's new window.
+
+## Line too slow at slow_cold, first study
+
+The first-cut line is 2.38 T at vctrl 0.35 V at slow_cold and 1.47 T at its fastest (vctrl 0.055 V), so the loop cannot lock there. Three candidates were timed at slow_cold on the line with its replica, gate, splitter, converter, ladder drivers and tap-buffer inputs (the study decks of the line, schematic). Reaching down to vctrl 0.25 V gave 1.58 T. Ladder-driver inputs of 0.5 µm instead of 1 µm gave 2.16 T at 0.35 V. The complementary symmetric-load cell (PMOS pair, NMOS loads) gave 1.90 T at 0.75 V, and 1.79 T with the lighter driver inputs. An NMOS carries only 1.6 to 1.8 times the current of a PMOS of the same width at the gate voltages of the cell at ss and −40 °C, and the wider PMOS pair that the cell needs costs most of that back, while its swing is capped near 0.73 V as the first cut's is. The complementary cell was dropped.
+
+## Line too slow at slow_cold, second study
+
+With separate scale factors for the loads, the input pair and the tail, the first cut turned out to be limited by its NMOS side at low vctrl. At 0.1 V the replica's output settles 0.35 V above vctrl because the 0.8 µm pair and 4 µm tail cannot pull the output down to it. Once the pair and tail are strong, the cell's own capacitance limits. Loads 3 times, pair 5 times and tail 8 times the first cut, with ladder-driver inputs of 0.3 µm, give 0.883 T at vctrl 0.15 V at slow_cold and 0.862 T at ss, 1.08 V, 85 °C, but draw about 8.2 mW in the line at typ at lock (vctrl near 0.49 V), against a budget near 6 mW. Loads 2 times, pair 3 times and tail 12 times give 0.908 T at 0.15 V for about two thirds of the power. The 0.9 T rule at the lower compliance plus 0.15 V cannot be met by either, since it would need a lower compliance of 0 V. The replica's start-up kick, which fires while vbn is below an NMOS threshold, clamped vbn at 0.35 V at fast_hot and 0.42 V at typ with the wide tail, so the kick must sense the replica output near vdd instead (study decks of the line, schematic). The resizing is not carried into the circuit yet, because it takes the power further over the limit.
+
+## Tap buffer power, first attempts
+
+The tap buffer draws 197.5 µW at code 16 and 221.5 µW at code 31 at typ, and 249 µW at code 16 at fast_hot (trim testbench, schematic), against at most 100 µW. Smaller devices alone broke the trim: the restore of the trimmed node was too slow to reach vdd before the next edge, so the steps shrank with the code and turned negative. A stage that detects the trimmed node against a current set from the bias put the threshold too deep, with steps from 0.6 to 2.4 ps. In the trimmed stage the restore PMOS and the starved pull-down conduct together while x moves, so the stage draws more than its switched capacitance.
