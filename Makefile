@@ -39,3 +39,11 @@ function: rtl
 test: rtl
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+
+# Draw the delay line and ladder into build/gds
+KLAYOUT ?= klayout
+
+.PHONY: layout
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/line_ladder.py
