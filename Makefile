@@ -43,7 +43,11 @@ test: rtl
 # Draw the delay line and ladder into build/gds
 KLAYOUT ?= klayout
 
-.PHONY: layout
+.PHONY: layout layout-png
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/line_ladder.py
+
+# Render the layout into doc/line_ladder.png
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/snapshot.py

@@ -240,7 +240,6 @@ def main():
     order = ["bottom_n", "bottom_p", "band_bottom", "band_top", "top_n", "top_p"]
     by_key = {row.key: row for row in rows.values()}
     x_min = min(x for r in rows.values() for _, x in r.devices) - 1.0
-    x_max = max(x + footprint(n).width for r in rows.values() for n, x in r.devices) + 1.0
     strap_x = {"vss": x_min - 1.5, "vpwr": x_min - 2.5}
 
     # Collect the pins of every net
@@ -304,19 +303,21 @@ def main():
                 spans[net].append(columns[net][0])
             if net in SUPPLY:
                 spans[net].append(strap_x[net])
-        ends = []
-        for net in sorted(spans, key=lambda n: min(spans[n])):
+        # Give the shortest nets the tracks nearest the devices, so that local
+        # nets keep short columns and the long ones run above them
+        used = []
+        for net in sorted(spans, key=lambda n: (max(spans[n]) - min(spans[n]), min(spans[n]))):
             a, b = min(spans[net]) - END, max(spans[net]) + END
             b = max(b, a + 0.8)
-            for i, e in enumerate(ends):
-                if e + 0.4 <= a:
-                    ends[i] = b
+            for i, taken_here in enumerate(used):
+                if all(b + 0.4 <= ta or tb + 0.4 <= a for ta, tb in taken_here):
                     break
             else:
-                i = len(ends)
-                ends.append(b)
+                i = len(used)
+                used.append([])
+            used[i].append((a, b))
             row.tracks[net] = (i, a, b)
-        row.count = max(1, len(ends))
+        row.count = max(1, len(used))
 
     # Stack the rows and the ladder bands
     y = 0.0

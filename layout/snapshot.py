@@ -1,0 +1,18 @@
+# Layout snapshot for the documentation
+
+import klayout.db as db
+import klayout.lay as lay
+
+GDS = "build/gds/line_ladder.gds"
+PNG = "doc/line_ladder.png"
+
+# Draw every layer with the kit's colours on white
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(GDS, 0)
+view.load_layer_props(f"{db.Technology.technology_by_name('sg13g2').base_path()}/sg13g2.lyp")
+view.max_hier()
+view.zoom_fit()
+view.save_image(PNG, 1600, 440)
+print(f"snapshot: wrote {PNG}")

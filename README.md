@@ -30,7 +30,7 @@ make test
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice: no block is drawn or extracted yet. The whole-circuit rows (function_typ, function and lock_flag) come from `signoff sim signoff/siadel.toml function --corner typ` on the committed circuit. That run's own power measures failed, so `benches/function.py` was run by hand on its waveforms for the code error and the lock flag, and the power rows have no value yet. The testbench now measures power in `benches/function.py`. The run took 71 minutes, against the 30-minute budget of the architecture, partly because ngspice lowers trtol to 1 when a run holds the XSPICE logic. Its twelve events step the phase by 21.4 bins, so they fall in three groups near codes 10, 31 and 52 and do not yet cover every bin. The run at fast_hot had not finished when this table was made. The whole sign-off without the function testbench took 26.5 minutes on 8 cores, so a whole CI run with the three function runs is expected to take about 80 minutes, over the 40-minute aim. Shortening the function testbench comes first. Every other figure comes from one whole `signoff run signoff/siadel.toml` of the same circuit on a fresh clone. Limits are the specification's, except line_range_low, line_range_high and lock_flag, which are the project's own rows, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`. Run time is the wall time of one run on one thread while the other runs shared the 8 cores, so it reads somewhat above the CPU time.
+Every figure below comes from a schematic simulation in ngspice: no extracted block is simulated yet. The whole-circuit rows (function_typ, function and lock_flag) come from `signoff sim signoff/siadel.toml function --corner typ` on the committed circuit. That run's own power measures failed, so `benches/function.py` was run by hand on its waveforms for the code error and the lock flag, and the power rows have no value yet. The testbench now measures power in `benches/function.py`. The run took 71 minutes, against the 30-minute budget of the architecture, partly because ngspice lowers trtol to 1 when a run holds the XSPICE logic. Its twelve events step the phase by 21.4 bins, so they fall in three groups near codes 10, 31 and 52 and do not yet cover every bin. The run at fast_hot had not finished when this table was made. The whole sign-off without the function testbench took 26.5 minutes on 8 cores, so a whole CI run with the three function runs is expected to take about 80 minutes, over the 40-minute aim. Shortening the function testbench comes first. Every other figure comes from one whole `signoff run signoff/siadel.toml` of the same circuit on a fresh clone. Limits are the specification's, except line_range_low, line_range_high and lock_flag, which are the project's own rows, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`. Run time is the wall time of one run on one thread while the other runs shared the 8 cores, so it reads somewhat above the CPU time.
 
 | Row | Limit | Unit | typ | slow_cold | fast_hot | Status | Run time |
 |---|---|---|---|---|---|---|---|
@@ -97,11 +97,28 @@ A stall restarts the wake-up with vctrl reset to the fast end of the line. A sta
 
 Once the near flag is set, each pump pulse is cut at the end of a six-inverter delay. An unpaired fb edge, left when the clock stops before enable falls, can then move the held delay by the loop gain times that width at most.
 
+## Layout
+
+The delay line and the interpolator are drawn as one block, `line_ladder`, by `layout/line_ladder.py` with the kit's PCells. Its schematic is `circuits/line_ladder.spice`, the two circuits joined without their estimated wire loads. To draw it into `build/gds/line_ladder.gds`, and to check it alone:
+
+```
+make layout
+signoff run signoff/line_ladder.toml --only drc,lvs
+signoff extract signoff/line_ladder.toml line_ladder
+```
+
+![line_ladder](doc/line_ladder.png)
+
+Stages 1 to 8 run left to right in the upper rows and stages 16 to 9 below them. Each stage is drawn above or below its own ladder junction, and the two ladder bands between the rows hold the 16 graded segments, their driven sides facing each other, so the two fold junctions are no longer than the others. Every unit is an rppd of 0.5 um by 5.4 um, drawn upright, and each segment has a dummy at both ends. The clock gate sits between the two splitters, the dummy side drawn as the mirror image of the line side. Every transistor is drawn from the schematic, each of its pins is taken to a channel track of its net, and the delay cell is drawn from `circuits/delay_cell.spice`, so a changed cell needs no change to the script.
+
+The block is clean in DRC and matches its schematic, but the extracted block does not run yet (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`). The routed wiring puts about 11 fF on each cell output and 6 to 9 fF on the mirror nodes of the ladder drivers and converters, against 1.5 fF and 0.3 fF estimated, so the line is 1.96 T long at vctrl 0.35 V and no ladder driver or converter switches.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and the top `siadel.spice` (written by `tools/make_top.py`) |
+| layout/ | Layout script of the delay line and ladder, and the script of its snapshot in doc/ |
 | rtl/ | Encoder and lock counter in SystemVerilog, run in ngspice through d_cosim on Icarus |
 | benches/ | ngspice testbenches and the Python scripts that read their waveforms |
 | siadel/ | Waveform measurements |
