@@ -14,6 +14,8 @@ STAGES = 16
 UNIT_PITCH = 0.85
 UNIT_W = "0.5u"
 UNIT_L = "5.4u"
+STRAP_C = 0.3
+STRAP_D = 0.9
 TRACK = 1.0
 COLUMN = 0.5
 WIRE = 0.2
@@ -477,18 +479,24 @@ def draw_ladder(canvas, pitch, band_y):
         for i in range(18):
             canvas.place(unit, unit_x(i), y0)
 
-        def strap(first_unit, last_unit, head, net, label):
+        def strap(first_unit, last_unit, head, net, label, extra=0.0):
             xs = [unit_x(first_unit), unit_x(last_unit)]
             x0, x1 = min(xs) + head.left, max(xs) + head.right
             canvas.box("m1", x0, y0 + head.bottom, x1, y0 + head.top)
+            if extra:
+                edge = head.bottom if head.bottom < 0 else head.top
+                outward = -extra if head.bottom < 0 else extra
+                canvas.box("m1", x0, y0 + edge, x1, y0 + edge + outward)
             if label:
                 canvas.label("m1pin", (x0 + x1) / 2, y0 + head.center().y, net)
 
+        # Widen the two shorter tap straps outward, so that the three
+        # interpolated taps of a segment carry equal wiring
         strap(0, 7, side_a, names["a"], False)
-        strap(8, 15, side_a, names["c"], True)
+        strap(8, 15, side_a, names["c"], True, STRAP_C)
         strap(16, 17, side_a, names["e"], False)
         strap(1, 12, side_b, names["b"], True)
-        strap(13, 16, side_b, names["d"], True)
+        strap(13, 16, side_b, names["d"], True, STRAP_D)
 
         # Tie each dummy's far head to its near head
         for i in (0, 17):

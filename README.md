@@ -109,7 +109,7 @@ signoff extract signoff/line_ladder.toml line_ladder
 
 ![line_ladder](doc/line_ladder.png)
 
-Stages 1 to 8 run left to right in the upper rows and stages 16 to 9 below them. Each stage is drawn above or below its own ladder junction, and the two ladder bands between the rows hold the 16 graded segments, their driven sides facing each other, so the two fold junctions are no longer than the others. Every unit is an rppd of 0.5 um by 5.4 um, drawn upright, and each segment has a dummy at both ends. The clock gate sits between the two splitters, the dummy side drawn as the mirror image of the line side. Every transistor is drawn from the schematic, each of its pins is taken to a channel track of its net, and the delay cell is drawn from `circuits/delay_cell.spice`, so a changed cell needs no change to the script.
+Stages 1 to 8 run left to right in the upper rows and stages 16 to 9 below them. Each stage is drawn above or below its own ladder junction, and the two ladder bands between the rows hold the 16 graded segments, their driven sides facing each other, so the two fold junctions are no longer than the others. Every unit is an rppd of 0.5 um by 5.4 um, drawn upright, and each segment has a dummy at both ends. The two shorter tap straps of each segment are widened to bring their wiring near that of the longest. The clock gate sits between the two splitters, the dummy side drawn as the mirror image of the line side. Every transistor is drawn from the schematic, each of its pins is taken to a channel track of its net, and the delay cell is drawn from `circuits/delay_cell.spice`, so a changed cell needs no change to the script.
 
 The block is clean in DRC and matches its schematic, but the extracted block does not run yet (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`). The routed wiring puts about 11 fF on each cell output and 6 to 9 fF on the mirror nodes of the ladder drivers and converters, against 1.5 fF and 0.3 fF estimated, so the line is 1.96 T long at vctrl 0.35 V and no ladder driver or converter switches.
 
