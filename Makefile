@@ -39,3 +39,15 @@ function: rtl
 test: rtl
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+
+# Draw the delay line and ladder into build/gds
+KLAYOUT ?= klayout
+
+.PHONY: layout layout-png
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/line_ladder.py
+
+# Render the layout into doc/line_ladder.png
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/snapshot.py
