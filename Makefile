@@ -35,10 +35,11 @@ generated:
 function: rtl
 	$(SIGNOFF) sim $(CONFIG) function --corner typ
 
-# Run the tests, then the whole sign-off
-test: rtl
+# Run the tests, then the whole sign-off of every configuration
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/line_ladder.toml
 
 # Draw the delay line and ladder into build/gds
 KLAYOUT ?= klayout

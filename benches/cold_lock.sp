@@ -19,8 +19,8 @@ Xdut clk en div near vdd 0 loop_fixture
 set wr_singlescale
 set wr_vecnames
 
-* Start from vss
-tran 5p 70n
+* Start from vss, which locks sooner than a start from vdd
+tran 5p 58n
 let line_in = v(xdut.xcore.xline.s0p) - v(xdut.xcore.xline.s0n)
 let line_out = v(xdut.xcore.o16p) - v(xdut.xcore.o16n)
 let vctrl = v(xdut.xcore.vctrl)

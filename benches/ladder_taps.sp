@@ -156,6 +156,26 @@ set pdelay = 0
 set done = 0
 setplot const
 let iter = 0
+
+* Give up at once when even the fast end of the window leaves fb more than a period behind ref
+alterparam vc = $vfast
+reset
+tran 2p 5n
+let lock_ref = -1
+let lock_fb = -1
+meas tran lock_ref when v(ref)=$halfval rise=4
+meas tran lock_fb when v(fb)=$halfval rise=4
+let line = lock_fb - lock_ref
+if lock_fb < 0
+  let line = 1
+end
+set dnow = "$&line"
+echo "fast end vctrl $vfast fb after ref $dnow"
+setplot const
+if $dnow > 640e-12
+  let iter = 14
+end
+
 while iter < 14
   alterparam vc = $vtry
   reset

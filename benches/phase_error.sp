@@ -14,7 +14,7 @@ Xdut clk en div near vdd 0 loop_fixture
 .include $ROOT/benches/lock_point.spice
 .ic v(xdut.xcore.vctrl)={vlock}
 
-.tran 5p 40n
+.tran 5p 32n
 .save v(xdut.xcore.xline.s0p) v(xdut.xcore.xline.s0n) v(xdut.xcore.o16p) v(xdut.xcore.o16n) v(xdut.xcore.vctrl)
 .control
 run

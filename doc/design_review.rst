@@ -187,3 +187,269 @@ Second review
      - The figure is the magnitude of the mean.
      - ``phase_error``, with tests of a short and a long line
      - Met: the measurement's tests cover a line 12 ps short and 12 ps long.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read as netlists and testbenches, its whole
+sign-off was run on a clean clone, and the line was timed at slow_cold with
+its cell scaled. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 22 16 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status now
+   * - W1
+     - At slow_cold the line is 2.38 T at vctrl 0.35 V and 1.53 T at 0.2 V,
+       so no loop row can lock there. Scaling the cell by 2 or 3 cannot reach
+       0.9 T.
+     - serious
+     - Raise the cell's speed per unit of capacitance. Candidates timed at
+       slow_cold: the complementary symmetric-load cell, a window down to
+       0.1 V, lighter ladder-driver inputs, and a resizing with separate
+       factors for loads, pair and tail.
+     - ``line_range`` at every corner and at ss, 1.08 V, 85 °C; every loop
+       row at slow_cold
+     - Open after three recorded attempts (scaling, complementary cell,
+       resizing with a lower window, in the design notes). The best line is
+       0.883 T at 0.15 V at slow_cold, for about 8.2 mW at typ, which the
+       review of that change (C1 to C17) rejects. The slow_cold rows stay in
+       ``signoff/pending`` with their figures.
+   * - W2
+     - At typ the line draws 3.79 mW, the replica 0.81 mW, the interpolator
+       2.28 mW and each tap buffer about 200 µW at code 16, so the macro is
+       near 21 mW against 18 mW.
+     - serious
+     - A tap buffer of at most 100 µW at code 16, and a table of power by
+       block at typ whose sum agrees with the function testbench within 10%.
+     - ``function`` power at typ at codes 16 and 31, ``trim`` power of one
+       buffer, the README's block table
+     - Open. The trim testbench now prints the power of one buffer. Two
+       rounds of redesign have not yet met 100 µW with the trim steps held
+       (design notes).
+   * - W3
+     - The whole sign-off took 442 CPU minutes and the function testbench was
+       ended by its time-out on a clean clone.
+     - serious
+     - The function testbench starts from the running state at the
+       corner's lock point and converts three events. The loop testbenches
+       load the cells with ladder-driver input copies and run their cases one
+       after the other. The power-down testbenches run without the logic.
+     - CPU time of each testbench in the README, wall time of the whole CI
+     - Open. No run is over its 30-minute time-out and the function run is
+       near 20 minutes, but the whole CI is still over 240 CPU minutes
+       (README).
+   * - W4
+     - Twelve events 21.4 bins apart fell near three codes only, never in the
+       wrap bins.
+     - serious
+     - Events a third of a period apart in phase, one placed in the wrap bins
+       60 to 63 or 0, each code printed. The testbench fails when no code
+       falls in the wrap bins.
+     - ``function`` at every corner
+     - See the README's function rows.
+   * - W5
+     - The lock flag rose 28 cycles after the error settled within 10 ps, so
+       the near window is wider than 10 ps and tracks neither the line nor
+       the corner.
+     - serious
+     - A near window taken from the line's own delay, 10 ± 3 ps at every
+       corner, judged where the loop runs long enough.
+     - own row ``lock_flag`` at every corner
+     - Open, not built yet. The function record is too short for four
+       windows, so ``lock_flag`` has no figure and is listed in
+       ``signoff/pending``.
+   * - W6
+     - bias_stability and startup took vctrl from the supply value, which
+       goes stale, while acquisition sweeps the whole window.
+     - moderate
+     - Both testbenches sweep vctrl from 0.2 V to vdd − 0.2 V in five steps
+       and report the worst.
+     - ``bias_stability`` and ``startup`` at every corner
+     - Done. The sweep shows that the replica loop has no unity-gain
+       crossing at both ends of the window and starts in 12.9 ns near the top
+       at typ, so both rows are listed in ``signoff/pending``.
+   * - W7
+     - The pump matches charge with a 20 fF MIM against junctions, 0.2 ps of
+       offset at typ but 6 ps at fast_hot.
+     - moderate
+     - Charge matching that tracks the corner, shown on the extracted line.
+     - ``phase_error`` at every corner and its mismatch row over 5 seeds
+     - Open, not changed yet. The mismatch row is added.
+   * - W8
+     - The whole circuit's operating point did not converge at slow_cold.
+     - moderate
+     - The function testbench sets the sequencer flops to their running
+       state and vctrl to the lock point at the operating point.
+     - ``function`` at slow_cold
+     - Done. The operating point converges at slow_cold (a 0.3 ns run of
+       the function testbench); the conversion itself waits for W1.
+   * - W9
+     - relock powered down after 50 cycles from vdd/2 without checking that
+       the loop had locked.
+     - minor
+     - The loop starts at its lock point, and the run fails when the error
+       over the last 8 cycles before power-down exceeds 10 ps.
+     - ``relock``
+     - Done. See the README's relock row.
+   * - W10
+     - The README said the vctrl reset stops at an NMOS threshold, while the
+       pump pulls vctrl to vss, and lock/ duplicated the locked limits.
+     - minor
+     - One statement taken from the netlist, and the duplicate folder
+       removed (the lock check passes without it).
+     - reading
+     - Done.
+
+Review of the resized line
+--------------------------
+
+A resizing of the line for slow_cold (loads 3 times, pair 5 times and tail 8
+times the first cut, ladder-driver inputs of 0.3 µm, a vctrl window down to
+0.15 V and a start-up kick that senses the replica output) was reviewed by
+reading before any design, with the specification, the plan and the study's
+figures. The change was not carried into the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 22 16 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status now
+   * - C1
+     - Power at typ: 8.2 mW of line and a larger replica give 20.5 to 21.2 mW
+       even with 100 µW tap buffers, and the lighter sizing leaves no margin.
+     - serious
+     - Choose the cell against power and range together. Line and replica
+       must stay near 5.2 mW at typ, and the tap buffer must reach 100 µW
+       first.
+     - ``function`` power at typ, README block table
+     - Open. The change was not made.
+   * - C2
+     - The range rule is judged at the lower compliance plus 0.15 V, 0.30 V
+       for a 0.15 V window, where the resized line is over 0.9 T.
+     - serious
+     - Measure at 0.30 V, or show the lock point clear of compliance at
+       slow_cold and at ss, 85 °C with static error and loop gain in their
+       rows.
+     - ``line_range``, ``phase_error`` and ``cold_lock`` at slow_cold
+     - Open.
+   * - C3
+     - A one-stage replica amplifier with a PMOS pair at 0.15 V cannot drive
+       vbn to 0.79 V.
+     - serious
+     - A folded-cascode or two-stage amplifier, with stability and start-up
+       shown again.
+     - ``line_range`` in closed loop, ``bias_stability`` over the window
+     - Open.
+   * - C4
+     - At vctrl 0.15 V the tail and the pump sink are in triode, so the
+       mirrors no longer track and a sink deficit adds static error.
+     - serious
+     - A low-Vdsat sink or a pump with a matching amplifier, and mirrors from
+       a replica at the tail's drain voltage.
+     - ``phase_error`` and ``trim`` at slow_cold
+     - Open.
+   * - C5
+     - The loop gain is not re-derived: a pump mirrored as today gives g near
+       0.03 to 0.05, and one scaled with the tail gives up to 0.39.
+     - serious
+     - Measure K_DL at each corner's lock point and set I_cp over C_lf for g
+       near 0.1 at the centre of the spread.
+     - ``cold_lock`` and ``relock`` at every corner
+     - Open.
+   * - C6
+     - With K_DL near 4 to 5.5 ps/mV, 20 mV of droop is 80 to 110 ps, and
+       relock takes 34 to 38 cycles.
+     - serious
+     - Budget the droop in ps and scale C_lf with K_DL at fast_hot.
+     - ``relock`` at fast_hot
+     - Open.
+   * - C7
+     - About 1.3 pF on vbn makes the replica start in about 6.8 ns at
+       slow_cold.
+     - serious
+     - Size the kick's charge with an end condition, or a class-AB output.
+     - ``startup`` at every corner
+     - Open.
+   * - C8
+     - A wider cell input leaves the splitter, the converters and stage 16
+       with unequal loads, about 10 ps of static error.
+     - serious
+     - Load the dummy splitter and stage 16 with copies of the new input
+       pair.
+     - ``phase_error`` on the extracted line
+     - Open.
+   * - C9
+     - A tap bias kept at a quarter of the new tail halves the trim step to
+       about 0.37 ps.
+     - serious
+     - Size the mirror for the tap current the buffer was designed for.
+     - ``trim`` at every corner
+     - Open.
+   * - C10
+     - The fast_hot and typ figures were taken with the old kick clamping
+       vbn.
+     - moderate
+     - Rerun the study with the new kick at every corner.
+     - ``line_range``
+     - Open.
+   * - C11
+     - A kick that senses the replica near vdd can fire during normal
+       regulation near the top of the window at fast_hot.
+     - moderate
+     - Sense rep − vctrl, and limit the kick's duration.
+     - ``startup`` and ``bias_stability`` over the window
+     - Open.
+   * - C12
+     - Ladder-driver inputs of 0.3 µm raise the random tap error to about
+       2.7 ps rms.
+     - moderate
+     - Re-budget and show the code spread over 20 seeds, or keep a wider
+       pair.
+     - model over 20 seeds
+     - Open.
+   * - C13
+     - Pump mirrors near moderate inversion at fast_hot mismatch by 10 to 20%.
+     - moderate
+     - Larger, longer mirrors or a matched pump.
+     - static phase error mismatch row
+     - Open.
+   * - C14
+     - The function testbench needs its start within a few mV of the lock
+       point.
+     - minor
+     - Start from the corner's measured lock point and print the error at
+       the first event.
+     - ``function``
+     - Done for the present line: the function testbench prints the line
+       error and fails unless it settles within 10 ps.
+   * - C15
+     - Wider tails and pairs leak more in power-down at fast_hot.
+     - minor
+     - Measure it.
+     - ``powerdown``
+     - Open.
+   * - C16
+     - More gate area on vctrl leaks pA, far below the 2 nA budget.
+     - not a fault
+     - None.
+     - ``relock`` droop
+     - None needed.
+   * - C17
+     - A larger vbn load moves the replica's dominant pole down, which helps
+       its margin.
+     - not a fault
+     - See C3 and C7.
+     - ``bias_stability``
+     - None needed.

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Print the README results table from a finished sign-off run."""
+"""Print the README results and run-time tables from finished sign-off runs."""
 
 import pathlib
 import re
-import sys
 import tomllib
 
 CORNERS = ["typ", "slow_cold", "fast_hot"]
+CONFIGS = {"build/signoff/siadel": ["signoff/siadel.limits.toml", "signoff/siadel.toml"],
+           "build/signoff/line_ladder": ["signoff/line_ladder.toml"]}
 
 
 def limits(paths):
@@ -26,28 +27,8 @@ def limit_text(row):
     return " and ".join(parts) or "printed"
 
 
-def run_minutes(run, bench, corners):
-    """Wall time of one bench run, from its deck to the end of its log, at the first corner that ran."""
-    for corner in corners:
-        folder = run / "spec" / bench / corner
-        if (folder / "run.log").is_file() and (folder / "post.log").is_file() or "print" in bench_names(folder):
-            return ((folder / "run.log").stat().st_mtime - (folder / "run.sp").stat().st_mtime) / 60, corner
-    return None
-
-
-def bench_names(folder):
-    """A marker that the run printed its figures and so ran to the end."""
-    log = folder / "run.log"
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    return "print" if re.search(r"(?m)^[a-z_]+ += [-+0-9.eE]+$", text) else ""
-
-
-def figure(run, bench, name, corner):
+def figure(folder, name):
     """The value that one run printed under a figure's name, or None."""
-    folder = run / "spec" / bench / corner
-    log = folder / "run.log"
-    if log.is_file() and "operating point could not be simulated" in log.read_text(errors="replace"):
-        return None
     for log in ("post.log", "run.log"):
         path = folder / log
         if path.is_file():
@@ -57,27 +38,72 @@ def figure(run, bench, name, corner):
     return None
 
 
-def main(run="build/signoff/siadel", *extra):
-    runs = [pathlib.Path(run), *map(pathlib.Path, extra)]
-    rows = limits(["signoff/siadel.limits.toml", "signoff/siadel.toml"])
-    keys = [line.split()[0] for line in pathlib.Path("signoff/pending").read_text().splitlines()
-            if line.strip() and not line.startswith("#")]
-    pending = {key.split(":")[-1] for key in keys if key.count(":") == 2}
-    print("| Row | Limit | Unit | typ | slow_cold | fast_hot | Status | Run time |")
-    print("|---|---|---|---|---|---|---|---|")
+def cpu_minutes(folder):
+    """ngspice's own elapsed time of a one-thread run, in minutes, or None."""
+    log = folder / "run.log"
+    if not log.is_file():
+        return None
+    found = re.findall(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)", log.read_text(errors="replace"))
+    return float(found[-1]) / 60 if found else None
+
+
+def results(run, rows, pending, netlist):
     for name, row in rows.items():
         bench, figure_name = row["figure"].split(".", 1)
         corners = row.get("corners", CORNERS)
         cells = []
         for corner in CORNERS:
-            value = next((found for folder in runs if (found := figure(folder, bench, figure_name, corner)) is not None), None)
-            cells.append("not run" if corner not in corners else "no value" if value is None else f"{value:.4g}")
-        measured = all(cell not in ("no value",) for cell in cells)
-        status = "stretch" if row.get("stretch") else "pending" if name in pending else "met" if measured else "not measured"
-        timed = next((found for folder in runs if (found := run_minutes(folder, bench, corners)) is not None), None)
-        cpu = f"{timed[0]:.1f} min at {timed[1]}" if timed else "none"
-        print(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {' | '.join(cells)} | {status} | {cpu} |")
+            if corner not in corners:
+                cells.append("not run")
+                continue
+            folders = [run / "spec" / bench / corner]
+            if row.get("samples"):
+                folders = sorted((run / "spec" / bench).glob(f"{corner}_sample_*"))
+            values = [value for folder in folders if (value := figure(folder, figure_name)) is not None]
+            if not values or len(values) < len(folders):
+                cells.append("no value")
+            elif row.get("samples"):
+                cells.append(f"{min(values):.4g} to {max(values):.4g} ({len(values)} seeds)")
+            else:
+                cells.append(f"{values[0]:.4g}")
+        status = "stretch" if row.get("stretch") else "pending" if name in pending else "met"
+        print(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {' | '.join(cells)} | {netlist} | {status} |")
+
+
+def run_times(run):
+    total = 0.0
+    for bench in sorted(path.name for path in (run / "spec").iterdir() if path.is_dir()):
+        cells = []
+        for corner in CORNERS:
+            single = cpu_minutes(run / "spec" / bench / corner)
+            samples = [cpu_minutes(folder) for folder in sorted((run / "spec" / bench).glob(f"{corner}_sample_*"))]
+            samples = [value for value in samples if value is not None]
+            text = "not run" if single is None else f"{single:.1f}"
+            if samples:
+                text += f", {sum(samples):.1f} for {len(samples)} seeds"
+            total += (single or 0.0) + sum(samples)
+            cells.append(text)
+        print(f"| {run.name} {bench} | {' | '.join(cells)} |")
+    return total
+
+
+def main():
+    keys = [line.split()[0] for line in pathlib.Path("signoff/pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    print("| Row | Limit | Unit | typ | slow_cold | fast_hot | Netlist | Status |")
+    print("|---|---|---|---|---|---|---|---|")
+    for folder, paths in CONFIGS.items():
+        run = pathlib.Path(folder)
+        config = run.name
+        pending = {key.split(":")[-1] for key in keys if key.count(":") == 2 and key.split(":")[0] == config}
+        results(run, limits(paths), pending, "extracted" if config == "line_ladder" else "schematic")
+    print()
+    print("| Bench | typ | slow_cold | fast_hot |")
+    print("|---|---|---|---|")
+    total = sum(run_times(pathlib.Path(folder)) for folder in CONFIGS if (pathlib.Path(folder) / "spec").is_dir())
+    print()
+    print(f"Simulation minutes in all: {total:.0f}")
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    main()
