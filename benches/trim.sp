@@ -37,10 +37,12 @@ Vtck tcks 0 pulse(0 {vdd} 100p 30p 30p 290p 640p)
 Rtck tcks tck 50
 
 * One group of eight buffers on one tap bias, with static trim codes set
-* from the control script: copy i takes code 7s + i in set s
+* from the control script: copy i takes code 7s + i in set s. Each buffer
+* has its own supply ammeter for its power.
 Xtb tb0 bn bp vdd 0 tap_bias
 Xsrc0 tck t0 vdd 0 ladder_source
-Xbuf0 t0 q0 c0b0 c0b1 c0b2 c0b3 c0b4 bn bp vdd 0 tap_buffer
+Vsup0 vdd vb0 0
+Xbuf0 t0 q0 c0b0 c0b1 c0b2 c0b3 c0b4 bn bp vb0 0 tap_buffer
 Xreg0 q0 0 r0 vdd 0 capture_register
 Vc0b0 c0b0 0 0
 Vc0b1 c0b1 0 0
@@ -48,7 +50,8 @@ Vc0b2 c0b2 0 0
 Vc0b3 c0b3 0 0
 Vc0b4 c0b4 0 0
 Xsrc1 tck t1 vdd 0 ladder_source
-Xbuf1 t1 q1 c1b0 c1b1 c1b2 c1b3 c1b4 bn bp vdd 0 tap_buffer
+Vsup1 vdd vb1 0
+Xbuf1 t1 q1 c1b0 c1b1 c1b2 c1b3 c1b4 bn bp vb1 0 tap_buffer
 Xreg1 q1 0 r1 vdd 0 capture_register
 Vc1b0 c1b0 0 0
 Vc1b1 c1b1 0 0
@@ -56,7 +59,8 @@ Vc1b2 c1b2 0 0
 Vc1b3 c1b3 0 0
 Vc1b4 c1b4 0 0
 Xsrc2 tck t2 vdd 0 ladder_source
-Xbuf2 t2 q2 c2b0 c2b1 c2b2 c2b3 c2b4 bn bp vdd 0 tap_buffer
+Vsup2 vdd vb2 0
+Xbuf2 t2 q2 c2b0 c2b1 c2b2 c2b3 c2b4 bn bp vb2 0 tap_buffer
 Xreg2 q2 0 r2 vdd 0 capture_register
 Vc2b0 c2b0 0 0
 Vc2b1 c2b1 0 0
@@ -64,7 +68,8 @@ Vc2b2 c2b2 0 0
 Vc2b3 c2b3 0 0
 Vc2b4 c2b4 0 0
 Xsrc3 tck t3 vdd 0 ladder_source
-Xbuf3 t3 q3 c3b0 c3b1 c3b2 c3b3 c3b4 bn bp vdd 0 tap_buffer
+Vsup3 vdd vb3 0
+Xbuf3 t3 q3 c3b0 c3b1 c3b2 c3b3 c3b4 bn bp vb3 0 tap_buffer
 Xreg3 q3 0 r3 vdd 0 capture_register
 Vc3b0 c3b0 0 0
 Vc3b1 c3b1 0 0
@@ -72,7 +77,8 @@ Vc3b2 c3b2 0 0
 Vc3b3 c3b3 0 0
 Vc3b4 c3b4 0 0
 Xsrc4 tck t4 vdd 0 ladder_source
-Xbuf4 t4 q4 c4b0 c4b1 c4b2 c4b3 c4b4 bn bp vdd 0 tap_buffer
+Vsup4 vdd vb4 0
+Xbuf4 t4 q4 c4b0 c4b1 c4b2 c4b3 c4b4 bn bp vb4 0 tap_buffer
 Xreg4 q4 0 r4 vdd 0 capture_register
 Vc4b0 c4b0 0 0
 Vc4b1 c4b1 0 0
@@ -80,7 +86,8 @@ Vc4b2 c4b2 0 0
 Vc4b3 c4b3 0 0
 Vc4b4 c4b4 0 0
 Xsrc5 tck t5 vdd 0 ladder_source
-Xbuf5 t5 q5 c5b0 c5b1 c5b2 c5b3 c5b4 bn bp vdd 0 tap_buffer
+Vsup5 vdd vb5 0
+Xbuf5 t5 q5 c5b0 c5b1 c5b2 c5b3 c5b4 bn bp vb5 0 tap_buffer
 Xreg5 q5 0 r5 vdd 0 capture_register
 Vc5b0 c5b0 0 0
 Vc5b1 c5b1 0 0
@@ -88,7 +95,8 @@ Vc5b2 c5b2 0 0
 Vc5b3 c5b3 0 0
 Vc5b4 c5b4 0 0
 Xsrc6 tck t6 vdd 0 ladder_source
-Xbuf6 t6 q6 c6b0 c6b1 c6b2 c6b3 c6b4 bn bp vdd 0 tap_buffer
+Vsup6 vdd vb6 0
+Xbuf6 t6 q6 c6b0 c6b1 c6b2 c6b3 c6b4 bn bp vb6 0 tap_buffer
 Xreg6 q6 0 r6 vdd 0 capture_register
 Vc6b0 c6b0 0 0
 Vc6b1 c6b1 0 0
@@ -96,7 +104,8 @@ Vc6b2 c6b2 0 0
 Vc6b3 c6b3 0 0
 Vc6b4 c6b4 0 0
 Xsrc7 tck t7 vdd 0 ladder_source
-Xbuf7 t7 q7 c7b0 c7b1 c7b2 c7b3 c7b4 bn bp vdd 0 tap_buffer
+Vsup7 vdd vb7 0
+Xbuf7 t7 q7 c7b0 c7b1 c7b2 c7b3 c7b4 bn bp vb7 0 tap_buffer
 Xreg7 q7 0 r7 vdd 0 capture_register
 Vc7b0 c7b0 0 0
 Vc7b1 c7b1 0 0
@@ -105,7 +114,7 @@ Vc7b3 c7b3 0 0
 Vc7b4 c7b4 0 0
 
 .control
-save v(fb) v(ref) v(t0) v(q0) v(t1) v(q1) v(t2) v(q2) v(t3) v(q3) v(t4) v(q4) v(t5) v(q5) v(t6) v(q6) v(t7) v(q7)
+save i(vsup2) i(vsup3) v(fb) v(ref) v(t0) v(q0) v(t1) v(q1) v(t2) v(q2) v(t3) v(q3) v(t4) v(q4) v(t5) v(q5) v(t6) v(q6) v(t7) v(q7)
 
 let vddv = @vdd[dc]
 
@@ -188,6 +197,7 @@ end
 * reset drops every alter, so the bias and the codes are set again each time.
 let step = vector(31)
 let edge = vector(3)
+let power = vector(2)
 echo trim set 0
 reset
 alter vctl dc = vctrl_v
@@ -398,6 +408,9 @@ let step[17] = (tout2_4 - tin2_4) - (tout2_3 - tin2_3)
 let step[18] = (tout2_5 - tin2_5) - (tout2_4 - tin2_4)
 let step[19] = (tout2_6 - tin2_6) - (tout2_5 - tin2_5)
 let step[20] = (tout2_7 - tin2_7) - (tout2_6 - tin2_6)
+meas tran tstart2 when v(t2)=half rise=1
+meas tran isup16 avg i(vsup2) from=tstart2 to=tin2_2
+let power[0] = isup16*vddv*1e6
 destroy all
 echo trim set 3
 reset
@@ -524,6 +537,9 @@ meas tran tout4_3 when v(q3)=half rise=2
 let step[28] = (tout4_1 - tin4_1) - (tout4_0 - tin4_0)
 let step[29] = (tout4_2 - tin4_2) - (tout4_1 - tin4_1)
 let step[30] = (tout4_3 - tin4_3) - (tout4_2 - tin4_2)
+meas tran tstart4 when v(t3)=half rise=1
+meas tran isup31 avg i(vsup3) from=tstart4 to=tin4_3
+let power[1] = isup31*vddv*1e6
 let edge[1] = (tout4_3 - tin4_3)*1e12
 destroy all
 let step_min_ps = vecmin(step)*1e12
@@ -533,6 +549,11 @@ let delay_code0_ps = edge[0]
 let delay_code31_ps = edge[1]
 let tap_edge_ps = edge[2]
 print lock_found vctrl_v delay_code0_ps delay_code31_ps tap_edge_ps
+
+* Print the power of one buffer over one input period, at codes 16 and 31
+let power_uw = power[0]
+let power_code31_uw = power[1]
+print power_uw power_code31_uw
 
 * Print the figures only from a locked line with every step measured
 if lock_found > 0.5

@@ -63,15 +63,15 @@ Every figure below comes from a schematic simulation in ngspice: no block is dra
 
 The table is printed by `tools/results_table.py` from the run folders.
 
-Two budgets of the architecture are not met on this first cut. The line cannot reach T at slow_cold at any vctrl: its fastest point is 1.47 T at vctrl 0.055 V (line_tune at slow_cold), because the Maneatis loads have too little overdrive at 1.08 V and -40 °C. Every loop row at slow_cold therefore fails, and the whole-circuit operating point does not converge there either. At typ the lock point (vctrl 0.42 V) sits close to the fast end of the line, with line_range_low at 0.86 T against 0.9 T. The tap buffers draw about 202 µW each at code 16 (trim scratch run at typ), against the 117 µW that the 7.5 mW budget allows.
+Two budgets of the architecture are not met on this first cut. The line cannot reach T at slow_cold at any vctrl: its fastest point is 1.47 T at vctrl 0.055 V (line_tune at slow_cold), because the Maneatis loads have too little overdrive at 1.08 V and -40 °C. Every loop row at slow_cold therefore fails, and the whole-circuit operating point does not converge there either. At typ the lock point (vctrl 0.42 V) sits close to the fast end of the line, with line_range_low at 0.86 T against 0.9 T. The tap buffers draw 197 µW each at code 16 and 221 µW at code 31 at typ (trim testbench), against the 100 µW a buffer that the 6.4 mW budget allows.
 
-The trim step comes from `benches/trim.sp`, which finds the vctrl that locks the real line at each corner and measures one group of eight tap buffers, each with a capture register as load, at every code. The steps at typ and fast_hot are listed below.
+The trim step comes from `benches/trim.sp`, which finds the vctrl that locks the real line at each corner and measures one group of eight tap buffers, each with a capture register as load, at every code. It also prints the power of one buffer at code 16 (power_uw) and at code 31 (power_code31_uw), taken as the average of that buffer's own supply current over one period of its input, times vdd. The register is not included. The figures at typ and fast_hot are listed below.
 
-| Corner | Smallest step | Largest step | Range |
-|---|---|---|---|
-| typ | 0.668 ps | 0.859 ps | 23.8 ps |
-| slow_cold | not measured | not measured | not measured |
-| fast_hot | 0.621 ps | 0.673 ps | 19.9 ps |
+| Corner | Smallest step | Largest step | Range | Power at code 16 | Power at code 31 |
+|---|---|---|---|---|---|
+| typ | 0.668 ps | 0.859 ps | 23.8 ps | 197 µW | 221 µW |
+| slow_cold | not measured | not measured | not measured | not measured | not measured |
+| fast_hot | 0.621 ps | 0.673 ps | 19.9 ps | 249 µW | 283 µW |
 
 The line delay at the lower compliance plus 0.15 V (vctrl 0.35 V) is 1.77 T at ss, 1.08 V and 85 °C (`signoff sim signoff/siadel.toml line_range --corner slow_cold --at temp=85`), against at most 0.9 T, and 20.0 T at the upper compliance minus 0.15 V.
 
