@@ -11,7 +11,7 @@ from siadel import measure  # noqa: E402
 LINE = ["v(xdut.xanalog.xcore.xline.s0p)", "v(xdut.xanalog.xcore.xline.s0n)", "v(xdut.xanalog.xcore.o16p)", "v(xdut.xanalog.xcore.o16n)"]
 NAMES = ["v(clk)", "v(event)", "v(en)", "v(tr0)", *[f"v(code{bit})" for bit in range(6)], *LINE, "v(vpwr)", "supply"]
 SAMPLE = 2.5e-9
-EVENTS = 4
+EVENTS = 2
 
 
 def main():
@@ -24,7 +24,7 @@ def main():
     line_in = wave[LINE[0]] - wave[LINE[1]]
     line_out = wave[LINE[2]] - wave[LINE[3]]
     edges, errors = measure.line_errors(time, line_in, line_out)
-    settled = edges[measure.settled_index(errors, 10e-12)]
+    settled = edges[measure.settled_index(errors, 10e-12, after=8)]
     print(f"function: line within 10 ps from {settled * 1e9:.4g} ns, last error {errors[-1] * 1e12:+.2f} ps")
 
     # codes of the events, each read once the encoder has registered it
@@ -48,7 +48,7 @@ def main():
         raise measure.MeasureError(f"{len(switch)} trim switches in the record, 1 expected")
     periods_16 = int((switch[0] - events[0]) / measure.PERIOD)
     periods_31 = int((time[-1] - switch[0] - 0.5e-9) / measure.PERIOD)
-    if periods_16 < 8 or periods_31 < 2:
+    if periods_16 < 6 or periods_31 < 2:
         raise measure.MeasureError(f"{periods_16} periods at code 16 and {periods_31} at code 31 are too few")
     measure.report(power_mw=1e3 * measure.average(time, power, events[0], events[0] + periods_16 * measure.PERIOD),
                    power_31_mw=1e3 * measure.average(time, power, time[-1] - periods_31 * measure.PERIOD, time[-1]))

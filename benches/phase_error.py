@@ -9,8 +9,15 @@ from siadel import measure  # noqa: E402
 
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "phase_error.txt")
-    wave = measure.load(path, ["line_in", "line_out", "vctrl"])
-    edges, errors = measure.line_errors(wave["time"], wave["line_in"], wave["line_out"])
+    wave = measure.load(path, ["line_in", "line_out", "vctrl", "run"])
+    time = wave["time"]
+
+    # pair edges from the time the gate opened, since the line output can cross while the bias starts
+    runs = measure.crossings(time, wave["run"], 0.5 * wave["run"].max())
+    if len(runs) == 0:
+        raise measure.MeasureError("the gate never opened")
+    after = time >= runs[-1]
+    edges, errors = measure.line_errors(time[after], wave["line_in"][after], wave["line_out"][after])
     settled = measure.settled_index(errors, 10e-12)
     print(f"phase_error: {len(errors)} edges, settled from edge {settled}")
     print(f"mean_ps = {1e12 * errors[-16:].mean():.4g}")

@@ -14,16 +14,18 @@ Xdut clk en div near vdd 0 loop_fixture
 .include $ROOT/benches/lock_point.spice
 .ic v(xdut.xcore.vctrl)={vlock}
 
-.tran 5p 32n
+.tran 5p 40n
 .save v(xdut.xcore.xline.s0p) v(xdut.xcore.xline.s0n) v(xdut.xcore.o16p) v(xdut.xcore.o16n) v(xdut.xcore.vctrl)
++ v(xdut.xcore.run)
 .control
 run
 let line_in = v(xdut.xcore.xline.s0p) - v(xdut.xcore.xline.s0n)
 let line_out = v(xdut.xcore.o16p) - v(xdut.xcore.o16n)
 let vctrl = v(xdut.xcore.vctrl)
+let run = v(xdut.xcore.run)
 set wr_singlescale
 set wr_vecnames
-wrdata phase_error.txt line_in line_out vctrl
+wrdata phase_error.txt line_in line_out vctrl run
 rusage
 .endc
 .end

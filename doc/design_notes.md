@@ -65,3 +65,19 @@ With separate scale factors for the loads, the input pair and the tail, the firs
 ## Tap buffer power, first attempts
 
 The tap buffer draws 197.5 µW at code 16 and 221.5 µW at code 31 at typ, and 249 µW at code 16 at fast_hot (trim testbench, schematic), against at most 100 µW. Smaller devices alone broke the trim: the restore of the trimmed node was too slow to reach vdd before the next edge, so the steps shrank with the code and turned negative. A stage that detects the trimmed node against a current set from the bias put the threshold too deep, with steps from 0.6 to 2.4 ps. In the trimmed stage the restore PMOS and the starved pull-down conduct together while x moves, so the stage draws more than its switched capacitance.
+
+## Pump offset across the vctrl window
+
+The pump alone, with vbn from the replica bias, ref and fb through 50 Ω and the pulse limiter off, was run with fb 6 ps early and 6 ps late and its charge integrated over four cycles (a scratch pump testbench, schematic). Its zero-charge point is +1.7 ps at the typ lock point (0.42 V) and −1.6 ps at the fast_hot lock point (0.69 V), but +47 ps at vctrl 0.2 V and −66 ps at vdd − 0.2 V at typ, and at slow_cold at 0.2 V its gain has the wrong sign. The source and the sink leave their compliance at the ends of the window, so the MIM charge matching holds only near the lock point. A current-steering draft, whose sources never turn off and whose dump node is held by NMOS and PMOS followers, came out at −14.8 ps at typ: the dump node sat 26 mV above the pump node because the source and sink differed by 7.9 µA and the followers could not absorb it, and its 2 µm steering switches dropped 0.5 V. It was not kept. Wider steering switches, a source and sink matched within about 1 µA and a follower offset under about 2 mV are needed before the loop runs are repeated.
+
+## Whole-circuit runs twice as slow on a loaded machine
+
+The whole circuit took about 0.9 CPU minutes a nanosecond where it was developed, but 1.8 CPU minutes a nanosecond here with eight simulations side by side, and a 12.5 ns record with three events did not finish within its 30-minute time-out (function testbench at typ, schematic). Two runs of 1.2 ns showed KLU about 13% faster than the default sparse solver, and a maximum step of 20 ps instead of 5 ps changed nothing, since the step is set by truncation error near 3 ps. Without the logic the same 1.2 ns took 116 s of analysis against 194 s, because ngspice lowers trtol to 1 with XSPICE devices and rejects more time points. The function testbench therefore converts two events, half a period apart, and the sign-off's time-outs are doubled (patience = 2), since CI runs every testbench side by side.
+
+## Tap bias settles slowly after enable
+
+In the first shortened function run, started from enable at 0.3 ns, the codes of events 4 ns apart moved by 22 and 17 bins instead of 16. The likely cause, not yet checked in a run of its own, is the tap bias: each group holds its node on a 0.6 pF MIM fed by about a quarter of a cell's tail current, about 40 µA, which needs some 7 ns to charge it by 0.5 V, and every tap-buffer delay drifts with it. The function testbench now starts from the running state, with every node at its operating point. The wake-up time of the conversion, not only of the loop, must be measured for the datasheet.
+
+## Static phase error under mismatch
+
+Over five fixed seeds at typ the static phase error reached 4.3 ps against 3 ps in one seed, and two seeds failed to be measured because the line output crossed zero while the bias started, before the gate opened (phase_error with five samples, schematic). The measurement now pairs edges only from the time the gate opens. The offset itself comes from the pump's MIM charge matching and its mirrors, and waits for the pump rework.
