@@ -14,7 +14,7 @@ clk_div, near ─► lock counter ─► lock
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice, Icarus Verilog, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`.
 
 To run the macro's main job, the whole circuit at transistor level converting events at the typical corner:
 
@@ -22,7 +22,7 @@ To run the macro's main job, the whole circuit at transistor level converting ev
 make function
 ```
 
-To run the tests and the whole sign-off, as CI does:
+To run the tests and the whole sign-off of both configurations, `signoff/siadel.toml` for the macro and `signoff/line_ladder.toml` for the drawn line and ladder, as CI does:
 
 ```
 make test
@@ -30,50 +30,31 @@ make test
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice: no extracted block is simulated yet. The whole-circuit rows (function_typ, function and lock_flag) come from `signoff sim signoff/siadel.toml function --corner typ` on the committed circuit. That run's own power measures failed, so `benches/function.py` was run by hand on its waveforms for the code error and the lock flag, and the power rows have no value yet. The testbench now measures power in `benches/function.py`. The run took 71 minutes, against the 30-minute budget of the architecture, partly because ngspice lowers trtol to 1 when a run holds the XSPICE logic. Its twelve events step the phase by 21.4 bins, so they fall in three groups near codes 10, 31 and 52 and do not yet cover every bin. The run at fast_hot had not finished when this table was made. The whole sign-off without the function testbench took 26.5 minutes on 8 cores, so a whole CI run with the three function runs is expected to take about 80 minutes, over the 40-minute aim. Shortening the function testbench comes first. Every other figure comes from one whole `signoff run signoff/siadel.toml` of the same circuit on a fresh clone. Limits are the specification's, except line_range_low, line_range_high and lock_flag, which are the project's own rows, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`. Run time is the wall time of one run on one thread while the other runs shared the 8 cores, so it reads somewhat above the CPU time.
+Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, lock_flag, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`.
 
-| Row | Limit | Unit | typ | slow_cold | fast_hot | Status | Run time |
-|---|---|---|---|---|---|---|---|
-| function_typ | ≤ 1 | LSB | 0.985 | not run | not run | met | 71.1 min at typ |
-| function | ≤ 1 | LSB | 0.985 | no value | no value | pending | 71.1 min at typ |
-| power | ≤ 18 | mW | no value | not run | not run | pending | 71.1 min at typ |
-| cold_lock | ≤ 200 | cycles | 74.96 | no value | 79.87 | pending | 22.2 min at typ |
-| loop_gain | ≥ 0.05 and ≤ 0.2 | per cycle | 0.1474 | no value | 0.1166 | pending | 22.2 min at typ |
-| relock | ≤ 32 | cycles | not run | not run | 13.77 | met | 19.1 min at fast_hot |
-| static_phase_error | ≤ 3 | ps | 1.374 | no value | 2.111 | pending | 8.4 min at typ |
-| bias_stability | ≥ 45 | deg | 77.29 | 67.03 | 56.41 | met | 0.0 min at typ |
-| bias_startup | ≤ 5 | ns | 2.841 | 3.9 | 1.9 | met | 0.4 min at typ |
-| trim_step_min | ≥ 0.6 | ps | 0.6679 | no value | 0.621 | pending | 2.7 min at typ |
-| trim_step_max | ≤ 1 | ps | 0.8588 | no value | 0.6725 | pending | 2.7 min at typ |
-| trim_range | ≥ 18 | ps | 23.84 | no value | 19.94 | pending | 2.7 min at typ |
-| dnl_after_trim | ≤ 0.5 | LSB | no value | no value | no value | pending | none |
-| dnl_before_trim | printed | LSB | no value | no value | no value | stretch | none |
-| precision | ≤ 5 | ps | no value | no value | no value | pending | none |
-| inl_after_trim | ≤ 0.6 | LSB | no value | no value | no value | stretch | none |
-| model_agreement | ≤ 1 | ps | no value | no value | no value | pending | none |
-| powerdown_current | ≤ 20 | uA | not run | not run | 5.744 | stretch | 10.0 min at fast_hot |
-| logic_bench | ≤ 0 | count | no value | not run | not run | pending | none |
-| logic_reset | ≤ 0 | count | no value | not run | not run | pending | none |
-| logic_slack | ≥ 0 | ns | no value | not run | not run | pending | none |
-| logic_route | ≤ 0 | count | no value | not run | not run | pending | none |
-| line_range_low | ≤ 0.9 | T | 0.8607 | 2.376 | 0.5736 | pending | 2.6 min at typ |
-| line_range_high | ≥ 1.3 | T | 9.903 | 31.15 | 4.282 | met | 2.6 min at typ |
-| lock_flag | ≤ 0 | count | 1 | no value | no value | pending | 71.1 min at typ |
-| powerdown_current_low | ≤ 20 | uA | not run | not run | 5.501 | stretch | 7.4 min at fast_hot |
+RESULTS_TABLE
 
-The table is printed by `tools/results_table.py` from the run folders.
+The first cut does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). The macro draws more than 18 mW at typ, mostly in its tap buffers. The replica bias loses its loop gain at both ends of the vctrl window and starts slowly near the top of it. The drawn line and ladder carry far more wiring than the schematic estimated, and the extracted block does not lock.
 
-Two budgets of the architecture are not met on this first cut. The line cannot reach T at slow_cold at any vctrl: its fastest point is 1.47 T at vctrl 0.055 V (line_tune at slow_cold), because the Maneatis loads have too little overdrive at 1.08 V and -40 °C. Every loop row at slow_cold therefore fails, and the whole-circuit operating point does not converge there either. At typ the lock point (vctrl 0.42 V) sits close to the fast end of the line, with line_range_low at 0.86 T against 0.9 T. The tap buffers draw 197 µW each at code 16 and 221 µW at code 31 at typ (trim testbench), against the 100 µW a buffer that the 6.4 mW budget allows.
+### Power by block at typ
 
-The trim step comes from `benches/trim.sp`, which finds the vctrl that locks the real line at each corner and measures one group of eight tap buffers, each with a capture register as load, at every code. It also prints the power of one buffer at code 16 (power_uw) and at code 31 (power_code31_uw), taken as the average of that buffer's own supply current over one period of its input, times vdd. The register is not included. The figures at typ and fast_hot are listed below.
+The whole circuit drew 22.9 mW at trim code 16 and 24.4 mW at code 31, over whole clock periods with two events converted (function testbench at typ, schematic, in the run that fixed the event placement). The blocks, each from its own testbench at typ on the schematic, add up to the whole within 10%:
 
-| Corner | Smallest step | Largest step | Range | Power at code 16 | Power at code 31 |
-|---|---|---|---|---|---|
-| typ | 0.668 ps | 0.859 ps | 23.8 ps | 197 µW | 221 µW |
-| slow_cold | not measured | not measured | not measured | not measured | not measured |
-| fast_hot | 0.621 ps | 0.673 ps | 19.9 ps | 249 µW | 283 µW |
+| Block | Power | Run |
+|---|---|---|
+| Delay line | 3.79 mW | line_tune at lock |
+| Replica bias | 0.81 mW | line_tune at lock |
+| Interpolator | 2.28 mW | line_tune at lock |
+| 64 tap buffers | 12.6 mW (197.5 µW each) | trim, `trim.power_uw` at code 16 |
+| Capture array and event tree | 1.42 mW | capture_tb |
+| PFD, pump and sequencer | not measured alone | |
+| Sum of the measured blocks | 20.9 mW | |
 
-The line delay at the lower compliance plus 0.15 V (vctrl 0.35 V) is 1.77 T at ss, 1.08 V and 85 °C (`signoff sim signoff/siadel.toml line_range --corner slow_cold --at temp=85`), against at most 0.9 T, and 20.0 T at the upper compliance minus 0.15 V.
+### Run time
+
+Each testbench runs ngspice on one thread. The table gives the elapsed time that ngspice reports for each run of the whole sign-off, in minutes, which is its CPU time when the run has a core of its own. CI runs every testbench side by side on the machine's cores, so a run there takes longer than it would alone.
+
+RUN_TABLE
 
 ## Ports
 
@@ -93,7 +74,7 @@ Code c means that the event fell between the edges of taps c and c+1, up to a co
 
 Enable turns the bias on at once, without the clock, and a one-flop synchroniser and a divide-by-8 counter then wait about nine reference cycles before the clock gate opens. The PFD's fb input is armed when the gate opens, with the line flushed, and its ref input on the first gated ref edge, which is not compared. Line edge n is then always compared with ref edge n+1, for any line delay between 0 and 2T.
 
-A stall restarts the wake-up with vctrl reset to the fast end of the line. A stall is no fb edge within three clock edges of the gate opening, or the stage-4 tap still high at a ref edge, which means a line longer than 2T. The same reset is applied at supply-up. The reset pulls vctrl to an NMOS threshold and not to vss, because the line slows down again below about 0.3 V.
+A stall restarts the wake-up with vctrl reset to vss, the fast end of the line. A stall is no fb edge within three clock edges of the gate opening, or the stage-4 tap still high at a ref edge, which means a line longer than 2T. The same reset is applied at supply-up.
 
 Once the near flag is set, each pump pulse is cut at the end of a six-inverter delay. An unpaired fb edge, left when the clock stops before enable falls, can then move the held delay by the loop gain times that width at most.
 
@@ -124,5 +105,5 @@ The block is clean in DRC and matches its schematic, but the extracted block doe
 | siadel/ | Waveform measurements |
 | signoff/ | Sign-off configuration, the copy of the locked limits, and the list of open items |
 | doc/ | Design review table and design notes |
-| tests/ | Tests of the measurements |
+| tests/ | Tests of the measurements, and the planted faults in tests/faults/ |
 | tools/ | Generators of the top netlist and of the long testbenches, and the results table |

@@ -81,3 +81,7 @@ In the first shortened function run, started from enable at 0.3 ns, the codes of
 ## Static phase error under mismatch
 
 Over five fixed seeds at typ the static phase error reached 4.3 ps against 3 ps in one seed, and two seeds failed to be measured because the line output crossed zero while the bias started, before the gate opened (phase_error with five samples, schematic). The measurement now pairs edges only from the time the gate opens. The offset itself comes from the pump's MIM charge matching and its mirrors, and waits for the pump rework.
+
+## Crossed corners
+
+Each block's shortest testbench was run once at the crossings that the specification's ranges allow, outside CI, on a scratch configuration with six more corners: ss at 1.32 V and −40 °C, ss at 1.08 V and 85 °C, ff at 1.32 V and −40 °C, ff at 1.08 V and 85 °C, ss with bcs passives at 1.08 V and −40 °C, and ff with wcs passives at 1.32 V and 85 °C (line_range, bias_stability, startup and trim, schematic). Most results follow the three locked corners: the line misses line_range_low at both slow 1.08 V crossings (1.77 T and 2.28 T), and bias_stability and startup miss in the upper part of the vctrl window everywhere. One failure is new. At both −40 °C crossings where the line locks (ss and ff at 1.32 V) the trim testbench finds its lock point but then has no operating point once trim switches are on, for every code set at ss and for codes 14 to 31 at ff. The likely cause, not yet analysed, is the trim units' middle nodes, which are held only by MIMs and off devices. The same failure may lie behind the missing operating point of the trim testbench at slow_cold. At ff, 1.08 V and 85 °C the trim holds (0.669 to 0.812 ps, 22.9 ps) and the line reaches 0.85 T at 0.35 V. The case stays listed in `signoff/pending` until the trim units have a defined DC path.
