@@ -44,6 +44,7 @@ XTB7 tb7 bn7 bp7 vdd 0 tap_bias
 * Values kept across runs are strings, because each run opens a new plot
 set worst_margin = 1000
 set worst_vctrl = 0
+set no_crossing = 0
 foreach frac 0 0.25 0.5 0.75 1
   * Inject a voltage, then a current
   alterparam frac=$frac
@@ -70,6 +71,10 @@ foreach frac 0 0.25 0.5 0.75 1
   meas ac margin_here find margin when loop_db=0 cross=1
   let vctrl_here = vclow + $frac * (vchigh - vclow)
   print vctrl_here unity_hz margin_here
+  if margin_here < -999
+    echo "no unity-gain crossing at vctrl $&vctrl_here"
+    set no_crossing = 1
+  end
 
   * Keep the worst margin
   if margin_here < $worst_margin
@@ -77,9 +82,12 @@ foreach frac 0 0.25 0.5 0.75 1
     set worst_vctrl = "$&vctrl_here"
   end
 end
-let phase_margin_deg = $worst_margin
-let worst_vctrl = $worst_vctrl
-print worst_vctrl phase_margin_deg
+* Print no margin when a point of the window has no loop to judge
+if $no_crossing = 0
+  let phase_margin_deg = $worst_margin
+  let worst_vctrl = $worst_vctrl
+  print worst_vctrl phase_margin_deg
+end
 rusage
 .endc
 .end

@@ -30,7 +30,7 @@ Review of the plan
        ref path, and both splitters carry the same load.
      - ``phase_error`` at every corner, ``function`` (the events cover the
        wrap bins 60 to 63 and 0)
-     - Met at typ and fast_hot: static phase error 1.4 ps and 2.1 ps. Open at slow_cold, where the line cannot reach T. The function run at typ gives a code error of 0.98 LSB.
+     - Met at typ: static phase error 1.4 ps, and the function run converts an event in the wrap bins (code 62) with a code error of 0.50 LSB. Open at slow_cold, where the line cannot reach T. See the README for fast_hot.
    * - R2
      - Arming one cycle after the first edge left a pairing window of one
        period. At fast_hot from vctrl at vss the line paired edge r+1 with ref
@@ -101,7 +101,7 @@ Review of the plan
      - minor
      - The bias wait is 8 cycles.
      - ``startup``, ``relock``
-     - Met: bias settles in 2.8, 3.9 and 1.9 ns at typ, slow_cold and fast_hot.
+     - Open: with vctrl swept over the whole window (W6), start-up near the top of the window takes about 13 ns at every corner. Near each lock point it stays under 5 ns.
    * - R11
      - At g = 0.05, relock from 45 ps takes 30 cycles after an 8-cycle
        wake-up.
@@ -134,7 +134,7 @@ Review of the plan
      - minor
      - The bias is sent as a current to a diode in each group of 8 taps.
      - ``startup`` with all loads
-     - Met: start-up within 3.9 ns at every corner with the eight tap-bias diodes as load.
+     - Open: with vctrl swept over the whole window (W6), start-up near the top of the window takes about 13 ns at every corner, with the eight tap-bias diodes as load.
 
 Second review
 -------------
@@ -179,7 +179,7 @@ Second review
      - serious
      - The function testbench compares lock with the measured phase error.
      - ``function`` (own row ``lock_flag``)
-     - Open: at typ lock rose 28 cycles after the phase error settled within 10 ps, short of the 32 that four windows need, so the near window is wider than 10 ps.
+     - Open: at typ lock rose 28 cycles after the phase error settled within 10 ps, so the near window is wider than 10 ps (W5). The function record is now too short for four windows, so the near window must be judged in cold_lock and the counting in the logic's testbench.
    * - S5
      - The static phase error was a signed mean held to an upper limit only,
        so a line 12 ps short passed.
@@ -242,9 +242,9 @@ its cell scaled. No requirement was eased.
        load the cells with ladder-driver input copies and run their cases one
        after the other. The power-down testbenches run without the logic.
      - CPU time of each testbench in the README, wall time of the whole CI
-     - Open. No run is over its 30-minute time-out and the function run is
-       near 20 minutes, but the whole CI is still over 240 CPU minutes
-       (README).
+     - Open. The function run takes 14 CPU minutes at typ and 17 at
+       fast_hot, but cold_lock still takes about 23 and relock about 23, and
+       the whole CI is over 240 CPU minutes (README).
    * - W4
      - Twelve events 21.4 bins apart fell near three codes only, never in the
        wrap bins.
@@ -253,7 +253,9 @@ its cell scaled. No requirement was eased.
        60 to 63 or 0, each code printed. The testbench fails when no code
        falls in the wrap bins.
      - ``function`` at every corner
-     - See the README's function rows.
+     - Met at typ: codes 60 and 29 for events 32 bins apart, 0.50 LSB
+       (function at typ, schematic). The first event is now placed for code
+       62 at typ and fast_hot.
    * - W5
      - The lock flag rose 28 cycles after the error settled within 10 ps, so
        the near window is wider than 10 ps and tracks neither the line nor
@@ -297,7 +299,8 @@ its cell scaled. No requirement was eased.
      - The loop starts at its lock point, and the run fails when the error
        over the last 8 cycles before power-down exceeds 10 ps.
      - ``relock``
-     - Done. See the README's relock row.
+     - Done. Met at fast_hot: 13.8 cycles, with 4.3 ps and 2.6 ps of error
+       over the last 8 cycles before power-down (relock, schematic).
    * - W10
      - The README said the vctrl reset stops at an NMOS threshold, while the
        pump pulls vctrl to vss, and lock/ duplicated the locked limits.

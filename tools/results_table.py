@@ -50,7 +50,7 @@ def cpu_minutes(folder):
 def results(run, rows, pending, netlist):
     for name, row in rows.items():
         bench, figure_name = row["figure"].split(".", 1)
-        corners = row.get("corners", CORNERS)
+        corners = row.get("corners", ["typ"] if row.get("samples") else CORNERS)
         cells = []
         for corner in CORNERS:
             if corner not in corners:
@@ -61,7 +61,7 @@ def results(run, rows, pending, netlist):
                 folders = sorted((run / "spec" / bench).glob(f"{corner}_sample_*"))
             values = [value for folder in folders if (value := figure(folder, figure_name)) is not None]
             if not values or len(values) < len(folders):
-                cells.append("no value")
+                cells.append(f"no value in {len(folders) - len(values)} of {len(folders)} seeds" if row.get("samples") and folders else "no value")
             elif row.get("samples"):
                 cells.append(f"{min(values):.4g} to {max(values):.4g} ({len(values)} seeds)")
             else:

@@ -32,13 +32,42 @@ make test
 
 Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, lock_flag, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Unit | typ | slow_cold | fast_hot | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| function_typ | ≤ 1 | LSB | 0.5 | not run | not run | schematic | met |
+| function | ≤ 1 | LSB | 0.5 | no value | 1 | schematic | pending |
+| power | ≤ 18 | mW | 22.9 | not run | not run | schematic | pending |
+| cold_lock | ≤ 200 | cycles | 74.96 | no value | 79.87 | schematic | pending |
+| loop_gain | ≥ 0.05 and ≤ 0.2 | per cycle | 0.1481 | no value | 0.1152 | schematic | pending |
+| relock | ≤ 32 | cycles | not run | not run | 13.77 | schematic | met |
+| static_phase_error | ≤ 3 | ps | 1.421 | no value | 2.203 | schematic | pending |
+| bias_stability | ≥ 45 | deg | -1000 | -1000 | -1000 | schematic | pending |
+| bias_startup | ≤ 5 | ns | 12.87 | 12.97 | 12.99 | schematic | pending |
+| trim_step_min | ≥ 0.6 | ps | 0.6679 | no value | 0.621 | schematic | pending |
+| trim_step_max | ≤ 1 | ps | 0.8588 | no value | 0.6725 | schematic | pending |
+| trim_range | ≥ 18 | ps | 23.84 | no value | 19.94 | schematic | pending |
+| dnl_after_trim | ≤ 0.5 | LSB | no value | not run | not run | schematic | pending |
+| dnl_before_trim | printed | LSB | no value | not run | not run | schematic | stretch |
+| precision | ≤ 5 | ps | no value | not run | not run | schematic | pending |
+| inl_after_trim | ≤ 0.6 | LSB | no value | not run | not run | schematic | stretch |
+| model_agreement | ≤ 1 | ps | no value | no value | no value | schematic | pending |
+| powerdown_current | ≤ 20 | uA | not run | not run | 5.672 | schematic | stretch |
+| logic_bench | ≤ 0 | count | no value | not run | not run | schematic | pending |
+| logic_reset | ≤ 0 | count | no value | not run | not run | schematic | pending |
+| logic_slack | ≥ 0 | ns | no value | not run | not run | schematic | pending |
+| logic_route | ≤ 0 | count | no value | not run | not run | schematic | pending |
+| line_range_low | ≤ 0.9 | T | 0.8607 | 2.376 | 0.5736 | schematic | pending |
+| line_range_high | ≥ 1.3 | T | 9.903 | 31.15 | 4.282 | schematic | met |
+| lock_flag | ≤ 0 | count | no value | no value | no value | schematic | pending |
+| powerdown_current_low | ≤ 20 | uA | not run | not run | 5.476 | schematic | stretch |
+| static_phase_error_mismatch | ≤ 3 | ps | no value in 3 of 5 seeds | not run | not run | schematic | pending |
+| tap_error | ≤ 3 | ps | no value | not run | not run | extracted | pending |
 
 The first cut does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). The macro draws more than 18 mW at typ, mostly in its tap buffers. The replica bias loses its loop gain at both ends of the vctrl window and starts slowly near the top of it. The drawn line and ladder carry far more wiring than the schematic estimated, and the extracted block does not lock.
 
 ### Power by block at typ
 
-The whole circuit drew 22.9 mW at trim code 16 and 24.4 mW at code 31, over whole clock periods with two events converted (function testbench at typ, schematic, in the run that fixed the event placement). The blocks, each from its own testbench at typ on the schematic, add up to the whole within 10%:
+The whole circuit drew 22.9 mW at trim code 16 and 24.5 mW at code 31, over whole clock periods with two events converted (function testbench at typ, schematic, in the whole sign-off of CI). The blocks, each from its own testbench at typ on the schematic, add up to the whole within 10%:
 
 | Block | Power | Run |
 |---|---|---|
@@ -54,7 +83,20 @@ The whole circuit drew 22.9 mW at trim code 16 and 24.4 mW at code 31, over whol
 
 Each testbench runs ngspice on one thread. The table gives the elapsed time that ngspice reports for each run of the whole sign-off, in minutes, which is its CPU time when the run has a core of its own. CI runs every testbench side by side on the machine's cores, so a run there takes longer than it would alone.
 
-RUN_TABLE
+| Bench | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| siadel bias_stability | 0.5 | 0.5 | 0.4 |
+| siadel cold_lock | 25.2 | 23.2 | 26.2 |
+| siadel function | 17.9 | 15.2 | 19.4 |
+| siadel line_range | 3.8 | 3.7 | 3.5 |
+| siadel phase_error | 7.5, 31.1 for 5 seeds | 8.9 | 8.3 |
+| siadel powerdown | not run | not run | 9.6 |
+| siadel powerdown_low | not run | not run | 8.1 |
+| siadel relock | not run | not run | 26.6 |
+| siadel startup | 5.1 | 5.0 | 4.3 |
+| siadel trim | 5.1 | 5.9 | 5.0 |
+
+The whole CI run on a clean clone with an empty HOME took 41 minutes of wall time on 8 cores and 265 minutes of CPU time (user time of `.ci/run`), over the 240-minute aim, so the records must be cut further. The longest runs are cold_lock (two 60 to 70 ns records a corner), relock (two loops through a 20 µs power-down), the function testbench (two events, 8 ns of the whole circuit) and the five mismatch seeds of phase_error. The drawn line and ladder's own sign-off (`signoff run signoff/line_ladder.toml`) took about 4 minutes, most of it the extracted tap testbench, which stops early when the line cannot reach T.
 
 ## Ports
 

@@ -80,8 +80,12 @@ In the first shortened function run, started from enable at 0.3 ns, the codes of
 
 ## Static phase error under mismatch
 
-Over five fixed seeds at typ the static phase error reached 4.3 ps against 3 ps in one seed, and two seeds failed to be measured because the line output crossed zero while the bias started, before the gate opened (phase_error with five samples, schematic). The measurement now pairs edges only from the time the gate opens. The offset itself comes from the pump's MIM charge matching and its mirrors, and waits for the pump rework.
+Over five fixed seeds at typ the static phase error reached 4.3 ps against 3 ps in one seed, and two seeds failed to be measured because the line output crossed zero while the bias started, before the gate opened (phase_error with five samples, schematic). The measurement now pairs edges only from the time the gate opens. In the whole sign-off the five seeds then gave 4.8 ps and 1.0 ps, and in the other three the line ended 36.5 ps and 18 ps off, and in one the error was still growing past 50 ps at the end of the 40 ns record (phase_error with five samples, schematic). Offsets this large point at the pump's mirrors and at the devices of the fb and ref paths, which no run has yet separated. They wait for the pump rework.
 
 ## Crossed corners
 
 Each block's shortest testbench was run once at the crossings that the specification's ranges allow, outside CI, on a scratch configuration with six more corners: ss at 1.32 V and −40 °C, ss at 1.08 V and 85 °C, ff at 1.32 V and −40 °C, ff at 1.08 V and 85 °C, ss with bcs passives at 1.08 V and −40 °C, and ff with wcs passives at 1.32 V and 85 °C (line_range, bias_stability, startup and trim, schematic). Most results follow the three locked corners: the line misses line_range_low at both slow 1.08 V crossings (1.77 T and 2.28 T), and bias_stability and startup miss in the upper part of the vctrl window everywhere. One failure is new. At both −40 °C crossings where the line locks (ss and ff at 1.32 V) the trim testbench finds its lock point but then has no operating point once trim switches are on, for every code set at ss and for codes 14 to 31 at ff. The likely cause, not yet analysed, is the trim units' middle nodes, which are held only by MIMs and off devices. The same failure may lie behind the missing operating point of the trim testbench at slow_cold. At ff, 1.08 V and 85 °C the trim holds (0.669 to 0.812 ps, 22.9 ps) and the line reaches 0.85 T at 0.35 V. The case stays listed in `signoff/pending` until the trim units have a defined DC path.
+
+## Near window from a quarter stage, first attempt
+
+Each converter was given a second delay cell, a ladder driver on each cell and a graded segment between the two driven nodes, so that the first interpolated node trails the converter output by a quarter stage, and two NAND arbiters in the PFD decided fb against the late ref and ref against the late fb, with a flop capturing the result each cycle (a branch of the circuit, schematic). In cold_lock the window came out 9.1 and 9.6 ps at typ but 13.9 and 12.7 ps at fast_hot, so the start from vss missed 13 ps, and at fast_hot the loop settled 5.9 ps off zero, which pulled the loop-gain fit down to 0.043. With a single segment the first driven node was slowed and the second speeded up, so they ended only 12.7 ps apart, and even with a return segment the two outputs differ by 12.5 ps because the interpolated node's slower edge adds delay in its buffer. The longer converter also made ref arrive 155 ps later, so the stall detector saw the stage-4 tap still high at lock and reset the loop, and a delay of four inverters in its path over-corrected. The change adds about 0.73 mW at typ. It was not kept. A driven node ahead of the first one, so that both ends of the segment are balanced, and a stall detector timed from the same converter are needed first.
