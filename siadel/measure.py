@@ -156,25 +156,6 @@ def wrap_covered(codes, wrap_bins=(60, 61, 62, 63, 0)):
     return len(hits)
 
 
-def lock_faults(edge_times, errors, lock_time, lock_level, tolerance=10e-12, windows=4, window=8, period=PERIOD):
-    """Count of lock flag faults: rising without four good windows before it, or staying low after five."""
-    needed = windows * window
-    faults = 0
-    rises = crossings(lock_time, lock_level, 0.5 * np.max(lock_level))
-    for rise in rises:
-        before = (edge_times < rise) & (edge_times > rise - needed * period)
-        if np.count_nonzero(before) < needed - 2 or np.any(np.abs(errors[before]) > tolerance):
-            faults += 1
-    good = np.abs(errors) <= tolerance
-    run = 0
-    for index, ok in enumerate(good):
-        run = run + 1 if ok else 0
-        if run == needed + window + 2:
-            level = np.interp(edge_times[index], lock_time, lock_level)
-            return faults + int(len(rises) == 0 or level < 0.5 * np.max(lock_level))
-    raise MeasureError(f"the error never stays within {tolerance * 1e12:.3g} ps for {needed + window + 2} cycles, so the lock flag cannot be judged")
-
-
 def report(**figures):
     """Print figures as name = number for the sign-off parser."""
     for name, value in figures.items():

@@ -96,17 +96,6 @@ def test_code_errors_missing_codes_fail():
         measure.code_errors([1e-9, 2e-9], [0.0], [3])
 
 
-def test_lock_faults():
-    edges = T * np.arange(120)
-    errors = np.where(np.arange(120) < 30, 50e-12, 1e-12)
-    lock_time = np.linspace(0, edges[-1], 5000)
-    good_rise = edges[30 + 36]
-    early_rise = edges[40]
-    assert measure.lock_faults(edges, errors, lock_time, np.where(lock_time > good_rise, 1.2, 0.0)) == 0
-    assert measure.lock_faults(edges, errors, lock_time, np.where(lock_time > early_rise, 1.2, 0.0)) == 1
-    assert measure.lock_faults(edges, errors, lock_time, np.zeros_like(lock_time)) == 1
-
-
 def test_load_missing_and_garbled(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text("time v(a)\n0 1\n1e-9 2\n")

@@ -63,6 +63,8 @@ Every figure in the table comes from the whole sign-off of CI (`make test`) on a
 | static_phase_error_mismatch | ≤ 3 | ps | no value in 3 of 5 seeds | not run | not run | schematic | pending |
 | tap_error | ≤ 3 | ps | no value | not run | not run | extracted | pending |
 
+The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ they gave codes 62 and 31 (0.50 LSB), at fast_hot codes 60 and 30 (1.00 LSB, where the bins are least even), and at slow_cold the line does not settle. Linearity over all codes is left to the model.
+
 The first cut does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). The macro draws more than 18 mW at typ, mostly in its tap buffers. The replica bias loses its loop gain at both ends of the vctrl window and starts slowly near the top of it. The drawn line and ladder carry far more wiring than the schematic estimated, and the extracted block does not lock.
 
 ### Power by block at typ
