@@ -41,7 +41,7 @@ Every figure in the table comes from the whole sign-off of CI (`make test`) on a
 | loop_gain | ≥ 0.05 and ≤ 0.2 | per cycle | 0.1481 | no value | 0.1152 | schematic | pending |
 | relock | ≤ 32 | cycles | not run | not run | 13.77 | schematic | met |
 | static_phase_error | ≤ 3 | ps | 1.421 | no value | 2.203 | schematic | pending |
-| bias_stability | ≥ 45 | deg | -1000 | -1000 | -1000 | schematic | pending |
+| bias_stability | ≥ 45 | deg | no value | no value | no value | schematic | pending |
 | bias_startup | ≤ 5 | ns | 12.87 | 12.97 | 12.99 | schematic | pending |
 | trim_step_min | ≥ 0.6 | ps | 0.6679 | no value | 0.621 | schematic | pending |
 | trim_step_max | ≤ 1 | ps | 0.8588 | no value | 0.6725 | schematic | pending |
@@ -58,7 +58,7 @@ Every figure in the table comes from the whole sign-off of CI (`make test`) on a
 | logic_route | ≤ 0 | count | no value | not run | not run | schematic | pending |
 | line_range_low | ≤ 0.9 | T | 0.8607 | 2.376 | 0.5736 | schematic | pending |
 | line_range_high | ≥ 1.3 | T | 9.903 | 31.15 | 4.282 | schematic | met |
-| lock_flag | ≤ 0 | count | no value | no value | no value | schematic | pending |
+| lock_flag | ≥ 7 and ≤ 13 | ps | no value | no value | no value | schematic | pending |
 | powerdown_current_low | ≤ 20 | uA | not run | not run | 5.476 | schematic | stretch |
 | static_phase_error_mismatch | ≤ 3 | ps | no value in 3 of 5 seeds | not run | not run | schematic | pending |
 | tap_error | ≤ 3 | ps | no value | not run | not run | extracted | pending |
@@ -87,18 +87,19 @@ Each testbench runs ngspice on one thread. The table gives the elapsed time that
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| siadel bias_stability | 0.5 | 0.5 | 0.4 |
-| siadel cold_lock | 25.2 | 23.2 | 26.2 |
-| siadel function | 17.9 | 15.2 | 19.4 |
-| siadel line_range | 3.8 | 3.7 | 3.5 |
-| siadel phase_error | 7.5, 31.1 for 5 seeds | 8.9 | 8.3 |
+| siadel bias_stability | 0.4 | 0.4 | 0.3 |
+| siadel cold_lock | 22.5 | 20.1 | 23.3 |
+| siadel function | 15.1 | 13.1 | 16.7 |
+| siadel line_range | 3.7 | 3.4 | 3.2 |
+| siadel phase_error | 7.2, 30.8 for 5 seeds | 6.4 | 7.4 |
 | siadel powerdown | not run | not run | 9.6 |
-| siadel powerdown_low | not run | not run | 8.1 |
-| siadel relock | not run | not run | 26.6 |
-| siadel startup | 5.1 | 5.0 | 4.3 |
-| siadel trim | 5.1 | 5.9 | 5.0 |
+| siadel powerdown_low | not run | not run | 7.9 |
+| siadel relock | not run | not run | 23.5 |
+| siadel startup | 4.7 | 4.8 | 4.4 |
+| siadel trim | 5.1 | 6.0 | 4.9 |
+| line_ladder ladder_taps | 2.7 | not run | not run |
 
-The whole CI run on a clean clone with an empty HOME took 41 minutes of wall time on 8 cores and 265 minutes of CPU time (user time of `.ci/run`), over the 240-minute aim, so the records must be cut further. The longest runs are cold_lock (two 60 to 70 ns records a corner), relock (two loops through a 20 µs power-down), the function testbench (two events, 8 ns of the whole circuit) and the five mismatch seeds of phase_error. The drawn line and ladder's own sign-off (`signoff run signoff/line_ladder.toml`) took about 4 minutes, most of it the extracted tap testbench, which stops early when the line cannot reach T.
+The whole CI run on a clean clone with an empty HOME took 40 minutes of wall time on 8 cores and 260 minutes of CPU time (user time of `.ci/run`), of which the ngspice runs above account for 248 minutes. That is over the 240-minute aim, so the records must be cut further. The longest runs are cold_lock (a 58 ns and a 70 ns record a corner), relock (two loops through a 20 µs power-down), the function testbench (two events, 8 ns of the whole circuit) and the five mismatch seeds of phase_error. The drawn line and ladder's own sign-off took under 4 minutes, most of it the extracted tap testbench, which stops early when the line cannot reach T.
 
 ## Ports
 
