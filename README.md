@@ -30,7 +30,7 @@ make test
 
 ## Results
 
-Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, lock_flag, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`.
+Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit 8bd2a2c, printed by `tools/results_table.py` from its run folders, unless the text names another run. The lock_flag row was redefined after that run, and had no figure before or after. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, lock_flag, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`.
 
 | Row | Limit | Unit | typ | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ Each testbench runs ngspice on one thread. The table gives the elapsed time that
 | siadel trim | 5.1 | 6.0 | 4.9 |
 | line_ladder ladder_taps | 2.7 | not run | not run |
 
-The whole CI run on a clean clone with an empty HOME took 40 minutes of wall time on 8 cores and 260 minutes of CPU time (user time of `.ci/run`), of which the ngspice runs above account for 248 minutes. That is over the 240-minute aim, so the records must be cut further. The longest runs are cold_lock (a 58 ns and a 70 ns record a corner), relock (two loops through a 20 µs power-down), the function testbench (two events, 8 ns of the whole circuit) and the five mismatch seeds of phase_error. The drawn line and ladder's own sign-off took under 4 minutes, most of it the extracted tap testbench, which stops early when the line cannot reach T.
+The whole CI run on a clean clone of that commit with an empty HOME took 40 minutes of wall time on 8 cores and 260 minutes of CPU time (user time of `.ci/run`), of which the ngspice runs above account for 248 minutes. The run of the next commit, which changed only the lock_flag row, an unused measurement and the README, took 43 minutes and 257 CPU minutes with the same verdicts. That is over the 240-minute aim, so the records must be cut further. The longest runs are cold_lock (a 58 ns and a 70 ns record a corner), relock (two loops through a 20 µs power-down), the function testbench (two events, 8 ns of the whole circuit) and the five mismatch seeds of phase_error. The drawn line and ladder's own sign-off took under 4 minutes, most of it the extracted tap testbench, which stops early when the line cannot reach T.
 
 ## Ports
 
