@@ -66,6 +66,14 @@ With separate scale factors for the loads, the input pair and the tail, the firs
 
 The tap buffer draws 197.5 µW at code 16 and 221.5 µW at code 31 at typ, and 249 µW at code 16 at fast_hot (trim testbench, schematic), against at most 100 µW. Smaller devices alone broke the trim: the restore of the trimmed node was too slow to reach vdd before the next edge, so the steps shrank with the code and turned negative. A stage that detects the trimmed node against a current set from the bias put the threshold too deep, with steps from 0.6 to 2.4 ps. In the trimmed stage the restore PMOS and the starved pull-down conduct together while x moves, so the stage draws more than its switched capacitance.
 
+## Tap buffer power, second attempts
+
+A non-overlap stage (the pull-down switch gated by a NOR of a delayed input and the output) removed the overlap of the restore and the pull-down in the waveforms, but the restore current stayed at 67 µA at code 16, so the crowbar current was small and the charge of the trimmed node is the cost. That node carries about 37 fF at code 16, of which only 17 fF are switched-on trim units. A stop of the discharge once the output fires saved nothing, because the output PMOS only trips with the node near 0.2 V. The best variant drew 182.7 µW at typ and 210 µW at fast_hot (trim testbench, schematic) and was not kept. A trip point within about 0.3 V of vdd, for example a capacitively coupled PMOS reset to bp each cycle, is the next thing to try.
+
+## Drawn line and ladder too heavily wired
+
+The first layout of the line and ladder is clean in DRC and matches its schematic, but its extraction puts 10.5 to 12.3 fF on each cell output against the 1.5 fF estimated, and 6 to 9 fF on the mirror nodes of the ladder drivers and converters against 0.3 fF. The extracted line is 1.96 T at vctrl 0.35 V at typ, so it cannot lock, and the drivers' bleeders cannot release their mirror nodes within a half period, so no tap switches (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`, extracted). Schematic runs with added load show the line tolerates only about 2 fF per output (0.71 T with none, 1.01 T with 3 fF, 1.31 T with 6 fF). The 19.5 µm stage pitch, set by the width of a ladder segment, and every pin taken to a channel track make the wires long. On the way, 0.19 µm via pads broke V1.c and M1.d in the first DRC run (0.21 µm pads fixed it), the dummy converter first sat far from its splitter and gave d0 5 to 7 fF more than s0 (it now mirrors the line side), and the three interpolated taps of a segment carried 1.65, 1.13 and 0.59 fF until the shorter straps were widened. Compact stages with local first-metal wiring and driver bleeders sized for real node capacitance are needed before the extracted block can replace the schematic.
+
 ## Pump offset across the vctrl window
 
 The pump alone, with vbn from the replica bias, ref and fb through 50 Ω and the pulse limiter off, was run with fb 6 ps early and 6 ps late and its charge integrated over four cycles (a scratch pump testbench, schematic). Its zero-charge point is +1.7 ps at the typ lock point (0.42 V) and −1.6 ps at the fast_hot lock point (0.69 V), but +47 ps at vctrl 0.2 V and −66 ps at vdd − 0.2 V at typ, and at slow_cold at 0.2 V its gain has the wrong sign. The source and the sink leave their compliance at the ends of the window, so the MIM charge matching holds only near the lock point. A current-steering draft, whose sources never turn off and whose dump node is held by NMOS and PMOS followers, came out at −14.8 ps at typ: the dump node sat 26 mV above the pump node because the source and sink differed by 7.9 µA and the followers could not absorb it, and its 2 µm steering switches dropped 0.5 V. It was not kept. Wider steering switches, a source and sink matched within about 1 µA and a follower offset under about 2 mV are needed before the loop runs are repeated.
