@@ -13,7 +13,7 @@ def main():
     time = wave["time"]
 
     # pair edges from the time the gate opened, since the line output can cross while the bias starts
-    runs = measure.crossings(time, wave["run"], 0.5 * wave["run"].max())
+    runs = measure.rises(time, wave["run"], 0.5 * wave["run"].max())
     if len(runs) == 0:
         raise measure.MeasureError("the gate never opened")
     after = time >= runs[-1]

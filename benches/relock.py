@@ -18,14 +18,14 @@ def main():
     time = wave["time"]
     level = 0.5 * wave["enable"].max()
     falls = measure.crossings(time, wave["enable"], level, "fall")
-    rises = measure.crossings(time, wave["enable"], level)
+    rises = measure.rises(time, wave["enable"], level)
     if len(falls) != 1 or len(rises) != 2:
         raise measure.MeasureError(f"enable should rise, fall and rise again, not {len(rises)} rises and {len(falls)} falls")
     off, on = falls[0], rises[1]
     cycles, droops, before = {}, {}, {}
     for case, words in CASES.items():
         print(f"relock: case {case}, {words}")
-        runs = measure.crossings(time, wave[f"{case}_run"], level)
+        runs = measure.rises(time, wave[f"{case}_run"], level)
 
         # the loop must be locked before it powers down, or the figure measures acquisition
         if len(runs) == 0 or runs[0] > off:

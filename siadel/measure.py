@@ -53,6 +53,17 @@ def crossings(time, value, level=0.0, edge="rise"):
     return time[index] + (level - left) / (right - left) * (time[index + 1] - time[index])
 
 
+def rises(time, value, level):
+    """Times at which value rises through level, and the record's start if value starts above it.
+
+    A testbench that starts in the running state has run and enable high from its first point.
+    """
+    times = crossings(time, value, level)
+    if value[0] > level:
+        times = np.concatenate(([time[0]], times))
+    return times
+
+
 def line_errors(time, line_in, line_out, period=PERIOD):
     """Line delay minus one period for each edge, pairing the nth input edge with the nth output edge.
 

@@ -138,3 +138,16 @@ def test_locked_before():
         measure.locked_before(np.concatenate((settled, [12e-12])))
     with pytest.raises(measure.MeasureError):
         measure.locked_before(settled[:5])
+
+
+def test_rises_from_start_and_after_restart():
+    time = np.linspace(0.0, 10e-9, 1001)
+    restarted = np.where((time > 3e-9) & (time < 6e-9), 0.0, 1.2)
+    opened = measure.rises(time, restarted, 0.6)
+    assert len(opened) == 2
+    assert opened[0] == 0.0
+    assert abs(opened[1] - 6e-9) < 0.02e-9
+    woken = np.where(time < 4e-9, 0.0, 1.2)
+    opened = measure.rises(time, woken, 0.6)
+    assert len(opened) == 1 and abs(opened[0] - 4e-9) < 0.02e-9
+    assert len(measure.rises(time, np.zeros_like(time), 0.6)) == 0

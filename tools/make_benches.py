@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the generated testbench files: the loop fixture, the whole-circuit and the power-down testbenches."""
+"""Write the generated testbench files: the loop fixture, the whole-circuit, phase-error, relock, power-down and trim testbenches."""
 
 import pathlib
 
@@ -27,6 +27,216 @@ WHOLE_VCTRL = {"typ": 0.4187, "slow_cold": 0.2, "fast_hot": 0.69}
 
 # vctrl window in which the pump and the replica bias must work, as expressions of the supply
 VCTRL_WINDOW = ("0.2", "vdd - 0.2")
+
+# Static phase error record: about 40 cycles, enough for a mismatch offset of 40 ps to settle at a
+# loop gain of 0.1 and leave 16 cycles to average
+PHASE_ERROR_RECORD = "28n"
+
+# Relock: cycles that the loops run from their lock point before enable falls
+RELOCK_CYCLES = 22
+
+# Power-down testbenches: cycles run from the lock point before enable falls, and the window after
+# enable falls in which the current is averaged
+POWERDOWN_CYCLES = 3
+POWERDOWN_WINDOW = ("0.3u", "0.4u")
+
+# Pieces of the trim testbenches
+TRIM_SOURCE = r"""* Ladder driver into two rppd units and the rest of a ladder node, which
+* gives the tap node a 60 to 80 ps (20-80%) edge
+.subckt ladder_source ck tap vdd vss
+XM1 ckb ck vss vss sg13_lv_nmos w=1u l=0.13u
+XM2 ckb ck vdd vdd sg13_lv_pmos w=2u l=0.13u
+XM3 drv ckb vss vss sg13_lv_nmos w=1.5u l=0.13u
+XM4 drv ckb vdd vdd sg13_lv_pmos w=3u l=0.13u
+XR1 drv mid vss rppd w=0.5u l=3.6u
+XR2 mid tap vss rppd w=0.5u l=3.6u
+XCW1 tap vss cparasitic c=8f
+.ends ladder_source
+
+"""
+
+TRIM_LINE_CLOCK = r"""* Line clock, 1.5625 GHz through 50 ohm
+Vclk clks 0 pulse(0 {vdd} 100p 30p 30p 290p 640p)
+Rclk clks clk 50
+Xline clk run vbn vbp ck ref fb
++ o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n
++ o9p o9n o10p o10n o11p o11n o12p o12n o13p o13n o14p o14n o15p o15n o16p o16n
++ vdd 0 delay_line
+
+"""
+
+TRIM_TAP_CLOCK = r"""* Tap clock, same timing as the line clock
+Vtck tcks 0 pulse(0 {vdd} 100p 30p 30p 290p 640p)
+Rtck tcks tck 50
+
+"""
+
+TRIM_BUFFER = r"""* One buffer on its group's tap bias, loaded by a register. Its trim word
+* counts up from 0 to 31, one code every two periods, so that every step is
+* taken on the same devices, also under mismatch. The code changes 420 ps
+* after a rising clock edge, after the output has fired.
+.param period=640p warm=2 hold={2*period} tcode={520p + warm*period} tedge=30p
+Xtb tb0 bn bp vdd 0 tap_bias
+Xsrc tck tap vdd 0 ladder_source
+Vsup vdd vbuf 0
+Xbuf tap q b0 b1 b2 b3 b4 bn bp vbuf 0 tap_buffer
+Xreg q 0 r vdd 0 capture_register
+
+* Count the trim word up, bit k toggling every 2^k codes
+Vb0 b0 0 pulse(0 {vdd} {tcode + hold} {tedge} {tedge} {hold - tedge} {2*hold})
+Vb1 b1 0 pulse(0 {vdd} {tcode + 2*hold} {tedge} {tedge} {2*hold - tedge} {4*hold})
+Vb2 b2 0 pulse(0 {vdd} {tcode + 4*hold} {tedge} {tedge} {4*hold - tedge} {8*hold})
+Vb3 b3 0 pulse(0 {vdd} {tcode + 8*hold} {tedge} {tedge} {8*hold - tedge} {16*hold})
+Vb4 b4 0 pulse(0 {vdd} {tcode + 16*hold} {tedge} {tedge} {16*hold - tedge} {32*hold})
+
+"""
+
+TRIM_SEARCH = r"""* Find vctrl where fb edge 1 meets ref edge 2, so the 16 cells span T.
+* The bracket [lo, hi] narrows by regula falsi once both ends have a
+* measured lateness, by halving before that; a line too slow to give fb
+* counts as late. A lateness of 1 s marks an end that has none.
+let lo = 0.2
+let hi = 0.95
+let llo = 1
+let lhi = 1
+let hiset = 0
+let nvalid = 0
+let va = 0
+let la = 0
+let vb = 0
+let lb = 0
+let n = 0
+while n < 5
+  let vnow = (lo + hi)/2
+  if llo < 0.5
+    if lhi < 0.5
+      let vnow = lo - llo*(hi - lo)/(lhi - llo)
+    end
+  end
+  alter vctl dc = vnow
+  tran 2p 1.5n
+  let half = vddv/2
+  let lock_fb = 0
+  let lock_ref = 0
+  meas tran lock_fb when v(fb)=half rise=1
+  meas tran lock_ref when v(ref)=half rise=2
+  let lnow = lock_fb - lock_ref
+  if lock_fb = 0
+    let lnow = 1
+  else
+    let vb = va
+    let lb = la
+    let va = vnow
+    let la = lnow
+    let nvalid = nvalid + 1
+  end
+  if lnow > 0
+    let hi = vnow
+    let lhi = lnow
+    let hiset = 1
+  else
+    let lo = vnow
+    let llo = lnow
+  end
+  echo lock try $&n vctrl $&vnow fb_late_s $&lnow
+  destroy all
+  let n = n + 1
+end
+
+* Take the secant through the last two measured tries, kept inside the
+* bracket. Without a try on each side the line did not lock, and the trim
+* is measured at the nearest vctrl that was simulated (lock_found = 0).
+let lock_found = 0
+let vctrl_v = hi
+if hiset > 0.5
+  if llo < 0.5
+    let lock_found = 1
+    let vctrl_v = (lo + hi)/2
+    if nvalid > 1.5
+      let vctrl_v = va - la*(va - vb)/(la - lb)
+    end
+    if vctrl_v < lo
+      let vctrl_v = lo
+    end
+    if vctrl_v > hi
+      let vctrl_v = hi
+    end
+  end
+else
+  let vctrl_v = lo
+end
+
+
+"""
+
+TRIM_SWEEP = r"""tran 1p 43n 0 10p
+let half = vddv/2
+
+* Time each code in the second period that it holds. Period n of the tap
+* starts at rise n + 1, and code c first holds in full from period 2c + 3.
+let delay = vector(32)
+let c = 0
+while c < 32
+  let n = 2*c + 5
+  meas tran tin when v(tap)=half rise=$&n
+  meas tran tout when v(q)=half rise=$&n
+  let delay[c] = tout - tin
+  let c = c + 1
+end
+let step = vector(31)
+let c = 0
+while c < 31
+  let step[c] = delay[c+1] - delay[c]
+  let c = c + 1
+end
+
+* Take the power of the buffer over the first full period of codes 16 and 31
+meas tran tp16a when v(tap)=half rise=36
+meas tran tp16b when v(tap)=half rise=37
+meas tran isup16 avg i(vsup) from=tp16a to=tp16b
+meas tran tp31a when v(tap)=half rise=66
+meas tran tp31b when v(tap)=half rise=67
+meas tran isup31 avg i(vsup) from=tp31a to=tp31b
+let power_uw = isup16*vddv*1e6
+let power_code31_uw = isup31*vddv*1e6
+
+* Take the edge of the tap node
+meas tran tap20 when v(tap)='vddv*0.2' rise=5
+meas tran tap80 when v(tap)='vddv*0.8' rise=5
+
+let step_min_ps = vecmin(step)*1e12
+let step_max_ps = vecmax(step)*1e12
+let range_ps = (delay[31] - delay[0])*1e12
+let delay_code0_ps = delay[0]*1e12
+let delay_code31_ps = delay[31]*1e12
+let tap_edge_ps = (tap80 - tap20)*1e12
+print lock_found vctrl_v delay_code0_ps delay_code31_ps tap_edge_ps
+print power_uw power_code31_uw
+
+* Print the figures only from a locked line with every step measured
+if lock_found > 0.5
+  if vecmin(delay) > 0
+    print step_min_ps step_max_ps range_ps
+  else
+    echo "trim: a code was not timed, so no trim figure is printed"
+  end
+else
+  echo "trim: the line does not lock at this corner, so no trim figure is printed"
+end
+
+* Log every step
+let step_ps = step*1e12
+let c = 0
+while c < 31
+  let s = step_ps[c]
+  echo step from code $&c $&s ps
+  let c = c + 1
+end
+rusage
+.endc
+
+.end
+"""
 
 
 def loop_fixture():
@@ -152,6 +362,113 @@ def function_deck():
     pathlib.Path("benches/function.sp").write_text("\n".join(text))
 
 
+def phase_error_deck():
+    """Static phase error: the loop fixture started running at its lock point."""
+    text = [
+        "Static phase error at lock",
+        "* Generated by tools/make_benches.py; edit that script, not this file.",
+        ".include $ROOT/circuits/siadel.spice",
+        ".include $ROOT/benches/loop_fixture.spice",
+        ".param period=640p edge=37.5p",
+        "Vdd vdd 0 {vdd}",
+        "",
+        "* clock through 50 ohm, 30 ps 10-90 edges",
+        "Vclk clks 0 pulse(0 {vdd} 0.1n {edge} {edge} {period/2-edge} {period})",
+        "Rclk clks clk 50",
+        "Ven en 0 {vdd}",
+        "",
+        "* start running at the lock point, so that no time goes to wake-up",
+        "Xdut clk en div near vdd 0 loop_fixture",
+        ".include $ROOT/benches/lock_point.spice",
+        ".ic v(xdut.xcore.vctrl)={vlock}",
+        *running_ic("xdut.xcore"),
+        "",
+        f".tran 5p {PHASE_ERROR_RECORD}",
+        ".save v(xdut.xcore.xline.s0p) v(xdut.xcore.xline.s0n) v(xdut.xcore.o16p) v(xdut.xcore.o16n) v(xdut.xcore.vctrl)"
+        " v(xdut.xcore.run)",
+        ".control",
+        "run",
+        "let line_in = v(xdut.xcore.xline.s0p) - v(xdut.xcore.xline.s0n)",
+        "let line_out = v(xdut.xcore.o16p) - v(xdut.xcore.o16n)",
+        "let vctrl = v(xdut.xcore.vctrl)",
+        "let run = v(xdut.xcore.run)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata phase_error.txt line_in line_out vctrl run",
+        "rusage",
+        ".endc",
+        ".end",
+        "",
+    ]
+    pathlib.Path("benches/phase_error.sp").write_text("\n".join(text))
+
+
+def relock_deck():
+    """Relock after a 20 us power-down, two loops started running at their lock point."""
+    stop_a = RELOCK_CYCLES - 1
+    stop_b = RELOCK_CYCLES + 3
+    text = [
+        "Relock after a 20 us power-down with the clock stopped",
+        "* Generated by tools/make_benches.py; edit that script, not this file.",
+        ".include $ROOT/circuits/siadel.spice",
+        ".include $ROOT/benches/loop_fixture.spice",
+        ".param period=640p edge=37.5p",
+        f".param off={{0.1n + {RELOCK_CYCLES + 0.4}*period}} on={{off + 20u}}",
+        "Vdd vdd 0 {vdd}",
+        "",
+        "* a: clock stops high two cycles before enable falls",
+        f"Vrun_a clka_r 0 pulse(0 {{vdd}} 0.1n {{edge}} {{edge}} {{period/2-edge}} {{period}} {stop_a})",
+        f"Vpark_a clka_p clka_r pwl(0 0 {{0.1n + {stop_a}*period}} 0 {{0.1n + {stop_a}*period + edge}} {{vdd}}"
+        " {on} {vdd} {on + edge} 0)",
+        "Vwake_a clka_s clka_p pulse(0 {vdd} {on + period/2} {edge} {edge} {period/2-edge} {period} 60)",
+        "Rclka clka_s clka 50",
+        "",
+        "* b: clock stops low two cycles after enable falls",
+        f"Vrun_b clkb_r 0 pulse(0 {{vdd}} 0.1n {{edge}} {{edge}} {{period/2-edge}} {{period}} {stop_b})",
+        "Vwake_b clkb_s clkb_r pulse(0 {vdd} {on + period/2} {edge} {edge} {period/2-edge} {period} 60)",
+        "Rclkb clkb_s clkb 50",
+        "",
+        "* enable low for 20 us, back together with the clock",
+        "Ven en 0 pwl(0 {vdd} {off} {vdd} {off + edge} 0 {on} 0 {on + edge} {vdd})",
+        "Xa clka en diva neara vdd 0 loop_fixture",
+        "Xb clkb en divb nearb vdd 0 loop_fixture",
+        "",
+        "* start both loops running at the lock point, so that no time goes to the first wake-up",
+        ".include $ROOT/benches/lock_point.spice",
+        ".ic v(xa.xcore.vctrl)={vlock} v(xb.xcore.vctrl)={vlock}",
+        *running_ic("xa.xcore"),
+        *running_ic("xb.xcore"),
+        "",
+        "* the long hold needs a large maximum step, the active phases are held by truncation error",
+        ".tran 10p {on + 32n} 0 10n",
+        ".save v(xa.xcore.xline.s0p) v(xa.xcore.xline.s0n) v(xa.xcore.o16p) v(xa.xcore.o16n)",
+        "+ v(xb.xcore.xline.s0p) v(xb.xcore.xline.s0n) v(xb.xcore.o16p) v(xb.xcore.o16n)",
+        "+ v(xa.xcore.vctrl) v(xb.xcore.vctrl) v(xa.xcore.run) v(xb.xcore.run) v(en)",
+        ".control",
+        "run",
+    ]
+    for case in "ab":
+        text += [
+            f"let {case}_in = v(x{case}.xcore.xline.s0p) - v(x{case}.xcore.xline.s0n)",
+            f"let {case}_out = v(x{case}.xcore.o16p) - v(x{case}.xcore.o16n)",
+        ]
+    text += [
+        "let a_vctrl = v(xa.xcore.vctrl)",
+        "let b_vctrl = v(xb.xcore.vctrl)",
+        "let a_run = v(xa.xcore.run)",
+        "let b_run = v(xb.xcore.run)",
+        "let enable = v(en)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata relock.txt a_in a_out b_in b_out a_vctrl b_vctrl a_run b_run enable",
+        "rusage",
+        ".endc",
+        ".end",
+        "",
+    ]
+    pathlib.Path("benches/relock.sp").write_text("\n".join(text))
+
+
 def powerdown_deck(park):
     """Supply current of the whole macro with enable low and the clock parked at one level."""
     trims = [f"tr{bit}" for _ in range(TAPS) for bit in range(5)]
@@ -162,7 +479,7 @@ def powerdown_deck(park):
         f"Supply current with enable low and the clock parked {park}",
         "* Generated by tools/make_benches.py; edit that script, not this file.",
         ".include $ROOT/circuits/siadel.spice",
-        ".param period=640p edge=37.5p stop={1n + 12*period}",
+        f".param period=640p edge=37.5p cycles={POWERDOWN_CYCLES} stop={{1n + cycles*period}}",
         "Vdd vpwr 0 {vdd}",
         "Vev event 0 0",
         "Vtr0 tr0 0 0",
@@ -171,23 +488,31 @@ def powerdown_deck(park):
         "Vtr3 tr3 0 0",
         "Vtr4 tr4 0 {vdd}",
         "",
-        f"* clock runs for twelve cycles, then stops {park}",
-        "Vclk clk_s 0 pulse(0 {vdd} 0.1n {edge} {edge} {period/2-edge} {period} 12)",
-        f"Vpark clk_p clk_s pwl(0 0 {{0.1n + 12*period}} 0 {{0.1n + 12*period + edge}} {level})",
+        f"* clock runs for a few cycles, then stops {park}",
+        "Vclk clk_s 0 pulse(0 {vdd} 0.1n {edge} {edge} {period/2-edge} {period} {cycles})",
+        f"Vpark clk_p clk_s pwl(0 0 {{0.1n + cycles*period}} 0 {{0.1n + cycles*period + edge}} {level})",
         "Rclk clk_p clk 50",
         "",
-        "* enable falls one cycle after the last rising clock edge",
-        "Ven en 0 pwl(0 0 1n 0 {1n + edge} {vdd} {stop} {vdd} {stop + edge} 0)",
+        "* enable falls about one cycle after the last rising clock edge",
+        "Ven en 0 pwl(0 {vdd} {stop} {vdd} {stop + edge} 0)",
         "Xdut clk event en", *trim_lines,
         "+ " + " ".join(f"q{tap}" for tap in range(TAPS)) + " evb div near vpwr 0 siadel_analog",
-        ".include $ROOT/benches/lock_point.spice",
-        ".ic v(xdut.xcore.vctrl)={vlock}",
         "",
-        ".tran 10p 1.2u 0 1n",
+        "* start running at the corner's own lock point, as the function testbench does",
+        ".include $ROOT/benches/lock_point.spice",
+        ".ic v(xdut.xcore.vctrl)={vwhole}",
+        *running_ic("xdut.xcore"),
+        "",
+        "* The current still falls slowly as the held nodes leak, so the figure taken",
+        f"* {POWERDOWN_WINDOW[0][:-1]} us after enable falls is an upper bound of the settled current.",
+        f".tran 10p {{stop + {POWERDOWN_WINDOW[1]}}} 0 1n",
         ".save i(vdd)",
+        ".csparam stop={stop}",
         ".control",
         "run",
-        "meas tran current avg i(vdd) from=1.0u to=1.2u",
+        f"let from_s = stop + {POWERDOWN_WINDOW[0].replace('u', 'e-6')}",
+        f"let to_s = stop + {POWERDOWN_WINDOW[1].replace('u', 'e-6')}",
+        "meas tran current avg i(vdd) from=$&from_s to=$&to_s",
         "let current_ua = -current * 1e6",
         "print current_ua",
         "rusage",
@@ -198,9 +523,54 @@ def powerdown_deck(park):
     pathlib.Path(f"benches/{name}.sp").write_text("\n".join(text))
 
 
+def trim_deck(mismatch):
+    """The trim testbench: one tap buffer whose word counts through every code.
+
+    trim.sp finds the lock point of the line first. trim_mismatch.sp takes vctrl from the lock-point
+    table instead, because it runs once for every mismatch sample and only the buffer's own devices
+    matter to its steps.
+    """
+    name = "trim_mismatch" if mismatch else "trim"
+    title = ("Trim steps of one tap buffer under mismatch, at the lock point" if mismatch
+             else "Trim steps of the tap buffer at the locked line bias")
+    text = [title, "* Generated by tools/make_benches.py; edit that script, not this file.", ""]
+    if not mismatch:
+        text.append(".include $ROOT/circuits/delay_line.spice")
+    text += [
+        ".include $ROOT/circuits/replica_bias.spice",
+        ".include $ROOT/circuits/tap_buffer.spice",
+        ".include $ROOT/circuits/capture_register.spice",
+    ]
+    if mismatch:
+        text.append(".include $ROOT/benches/lock_point.spice")
+    text += ["", TRIM_SOURCE.rstrip("\n"), "", "* Supplies and bias", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}"]
+    if mismatch:
+        text += ["Vctl vctrl 0 {vlock}", ".csparam vlock={vlock}"]
+    else:
+        text += ["Vrun run 0 {vdd}", "Vctl vctrl 0 0.6"]
+    text += ["Xbias vctrl en vbn vbp tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vdd 0 replica_bias", ""]
+    if not mismatch:
+        text += [TRIM_LINE_CLOCK.rstrip("\n"), ""]
+    text += [TRIM_TAP_CLOCK.rstrip("\n"), "", TRIM_BUFFER.rstrip("\n"), ""]
+    text += [".control", "save i(vsup) v(tap) v(q)" if mismatch else "save i(vsup) v(fb) v(ref) v(tap) v(q)",
+             "", "let vddv = @vdd[dc]", ""]
+    if mismatch:
+        text += ["* Sweep the codes at the lock point", "let lock_found = 1", "let vctrl_v = vlock"]
+    else:
+        text += [TRIM_SEARCH.rstrip("\n"), "",
+                 "* Sweep the codes with the line stopped, since only its bias is needed",
+                 "reset", "alter vctl dc = vctrl_v", "alter vrun dc = 0"]
+    text += [TRIM_SWEEP.rstrip("\n"), ""]
+    pathlib.Path(f"benches/{name}.sp").write_text("\n".join(text))
+
+
 if __name__ == "__main__":
     lock_point()
     loop_fixture()
     function_deck()
+    phase_error_deck()
+    relock_deck()
     powerdown_deck("high")
     powerdown_deck("low")
+    trim_deck(False)
+    trim_deck(True)
