@@ -13,6 +13,9 @@ Ven en 0 pwl(0 0 1n 0 1.03n {vdd})
 Xdut clk en div near vdd 0 loop_fixture
 .ic v(xdut.xcore.vctrl)={start * vdd}
 
+* Loosen reltol for this long run. The lock cycles and the loop gain come out the
+* same as at 1e-4 at typ, in about half the CPU time.
+.options reltol=1e-3
 .save v(xdut.xcore.xline.s0p) v(xdut.xcore.xline.s0n) v(xdut.xcore.o16p) v(xdut.xcore.o16n)
 + v(xdut.xcore.vctrl) v(xdut.xcore.run) v(en)
 .control

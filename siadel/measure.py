@@ -35,9 +35,12 @@ def load(path, names):
         if key not in columns:
             raise MeasureError(f"{path}: no column {name}")
         wanted[name] = columns[key]
-    if np.any(np.diff(wanted["time"]) <= 0):
+    # ngspice can take steps shorter than the nine digits that wrdata prints, so drop repeated times
+    steps = np.diff(wanted["time"])
+    if np.any(steps < 0):
         raise MeasureError(f"{path}: time does not increase")
-    return wanted
+    keep = np.concatenate(([True], steps > 0))
+    return {name: column[keep] for name, column in wanted.items()}
 
 
 def crossings(time, value, level=0.0, edge="rise"):

@@ -108,6 +108,18 @@ def test_load_missing_and_garbled(tmp_path):
         measure.load(garbled, ["v(a)"])
     with pytest.raises(measure.MeasureError):
         measure.load(tmp_path / "absent.txt", ["v(a)"])
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text("time v(a)\n0 1\n2e-9 2\n1e-9 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load(backwards, ["v(a)"])
+
+
+def test_load_drops_repeated_times(tmp_path):
+    repeated = tmp_path / "repeated.txt"
+    repeated.write_text("time v(a)\n0 1\n1e-9 2\n1e-9 2\n2e-9 4\n")
+    wave = measure.load(repeated, ["v(a)"])
+    assert list(wave["time"]) == [0, 1e-9, 2e-9]
+    assert list(wave["v(a)"]) == [1, 2, 4]
 
 
 def test_average_of_a_ramp_and_a_window_outside():

@@ -440,6 +440,8 @@ def relock_deck():
         *running_ic("xb.xcore"),
         "",
         "* the long hold needs a large maximum step, the active phases are held by truncation error",
+        "* Loosen reltol for this long run, as cold_lock does, since the figures are whole cycles",
+        ".options reltol=1e-3",
         ".tran 10p {on + 32n} 0 10n",
         ".save v(xa.xcore.xline.s0p) v(xa.xcore.xline.s0n) v(xa.xcore.o16p) v(xa.xcore.o16n)",
         "+ v(xb.xcore.xline.s0p) v(xb.xcore.xline.s0n) v(xb.xcore.o16p) v(xb.xcore.o16n)",

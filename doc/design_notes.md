@@ -97,3 +97,15 @@ Each block's shortest testbench was run once at the crossings that the specifica
 ## Near window from a quarter stage, first attempt
 
 Each converter was given a second delay cell, a ladder driver on each cell and a graded segment between the two driven nodes, so that the first interpolated node trails the converter output by a quarter stage, and two NAND arbiters in the PFD decided fb against the late ref and ref against the late fb, with a flop capturing the result each cycle (a branch of the circuit, schematic). In cold_lock the window came out 9.1 and 9.6 ps at typ but 13.9 and 12.7 ps at fast_hot, so the start from vss missed 13 ps, and at fast_hot the loop settled 5.9 ps off zero, which pulled the loop-gain fit down to 0.043. With a single segment the first driven node was slowed and the second speeded up, so they ended only 12.7 ps apart, and even with a return segment the two outputs differ by 12.5 ps because the interpolated node's slower edge adds delay in its buffer. The longer converter also made ref arrive 155 ps later, so the stall detector saw the stage-4 tap still high at lock and reset the loop, and a delay of four inverters in its path over-corrected. The change adds about 0.73 mW at typ. It was not kept. A driven node ahead of the first one, so that both ends of the segment are balanced, and a stall detector timed from the same converter are needed first.
+
+## Converter spread under mismatch
+
+The three seeds of static_phase_error_mismatch that fail hold the loop 18 ps to over 50 ps off, with vctrl steady, so the loop is balanced at a large offset between the fb and ref paths. With the line open at the typ lock point, the fb converter took 246 to 280 ps from the last cell's crossing and the ref converter 241 to 291 ps over five seeds, and their difference spread by 15 ps rms, while the two splitters differed by 2 ps rms (a scratch skew testbench of the line, schematic). Eight copies of the converter's mirror stage on one differential source with the cell's swing, in two seeds, gave delays near 235 ps and a spread of 16 to 18 ps rms on the rising output edge and 6 to 12 ps on the falling edge (a scratch converter testbench, schematic). The rising edge is the slow one: the mirror diode lets its node fall only through its own shrinking current, so the pull-down keeps fighting the pull-up for about 100 ps, and the 0.3 µm diode's threshold then sets the crossing. A mirror twice as wide and long, 2 µm inputs and a bleeder gated by the input cut the spread to about 5 ps rms, still five times the 1 ps that the budget allows, and a self-biased complementary amplifier of minimum devices was as slow. The ladder drivers are the same circuit, so every tap carries a spread of this size too. A converter and driver whose delay is a small multiple of a stage delay, with a stage that never turns its mirror off, are needed before the static phase error and the tap errors can hold under mismatch.
+
+## Trim steps under mismatch
+
+The trim testbench now counts the trim word of one buffer from 0 to 31, one code every two periods, and times each code in its second period, so that every step is taken on the same devices. Without mismatch it gives 0.67 to 0.94 ps at typ, the steps falling steadily with the code, against 0.668 to 0.859 ps from the eight copies of the former testbench. Over five seeds one buffer's steps ran from 0.33 to 0.55 ps at the low end and up to 0.909 ps (trim_mismatch with five samples, schematic). The whole profile of steps moves with the seed rather than single steps, which points at the starved current of the buffer, set by a 0.5 µm by 0.13 µm diode in each group and a 12.5 µm starver, and not at the MIM units.
+
+## Replica kick holds vbn in the upper window
+
+The replica's start-up kick releases once vbn rises above about 0.42 V, but at typ the line needs a lower vbn from vctrl near 0.75 V upward (0.36 V at 0.8 V, 0.17 V at 1.0 V). The kick's 100 µA then overrides the amplifier, the loop has a DC gain of −40 dB, and in a transient at vctrl 0.8 V the kick toggles every 2.5 ns with vbn between 0.31 and 0.52 V (diagnostic replica decks, schematic). The 12.6 to 13 ns start-up figures near the top of the window are this oscillation. At the very top the half-cell copy carries nanoamperes (4 nA at 1.0 V at typ, 11 pA at 0.88 V at slow_cold), so rep cannot settle in 5 ns, and at the bottom a half cell cannot pull rep down to vctrl at 0.2 V at any corner. A floor current into rep made the loop linear but left it with two integrators and 1° to 15° of margin. Folding both input pairs into one output mirror and narrowing the PMOS pair from 8 µm to 2 µm raised the mid-window margin to at least 56.7° at every corner (bias_stability, schematic).
