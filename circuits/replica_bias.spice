@@ -17,20 +17,25 @@ XM6 pbias nref vss vss sg13_lv_nmos w=2u l=0.5u ; 1:1 copy for the PMOS tail
 XM7 pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ; PMOS tail reference diode
 XM8 pbias en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds the PMOS tail off in power-down
 
-* Amplify rep - vctrl into vbn with an NMOS pair, for vctrl above about 0.6 V
-XM9 ntail nref vss vss sg13_lv_nmos w=4u l=0.5u ; twice the reference, lower than the PMOS side for phase margin at fast_hot
-XM10 na rep ntail vss sg13_lv_nmos w=1u l=0.26u ; input pair, 0.26 um2 of gate on vctrl
-XM11 vbn vctrl ntail vss sg13_lv_nmos w=1u l=0.26u ; matches XM10
-XM12 na na ntop vdd sg13_lv_pmos w=1u l=0.26u ; mirror diode
-XM13 vbn na ntop vdd sg13_lv_pmos w=1u l=0.26u ; matches XM12
-XM48 ntop enb vdd vdd sg13_lv_pmos w=2u l=0.13u ; opens in power-down, else XM10 and XM11 pass current from the mirror into vbn
+* Compare rep with vctrl on an NMOS pair, for vctrl above about 0.6 V
+XM9 ntail nref vss vss sg13_lv_nmos w=4u l=0.5u ; twice the reference
+XM10 sc rep ntail vss sg13_lv_nmos w=1u l=0.26u ; input pair, matches XM11
+XM11 nb vctrl ntail vss sg13_lv_nmos w=1u l=0.26u ; 0.26 um2 of gate on vctrl
+XM12 nb nb vdd vdd sg13_lv_pmos w=1u l=0.26u ; folds the vctrl side down to sk
+XM13 sk nb vdd vdd sg13_lv_pmos w=1u l=0.26u ; matches XM12
 
-* Amplify rep - vctrl into vbn with a PMOS pair, for vctrl below about 0.7 V
-XM14 ptail pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ; four times the reference, sets the slew rate and loop bandwidth
-XM15 pa rep ptail vdd sg13_lv_pmos w=8u l=0.13u ; input pair, wide for gm at slow_cold where it works alone
-XM16 vbn vctrl ptail vdd sg13_lv_pmos w=8u l=0.13u ; matches XM15
-XM17 pa pa vss vss sg13_lv_nmos w=1u l=0.26u ; mirror diode
-XM18 vbn pa vss vss sg13_lv_nmos w=1u l=0.26u ; matches XM17
+* Compare rep with vctrl on a PMOS pair, for vctrl below about 0.7 V
+XM14 ptail pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ; four times the reference, sets the slew rate
+XM15 sk rep ptail vdd sg13_lv_pmos w=2u l=0.13u ; input pair, narrow to keep the rep node light for phase margin
+XM16 pb vctrl ptail vdd sg13_lv_pmos w=2u l=0.13u ; matches XM15, a quarter of the former gate area on vctrl
+XM17 pb pb vss vss sg13_lv_nmos w=1u l=0.26u ; folds the vctrl side up to sc
+XM18 sc pb vss vss sg13_lv_nmos w=1u l=0.26u ; matches XM17
+
+* Sum both pairs into vbn
+XM48 sc sc vdd vdd sg13_lv_pmos w=1u l=0.26u ; source side, rises with rep
+XM49 vbn sc vdd vdd sg13_lv_pmos w=1u l=0.26u ; 1:1
+XM50 sk sk vss vss sg13_lv_nmos w=1u l=0.26u ; sink side, rises as rep falls
+XM51 vbn sk vss vss sg13_lv_nmos w=1u l=0.26u ; 1:1
 
 * Copy one side of a delay cell at half scale
 XM19 rep vdd rtail vss sg13_lv_nmos w=0.4u l=0.13u ; half of the cell pair device, held on
