@@ -1,4 +1,4 @@
-"""Cold lock cycles and loop gain from the cold_lock waveforms."""
+"""Cold lock cycles, loop gain and near window from the cold_lock waveforms."""
 
 import os
 import sys
@@ -11,10 +11,10 @@ STARTS = ["vss", "vdd"]
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    cycles, gains = {}, {}
+    cycles, gains, windows = {}, {}, {}
     for start in STARTS:
         print(f"cold_lock: start from vctrl at {start}")
-        wave = measure.load(os.path.join(folder, f"cold_lock_{start}.txt"), ["line_in", "line_out", "run", "enable"])
+        wave = measure.load(os.path.join(folder, f"cold_lock_{start}.txt"), ["line_in", "line_out", "run", "enable", "wide"])
         time = wave["time"]
         level = 0.5 * wave["enable"].max()
         enable = measure.crossings(time, wave["enable"], level)[0]
@@ -30,7 +30,16 @@ def main():
         gains[start] = measure.loop_gain(errors, high=30e-12)
         print(f"cycles_{start} = {cycles[start]:.4g}")
         print(f"loop_gain_{start} = {gains[start]:.4g}")
-    measure.report(cycles=max(cycles.values()), loop_gain=gains["vss"])
+
+        # find the error at which the pump pulses stop being wide as the loop settles
+        inside = measure.window_decisions(edges, time[after], wave["wide"][after])
+        windows[start], last = measure.near_window(errors, inside)
+        for index in range(max(0, last - 3), min(len(inside), last + 4)):
+            mark = "inside" if inside[index] else "outside"
+            print(f"cold_lock: start from {start} edge {index} error {errors[index] * 1e12:7.2f} ps {mark}")
+        print(f"near_window_{start}_ps = {windows[start] * 1e12:.4g}")
+    measure.report(cycles=max(cycles.values()), loop_gain=gains["vss"],
+                   near_window_ps=measure.farthest(windows.values(), 10e-12) * 1e12)
 
 
 if __name__ == "__main__":

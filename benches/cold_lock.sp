@@ -16,7 +16,7 @@ Xdut clk en div near vdd 0 loop_fixture
 * Loosen reltol for this long run. The lock cycles and the loop gain come out the
 * same as at 1e-4 at typ, in about half the CPU time.
 .options reltol=1e-3
-.save v(xdut.xcore.xline.s0p) v(xdut.xcore.xline.s0n) v(xdut.xcore.o16p) v(xdut.xcore.o16n)
+.save v(xdut.xcore.xline.s0p) v(xdut.xcore.xline.s0n) v(xdut.xcore.o16p) v(xdut.xcore.o16n) v(xdut.xcore.wide)
 + v(xdut.xcore.vctrl) v(xdut.xcore.run) v(en)
 .control
 set wr_singlescale
@@ -29,7 +29,8 @@ let line_out = v(xdut.xcore.o16p) - v(xdut.xcore.o16n)
 let vctrl = v(xdut.xcore.vctrl)
 let run = v(xdut.xcore.run)
 let enable = v(en)
-wrdata cold_lock_vss.txt line_in line_out vctrl run enable
+let wide = v(xdut.xcore.wide)
+wrdata cold_lock_vss.txt line_in line_out vctrl run enable wide
 
 * Start from vdd
 alterparam start=1
@@ -40,7 +41,8 @@ let line_out = v(xdut.xcore.o16p) - v(xdut.xcore.o16n)
 let vctrl = v(xdut.xcore.vctrl)
 let run = v(xdut.xcore.run)
 let enable = v(en)
-wrdata cold_lock_vdd.txt line_in line_out vctrl run enable
+let wide = v(xdut.xcore.wide)
+wrdata cold_lock_vdd.txt line_in line_out vctrl run enable wide
 rusage
 .endc
 .end

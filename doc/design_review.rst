@@ -456,3 +456,84 @@ figures. The change was not carried into the circuit.
      - See C3 and C7.
      - ``bias_stability``
      - None needed.
+
+Findings of the mismatch, window and crossed-corner runs
+--------------------------------------------------------
+
+These cases were found by runs rather than by reading: the mismatch rows over
+five seeds, the bias testbenches swept over the vctrl window, and the
+crossed-corner runs outside CI. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 22 16 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status now
+   * - M1
+     - The fb and ref converters and the 16 ladder drivers share one stage,
+       PMOS inputs into an NMOS mirror with a 0.3 µm diode. It takes about
+       235 ps, because the released mirror node decays through its own
+       shrinking current, and eight copies under mismatch spread by 16 to
+       18 ps rms on the rising edge. The loop then holds 18 ps to over 50 ps
+       of static error in three of five seeds, and every tap carries the
+       same spread against a budget of 1.0 ps rms.
+     - serious
+     - A stage whose delay is a small multiple of a stage delay and which
+       never turns its mirror off, in the converters and the ladder
+       drivers alike, with the layout following it.
+     - ``phase_error`` with five samples; the model's tap errors
+     - Open. A wider mirror with an input-gated bleeder reached about
+       5 ps rms, a cross-coupled stage 150 ps at typ (converter study,
+       schematic).
+   * - M2
+     - One buffer's trim steps move with the seed as a whole, by about 15%,
+       and single steps at bits 0 to 2 by up to 0.25 ps, so the smallest
+       step falls to 0.40 ps in the worst of five seeds.
+     - serious
+     - A starved current that matches within a few percent, for example a
+       bias diode and starver of larger area, and the cause of the single
+       steps found in a run of its own.
+     - ``trim_mismatch`` with five samples
+     - Open.
+   * - M3
+     - The replica's kick released only above vbn of 0.42 V, but above vctrl
+       of about 0.75 V at typ the line needs a lower vbn, so the kick held
+       vbn and oscillated with a period of 2.5 ns. That was the 12.9 ns
+       start-up figure.
+     - serious
+     - Replica regulated to the lower of vctrl and a clamp level, the kick
+       sensing the replica output, 0.4 pF on vbn.
+     - ``bias_stability``, ``startup``
+     - Done for the upper window: 59.7° to 66.3° at every corner, start-up
+       near the top 5.3 ns at typ (schematic).
+   * - M4
+     - A half cell cannot pull the replica output down to vctrl at 0.2 V at
+       any corner, nor at 0.43 V at fast_hot, so vbn rails, the loop has no
+       gain there, and start-up takes 6 to 10 ns.
+     - serious
+     - A lower clamp, or a window that starts where the copy regulates,
+       decided together with the line for slow_cold (W1).
+     - ``bias_stability``, ``startup``
+     - Open.
+   * - M5
+     - The trim units' middle nodes were held only by MIMs and off devices,
+       and the trim testbench had no operating point at ss, 1.32 V, −40 °C
+       once switches were on.
+     - moderate
+     - Each unit grounded through its switch, with an off leaker on both
+       capacitor nodes.
+     - ``trim`` at the crossed corners, outside CI
+     - Done at ss, 1.32 V, −40 °C. At ff, 1.32 V, −40 °C the lock search
+       still has no operating point, in the line or the bias.
+   * - M6
+     - The trim testbench took each code on another copy of the buffer, so
+       under mismatch its steps mixed the copies' offsets (−5.4 to 7.9 ps).
+     - minor
+     - One buffer counts through every code, two periods a code.
+     - ``trim``, ``trim_mismatch``
+     - Done.

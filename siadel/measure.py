@@ -170,6 +170,66 @@ def wrap_covered(codes, wrap_bins=(60, 61, 62, 63, 0)):
     return len(hits)
 
 
+def window_decisions(edge_times, wide_time, wide_level, period=PERIOD):
+    """For each line input edge, whether its pump pulse stayed inside the near window.
+
+    Line edge n is compared with the ref edge about one period later, so its decision is inside when the
+    pump's wide flag does not rise, and is not already high, within half a period of that ref edge. Edges
+    whose half-period window runs past the record are dropped.
+    """
+    edge_times = np.asarray(edge_times)
+    wide_time, wide_level = np.asarray(wide_time), np.asarray(wide_level)
+    if len(wide_time) < 2 or len(wide_level) != len(wide_time):
+        raise MeasureError("no record of the wide flag")
+    high = float(np.max(wide_level))
+    if high <= 0:
+        raise MeasureError("the wide flag never rises, so no pulse was ever outside the window")
+    level = 0.5 * high
+    rises = crossings(wide_time, wide_level, level)
+    starts = edge_times + 0.5 * period
+    stops = edge_times + 1.5 * period
+    keep = (starts >= wide_time[0]) & (stops <= wide_time[-1])
+    if not np.all(keep[:np.count_nonzero(keep)]):
+        raise MeasureError("the wide flag's record does not cover the first edges")
+    starts, stops = starts[keep], stops[keep]
+    inside = []
+    for start, stop in zip(starts, stops):
+        already = np.interp(start, wide_time, wide_level) > level
+        rose = np.any((rises > start) & (rises <= stop))
+        inside.append(not (already or rose))
+    return np.array(inside, dtype=bool)
+
+
+def near_window(errors, inside, after=8):
+    """Error magnitude at which the window decision last turns from outside to inside as the loop settles.
+
+    The figure is the mean magnitude of the last error outside and the first inside. Both must lie on one
+    side of zero and approach it, and at least `after` later edges must stay inside.
+    """
+    count = min(len(errors), len(inside))
+    errors = np.asarray(errors)[:count]
+    inside = np.asarray(inside, dtype=bool)[:count]
+    outside = np.nonzero(~inside)[0]
+    if len(outside) == 0:
+        raise MeasureError("every decision is inside, so the window edge is never crossed")
+    last = outside[-1]
+    if count - last - 1 < after:
+        raise MeasureError(f"only {count - last - 1} edges stay inside the window at the end, {after} needed")
+    before, first = errors[last], errors[last + 1]
+    if np.sign(before) != np.sign(first) or abs(before) <= abs(first):
+        raise MeasureError(f"the decision turns inside between errors of {before * 1e12:.3g} and {first * 1e12:.3g} ps, "
+                           "which do not approach zero from one side")
+    return 0.5 * (abs(before) + abs(first)), last
+
+
+def farthest(values, target):
+    """The value farthest from target, which is the worst of a figure judged in a band about it."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to choose from")
+    return max(values, key=lambda value: abs(value - target))
+
+
 def report(**figures):
     """Print figures as name = number for the sign-off parser."""
     for name, value in figures.items():

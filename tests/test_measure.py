@@ -163,3 +163,49 @@ def test_rises_from_start_and_after_restart():
     opened = measure.rises(time, woken, 0.6)
     assert len(opened) == 1 and abs(opened[0] - 4e-9) < 0.02e-9
     assert len(measure.rises(time, np.zeros_like(time), 0.6)) == 0
+
+
+def settling_loop(sign, window, count=60, first=60e-12, gain=0.15):
+    """Line edges, their errors and a wide-flag record in which every pulse beyond window is wide."""
+    edges = 1e-9 + measure.PERIOD * np.arange(count)
+    errors = sign * first * (1 - gain) ** np.arange(count)
+    time = np.linspace(0.0, edges[-1] + 3 * measure.PERIOD, 20001)
+    wide = np.zeros_like(time)
+    for edge, error in zip(edges, errors):
+        if abs(error) > window:
+            ref = edge + measure.PERIOD
+            wide[(time > ref) & (time < ref + abs(error) - window + 20e-12)] = 1.2
+    return edges, errors, time, wide
+
+
+def test_near_window_from_either_side_and_a_wider_window():
+    for sign in (1, -1):
+        edges, errors, time, wide = settling_loop(sign, 10e-12)
+        inside = measure.window_decisions(edges, time, wide)
+        window, last = measure.near_window(errors, inside)
+        assert abs(errors[last]) > 10e-12 >= abs(errors[last + 1])
+        assert 9e-12 < window < 11.5e-12
+    edges, errors, time, wide = settling_loop(1, 20e-12)
+    window, _ = measure.near_window(errors, measure.window_decisions(edges, time, wide))
+    assert 18e-12 < window < 23e-12
+
+
+def test_near_window_fails_without_a_crossing_or_a_record():
+    edges, errors, time, wide = settling_loop(1, 10e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.window_decisions(edges, time, np.zeros_like(time))
+    with pytest.raises(measure.MeasureError):
+        measure.window_decisions(edges, time[:1], wide[:1])
+    with pytest.raises(measure.MeasureError):
+        measure.near_window(errors, np.ones(len(errors), dtype=bool))
+    with pytest.raises(measure.MeasureError):
+        measure.near_window(errors[:14], measure.window_decisions(edges, time, wide)[:14])
+
+
+def test_farthest_in_both_orders():
+    assert measure.farthest([9.0, 14.0], 10.0) == 14.0
+    assert measure.farthest([14.0, 9.0], 10.0) == 14.0
+    assert measure.farthest([6.0, 12.0], 10.0) == 6.0
+    assert measure.farthest([12.0, 6.0], 10.0) == 6.0
+    with pytest.raises(measure.MeasureError):
+        measure.farthest([], 10.0)

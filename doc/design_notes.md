@@ -108,4 +108,16 @@ The trim testbench now counts the trim word of one buffer from 0 to 31, one code
 
 ## Replica kick holds vbn in the upper window
 
-The replica's start-up kick releases once vbn rises above about 0.42 V, but at typ the line needs a lower vbn from vctrl near 0.75 V upward (0.36 V at 0.8 V, 0.17 V at 1.0 V). The kick's 100 µA then overrides the amplifier, the loop has a DC gain of −40 dB, and in a transient at vctrl 0.8 V the kick toggles every 2.5 ns with vbn between 0.31 and 0.52 V (diagnostic replica decks, schematic). The 12.6 to 13 ns start-up figures near the top of the window are this oscillation. At the very top the half-cell copy carries nanoamperes (4 nA at 1.0 V at typ, 11 pA at 0.88 V at slow_cold), so rep cannot settle in 5 ns, and at the bottom a half cell cannot pull rep down to vctrl at 0.2 V at any corner. A floor current into rep made the loop linear but left it with two integrators and 1° to 15° of margin. Folding both input pairs into one output mirror and narrowing the PMOS pair from 8 µm to 2 µm raised the mid-window margin to at least 56.7° at every corner (bias_stability, schematic).
+The replica's start-up kick releases once vbn rises above about 0.42 V, but at typ the line needs a lower vbn from vctrl near 0.75 V upward (0.36 V at 0.8 V, 0.17 V at 1.0 V). The kick's 100 µA then overrides the amplifier, the loop has a DC gain of −40 dB, and in a transient at vctrl 0.8 V the kick toggles every 2.5 ns with vbn between 0.31 and 0.52 V (diagnostic replica decks, schematic). The 12.6 to 13 ns start-up figures near the top of the window are this oscillation. At the very top the half-cell copy carries nanoamperes (4 nA at 1.0 V at typ, 11 pA at 0.88 V at slow_cold), so rep cannot settle in 5 ns, and at the bottom a half cell cannot pull rep down to vctrl at 0.2 V at any corner. A floor current into rep made the loop linear but left it with two integrators and 1° to 15° of margin. Folding both input pairs into one output mirror and narrowing the PMOS pair from 8 µm to 2 µm raised the mid-window margin to at least 56.7° at every corner, but start-up at 0.2 V at typ grew from 2.6 to 5.55 ns (bias_stability and startup, schematic).
+
+## Replica regulated to a clamp level
+
+The replica now has one PMOS pair with a third device beside the vctrl input, whose gate sits on a clamp level made by a diode equal to a replica load, so rep is regulated to the lower of vctrl and that level (0.666 V at typ, 0.498 V at slow_cold, 0.836 V at fast_hot). The kick senses rep near vdd instead of vbn, a 1:3 output mirror and 0.4 pF on vbn keep the loop single-pole, and nothing oscillates at any vctrl. The upper window has 59.7° to 66.3° of margin at every corner, and start-up near the top fell from 12.9 ns to 5.3 ns at typ (bias_stability and startup, schematic). On the way, a kick sensor of 1 µm against a 0.3 µm by 2 µm pull-down sat half on at the clamp and fed vbn, a 1:4 mirror without compensation fell below 45°, 0.8 pF on vbn slowed start-up to 11 ns, mixed channel lengths at the pair drains shifted rep by 40 mV, and a clamp device of a quarter width left the copy at 3 µA with 27° of margin. Each was corrected in the circuit. The bottom of the window still fails: a half cell cannot pull rep down to vctrl at 0.2 V at any corner or at 0.43 V at fast_hot, so vbn creeps to the rail, no unity-gain crossing exists, and start-up takes 6.1 to 9.6 ns. At slow_cold from 0.54 V up the copy's tail conducts only above vbn of about 0.55 V, so the kick overshoots and start-up takes 8 to 9 ns. line_range_low at typ moved from 0.8607 T to 0.8623 T, because the amplifier's offset puts rep about 35 mV above vctrl.
+
+## Tap buffer power, third attempts
+
+A PMOS on the trimmed node with its gate at bp, meant to stop the discharge by itself, limited the current from the start: at the bp current density a 2 µm device passes about 78 µA against the 0.4 mA that a 0.8 ps step needs. A PMOS coupled to the node through a MIM and reset to bp each cycle, with a NOR stopping the pull-down, only fired with the node near 0.3 V, because the coupling ratio was about 0.5 and its output node was slow, so nothing was saved (190 to 196 µW, scratch tap-buffer testbench, schematic). What was kept is the trim unit's DC path. The former unit had its switch between the two MIMs, so the joined middle node was held only by an off leaker, and the operating point failed at ss, 1.32 V, −40 °C once switches were on. Each unit is now two MIMs in series grounded through its switch, with an off leaker on both capacitor nodes. That unit has more off capacitance, so the step fell to 0.44 to 0.50 ps until the starver was narrowed from 12.5 µm to 8 µm. The buffer now draws 188.8 µW at code 16 at typ with steps of 0.79 to 0.93 ps (trim, schematic), and the trim testbench runs at ss, 1.32 V, −40 °C (0.824 to 0.892 ps, 26.8 ps, on the former eight-copy testbench). At ff, 1.32 V, −40 °C the lock search of the trim testbench still finds no operating point, at vctrl 0.669 V with every switch off, and a testbench without the line converges, so the cause lies in the line or the bias at that corner. A trip near vdd needs a sharp detector with no standing current, for example a regenerative second stage enabled only while the input is high.
+
+## Shorter loop records
+
+The loop testbenches were the largest part of CI's CPU time. cold_lock at reltol 1e-3 gave the same 57.96 and 74.96 cycles and loop gain of 0.148 at typ as at 1e-4, in 13.3 CPU minutes instead of 23 to 26 (cold_lock, schematic). At the looser tolerance ngspice took some steps shorter than the nine digits that wrdata prints, so the waveform loader now drops repeated times and still fails on a time that goes back. relock and phase_error now start in the running state at the lock point, with the sequencer flops set as in the function testbench, which removes the first wake-up from their records. relock at fast_hot then took 17.5 CPU minutes at reltol 1e-4 (13.77 cycles, as before) and 8.4 minutes at 1e-3 (11.79 cycles, the error crossing 10 ps two cycles sooner, a shift of about a picosecond against a limit of 32 cycles), and phase_error at typ 5.4 minutes for 28 ns (1.36 ps). phase_error keeps reltol 1e-4, since its figure is a fraction of its 3 ps limit. The power-down testbenches start running as well and average the current 0.3 to 0.4 µs after enable falls, 6.6 µA at fast_hot against 5.7 µA after 1 µs, an upper bound of the settled current (powerdown, schematic).
