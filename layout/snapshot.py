@@ -14,5 +14,8 @@ view.load_layout(GDS, 0)
 view.load_layer_props(f"{db.Technology.technology_by_name('sg13g2').base_path()}/sg13g2.lyp")
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 1600, 440)
+
+# Keep the block's own aspect ratio
+box = view.cellview(0).layout().top_cell().dbbox()
+view.save_image(PNG, 1600, round(1600 * box.height() / box.width()))
 print(f"snapshot: wrote {PNG}")

@@ -135,9 +135,30 @@ signoff extract signoff/line_ladder.toml line_ladder
 
 ![line_ladder](doc/line_ladder.png)
 
-Stages 1 to 8 run left to right in the upper rows and stages 16 to 9 below them. Each stage is drawn above or below its own ladder junction, and the two ladder bands between the rows hold the 16 graded segments, their driven sides facing each other, so the two fold junctions are no longer than the others. Every unit is an rppd of 0.5 um by 5.4 um, drawn upright, and each segment has a dummy at both ends. The two shorter tap straps of each segment are widened to bring their wiring near that of the longest. The clock gate sits between the two splitters, the dummy side drawn as the mirror image of the line side. Every transistor is drawn from the schematic, each of its pins is taken to a channel track of its net, and the delay cell is drawn from `circuits/delay_cell.spice`, so a changed cell needs no change to the script.
+Stages 1 to 8 run left to right in the upper half and stages 16 to 9 right to left in the lower half, so the ladder folds at both ends and every segment, the wrap included, has the same length. Each half is built of pairs of rows, each pair facing one routing channel, stacked outward from the shared ground rail in the middle:
 
-The block is clean in DRC and matches its schematic, but the extracted block does not run yet (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`). The routed wiring puts about 11 fF on each cell output and 6 to 9 fF on the mirror nodes of the ladder drivers and converters, against 1.5 fF and 0.3 fF estimated, so the line is 1.96 T long at vctrl 0.35 V and no ladder driver or converter switches.
+| Pair | Inner row | Outer row |
+|---|---|---|
+| Cells | Cell NMOS and the driver's mirror | Cell loads and the driver's input pair |
+| Drivers | Inverter and output PMOS | Bleeders, inverter and output NMOS |
+| Clock (upper half only) | Receiver, gate and splitter inputs, NMOS | The same, PMOS |
+
+The stage pitch is 9.4 µm, set by the folded ladder segment. Neighbouring stages are drawn as mirror images of each other, so each cell output runs one pitch to the next cell's input on both sides of the differential pair. The inner row of a pair reaches the metal 3 channel tracks on metal 4 and the outer row on metal 2, and nets that span pairs use metal 4 columns. The cell tail is drawn with four fingers and the output PMOS of each driver with two, which keeps the rows low. Neighbouring terminals on one net are joined on metal 1 and every diode's gate is tied to its drain there, so such a group takes a single pin, and the tail needs no track at all. vbn and vbp, and the gates tied to a supply outside the middle rail, run on metal 3 over the rails, out of the channels. Every transistor is drawn from the schematic, and the delay cell from `circuits/delay_cell.spice`, so a changed cell needs no change to the script.
+
+The ladder lies in two bands outside the rows. Each segment is folded into two tiers of ten rppd units of 0.5 µm by 5.4 µm, drawn upright, with a dummy at both ends of each tier. The near tier holds the seven a–b units and the d–e unit, so both driven taps face the drivers, and the far tier holds the five b–c and three c–d units. The c and d straps are widened to bring the three interpolated taps' wiring closer together. Every driven tap has one metal 5 run across the whole block. The runs at the two folds close the ring and the others end open, so the fold taps carry no more wiring than the rest. The gate sits between the two splitters, the dummy side drawn as the mirror image of the line side.
+
+The block is clean in DRC and matches its schematic. Its extracted wiring is given below (`signoff extract signoff/line_ladder.toml line_ladder`, capacitance to every other net summed).
+
+| Node | Wiring |
+|---|---|
+| Cell outputs o1p to o16n | 4.2 to 6.3 fF, 5.0 fF on average |
+| Mirror node mid of the drivers, loads and converters | 4.4 to 5.8 fF |
+| Mirror node sw of the drivers, loads and converters | 5.8 to 8.6 fF |
+| Cell tail | 1.4 fF |
+| Driven taps | 9.8 to 10.5 fF |
+| Interpolated taps | 1.8 to 2.4 fF |
+
+The extracted block does not lock yet (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`). The line is 1.13 T long at vctrl 0.35 V, and even at the fast end of the vctrl window fb follows ref by more than a period. Schematic runs with added wiring show that the line locks with about 3 fF on each output and 2 fF on each mirror node, but not with 6 fF on the outputs, and that 7 fF on the mirror nodes makes the converters drop edges at the slow end of the window.
 
 ## Files
 
