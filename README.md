@@ -158,7 +158,7 @@ The block is clean in DRC and matches its schematic. Its extracted wiring is giv
 | Driven taps | 9.8 to 10.5 fF |
 | Interpolated taps | 1.8 to 2.4 fF |
 
-The extracted block does not lock yet (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`). The line is 1.13 T long at vctrl 0.35 V, and even at the fast end of the vctrl window fb follows ref by more than a period. Schematic runs with added wiring show that the line locks with about 3 fF on each output and 2 fF on each mirror node, but not with 6 fF on the outputs, and that 7 fF on the mirror nodes makes the converters drop edges at the slow end of the window.
+The extracted block does not lock yet (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`). The line is 1.13 T long at vctrl 0.35 V at typ, and even at the fast end of the vctrl window fb follows ref by more than a period.
 
 ## Files
 
