@@ -121,3 +121,7 @@ A PMOS on the trimmed node with its gate at bp, meant to stop the discharge by i
 ## Shorter loop records
 
 The loop testbenches were the largest part of CI's CPU time. cold_lock at reltol 1e-3 gave the same 57.96 and 74.96 cycles and loop gain of 0.148 at typ as at 1e-4, in 13.3 CPU minutes instead of 23 to 26 (cold_lock, schematic). At the looser tolerance ngspice took some steps shorter than the nine digits that wrdata prints, so the waveform loader now drops repeated times and still fails on a time that goes back. relock and phase_error now start in the running state at the lock point, with the sequencer flops set as in the function testbench, which removes the first wake-up from their records. relock at fast_hot then took 17.5 CPU minutes at reltol 1e-4 (13.77 cycles, as before) and 8.4 minutes at 1e-3 (11.79 cycles, the error crossing 10 ps two cycles sooner, a shift of about a picosecond against a limit of 32 cycles), and phase_error at typ 5.4 minutes for 28 ns (1.36 ps). phase_error keeps reltol 1e-4, since its figure is a fraction of its 3 ps limit. The power-down testbenches start running as well and average the current 0.3 to 0.4 µs after enable falls, 6.6 µA at fast_hot against 5.7 µA after 1 µs, an upper bound of the settled current (powerdown, schematic).
+
+## Compact layout of the line and ladder
+
+The line and ladder were redrawn in compact stages: rows paired around short channels, neighbouring stages mirrored so that each output runs one pitch to the next cell, wide devices fingered, diodes and neighbouring terminals joined on first metal, and each ladder segment folded into two tiers of ten units in bands outside the rows. The stage pitch fell from 19.5 µm to 9.4 µm, and the block is 138.5 µm by 96.3 µm, clean in DRC and matched in LVS. Extraction now puts 4.2 to 6.3 fF on each cell output and 4.4 to 8.6 fF on the mirror nodes of the drivers and converters, and the extracted line is 1.13 T at vctrl 0.35 V at typ against 1.96 T before. It still does not lock: at the fast end fb never follows ref by one period, and at fast_hot the mirror nodes drop an edge before the line reaches T (`signoff sim signoff/line_ladder.toml ladder_taps`, extracted, 2.9 CPU minutes at typ and 22.7 at fast_hot). Schematic runs with fixed loads added show the limits: 2 fF on each output and 1 fF on each mirror node lock with a tap error of 2.45 ps, 3 fF and 4 fF lock with 2.98 ps, and 4 fF on the outputs or 7 fF on the mirror nodes do not lock. Halving the bleeder lengths let the line lock with 7 fF on the mirror nodes but gave a tap error of 22.1 ps. About 1 fF of each output is the next cell's gate-to-drain coupling inside the PCells, so 2 fF is out of reach with this cell. On the way, doubled strap vias left 0.02 µm notches, supply tie tracks shorted vpwr to vss and vbn to vpwr, PMOS at the 1.4 µm pitch broke pSD.b, mirrored and plain devices merged their actives, the PMOS PCell's duplicate metal strips were taken for separate fingers, and paired metal 5 runs 1 µm apart left t0 and t32 3 fF lighter than the other driven taps. Each was fixed in the script. Neighbouring stages still differ by up to 1.5 fF on their outputs, because the PCell's gate column is always on one side.
