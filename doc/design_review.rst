@@ -509,8 +509,10 @@ crossed-corner runs outside CI. No requirement was eased.
      - Replica regulated to the lower of vctrl and a clamp level, the kick
        sensing the replica output, 0.4 pF on vbn.
      - ``bias_stability``, ``startup``
-     - Done for the upper window: 59.7° to 66.3° at every corner, start-up
-       near the top 5.3 ns at typ (schematic).
+     - Open. The fix held 59.7° to 66.3° in the upper window at every
+       corner and started near the top in 5.3 ns at typ, but its 0.4 pF on
+       vbn made the DLL overshoot by 16 ps in cold_lock, so it was not kept
+       (schematic).
    * - M4
      - A half cell cannot pull the replica output down to vctrl at 0.2 V at
        any corner, nor at 0.43 V at fast_hot, so vbn rails, the loop has no
