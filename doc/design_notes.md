@@ -112,7 +112,7 @@ The replica's start-up kick releases once vbn rises above about 0.42 V, but at t
 
 ## Replica regulated to a clamp level
 
-The replica now has one PMOS pair with a third device beside the vctrl input, whose gate sits on a clamp level made by a diode equal to a replica load, so rep is regulated to the lower of vctrl and that level (0.666 V at typ, 0.498 V at slow_cold, 0.836 V at fast_hot). The kick senses rep near vdd instead of vbn, a 1:3 output mirror and 0.4 pF on vbn keep the loop single-pole, and nothing oscillates at any vctrl. The upper window has 59.7° to 66.3° of margin at every corner, and start-up near the top fell from 12.9 ns to 5.3 ns at typ (bias_stability and startup, schematic). On the way, a kick sensor of 1 µm against a 0.3 µm by 2 µm pull-down sat half on at the clamp and fed vbn, a 1:4 mirror without compensation fell below 45°, 0.8 pF on vbn slowed start-up to 11 ns, mixed channel lengths at the pair drains shifted rep by 40 mV, and a clamp device of a quarter width left the copy at 3 µA with 27° of margin. Each was corrected in the circuit. The bottom of the window still fails: a half cell cannot pull rep down to vctrl at 0.2 V at any corner or at 0.43 V at fast_hot, so vbn creeps to the rail, no unity-gain crossing exists, and start-up takes 6.1 to 9.6 ns. At slow_cold from 0.54 V up the copy's tail conducts only above vbn of about 0.55 V, so the kick overshoots and start-up takes 8 to 9 ns. line_range_low at typ moved from 0.8607 T to 0.8623 T, because the amplifier's offset puts rep about 35 mV above vctrl. In cold_lock at typ the DLL with this replica overshot: the error came up from −121 ps, crossed zero and reached +16.4 ps, then decayed at about 0.06 a cycle, and the loop-gain fit found no first-order decay (cold_lock, schematic). The 0.4 pF on vbn puts a pole of the bias inside the DLL's loop, which the loop_gain row, met at typ and fast_hot before, cannot accept, so the change was taken out again. A replica whose bandwidth stays well above the DLL's, for example compensated at the amplifier's own node rather than on vbn, is the next thing to try.
+A replica with one PMOS pair and a third device beside the vctrl input, whose gate sits on a clamp level made by a diode equal to a replica load, regulates rep to the lower of vctrl and that level (0.666 V at typ, 0.498 V at slow_cold, 0.836 V at fast_hot). Its kick senses rep near vdd instead of vbn, a 1:3 output mirror and 0.4 pF on vbn keep its loop single-pole, and nothing oscillates at any vctrl. The upper window has 59.7° to 66.3° of margin at every corner, and start-up near the top fell from 12.9 ns to 5.3 ns at typ (bias_stability and startup, schematic). On the way, a kick sensor of 1 µm against a 0.3 µm by 2 µm pull-down sat half on at the clamp and fed vbn, a 1:4 mirror without compensation fell below 45°, 0.8 pF on vbn slowed start-up to 11 ns, mixed channel lengths at the pair drains shifted rep by 40 mV, and a clamp device of a quarter width left the copy at 3 µA with 27° of margin. Each was corrected on the way. The bottom of the window still failed: a half cell cannot pull rep down to vctrl at 0.2 V at any corner or at 0.43 V at fast_hot, so vbn creeps to the rail, no unity-gain crossing exists, and start-up takes 6.1 to 9.6 ns. At slow_cold from 0.54 V up the copy's tail conducts only above vbn of about 0.55 V, so the kick overshoots and start-up takes 8 to 9 ns. line_range_low at typ moved from 0.8607 T to 0.8623 T, because the amplifier's offset puts rep about 35 mV above vctrl. In cold_lock at typ the DLL with this replica overshot: the error came up from −121 ps, crossed zero and reached +16.4 ps, then decayed at about 0.06 a cycle, and the loop-gain fit found no first-order decay (cold_lock, schematic). The 0.4 pF on vbn puts a pole of the bias inside the DLL's loop, which the loop_gain row, met at typ and fast_hot before, cannot accept, so the change was taken out again. A replica whose bandwidth stays well above the DLL's, for example compensated at the amplifier's own node rather than on vbn, is the next thing to try.
 
 ## Tap buffer power, third attempts
 
