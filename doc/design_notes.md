@@ -125,3 +125,7 @@ The loop testbenches were the largest part of CI's CPU time. cold_lock at reltol
 ## Compact layout of the line and ladder
 
 The line and ladder were redrawn in compact stages: rows paired around short channels, neighbouring stages mirrored so that each output runs one pitch to the next cell, wide devices fingered, diodes and neighbouring terminals joined on first metal, and each ladder segment folded into two tiers of ten units in bands outside the rows. The stage pitch fell from 19.5 µm to 9.4 µm, and the block is 138.5 µm by 96.3 µm, clean in DRC and matched in LVS. Extraction now puts 4.2 to 6.3 fF on each cell output and 4.4 to 8.6 fF on the mirror nodes of the drivers and converters, and the extracted line is 1.13 T at vctrl 0.35 V at typ against 1.96 T before. It still does not lock: at the fast end fb never follows ref by one period, and at fast_hot the mirror nodes drop an edge before the line reaches T (`signoff sim signoff/line_ladder.toml ladder_taps`, extracted, 2.9 CPU minutes at typ and 22.7 at fast_hot). Schematic runs with fixed loads added show the limits: 2 fF on each output and 1 fF on each mirror node lock with a tap error of 2.45 ps, 3 fF and 4 fF lock with 2.98 ps, and 4 fF on the outputs or 7 fF on the mirror nodes do not lock. Halving the bleeder lengths let the line lock with 7 fF on the mirror nodes but gave a tap error of 22.1 ps. About 1 fF of each output is the next cell's gate-to-drain coupling inside the PCells, so 2 fF is out of reach with this cell. On the way, doubled strap vias left 0.02 µm notches, supply tie tracks shorted vpwr to vss and vbn to vpwr, PMOS at the 1.4 µm pitch broke pSD.b, mirrored and plain devices merged their actives, the PMOS PCell's duplicate metal strips were taken for separate fingers, and paired metal 5 runs 1 µm apart left t0 and t32 3 fF lighter than the other driven taps. Each was fixed in the script. Neighbouring stages still differ by up to 1.5 fF on their outputs, because the PCell's gate column is always on one side.
+
+## Near window of the present pump
+
+cold_lock now prints the near window as the error at which the pump's wide flag stops firing as the loop settles. At typ it is 92.7 ps from the start at vss and 93.4 ps from the start at vdd (cold_lock, schematic), against 10 ± 3 ps. The wide flag rises about 460 ps after the line's input edge and lasts about 30 ps while the error is beyond about 100 ps, and never once the error is smaller, because the pulse must outlast a six-inverter tap on top of the PFD's reset time. Once near is set, the limiter also cuts every pulse at that tap, so wide cannot fire again until enable falls. The lock flag therefore means that the loop is within about 90 ps, not 10 ps. The window taken from the line's own delay (finding W5) is still to be built, and the measurement will judge it unchanged.
