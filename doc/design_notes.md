@@ -128,4 +128,4 @@ The line and ladder were redrawn in compact stages: rows paired around short cha
 
 ## Near window of the present pump
 
-cold_lock now prints the near window as the error at which the pump's wide flag stops firing as the loop settles. At typ it is 92.7 ps from the start at vss and 93.4 ps from the start at vdd (cold_lock, schematic), against 10 ± 3 ps. The wide flag rises about 460 ps after the line's input edge and lasts about 30 ps while the error is beyond about 100 ps, and never once the error is smaller, because the pulse must outlast a six-inverter tap on top of the PFD's reset time. Once near is set, the limiter also cuts every pulse at that tap, so wide cannot fire again until enable falls. The lock flag therefore means that the loop is within about 90 ps, not 10 ps. The window taken from the line's own delay (finding W5) is still to be built, and the measurement will judge it unchanged.
+cold_lock now prints the near window as the error at which the pump's wide flag stops firing as the loop settles. At typ it is 92.7 ps from the start at vss and 93.4 ps from the start at vdd (cold_lock, schematic), against 10 ± 3 ps. The wide flag rises about 460 ps after the line's input edge and lasts about 30 ps while the error is beyond about 100 ps, and never once the error is smaller, because the pulse must outlast a six-inverter tap on top of the PFD's reset time. Once near is set, the limiter also cuts pulses longer than its own tap, and whether wide can then fire again has not been checked. The lock flag therefore means that the loop is within about 90 ps, not 10 ps. The window taken from the line's own delay (finding W5) is still to be built, and the measurement will judge it unchanged.
