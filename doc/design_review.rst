@@ -487,9 +487,10 @@ crossed-corner runs outside CI. No requirement was eased.
        never turns its mirror off, in the converters and the ladder
        drivers alike, with the layout following it.
      - ``phase_error`` with five samples; the model's tap errors
-     - Open. A wider mirror with an input-gated bleeder reached about
-       5 ps rms, a cross-coupled stage 150 ps at typ (converter study,
-       schematic).
+     - Open. The stage with grounded NMOS inputs and a cut mirror branch
+       takes 80 to 92 ps with 1.9 to 4.5 ps rms in the converter, and the
+       five seeds now give 3.5 to 8.0 ps of static error (converter study
+       and phase_error, schematic). The drawn block keeps the former stage.
    * - M2
      - One buffer's trim steps move with the seed as a whole, by about 15%,
        and single steps at bits 0 to 2 by up to 0.25 ps, so the smallest
