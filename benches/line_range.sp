@@ -31,7 +31,7 @@ Xint
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ vbn vdd 0 interpolator
++ vdd 0 interpolator
 
 * Tap-bias diodes
 XMD0 tb0 tb0 0 0 sg13_lv_nmos w=2u l=0.26u

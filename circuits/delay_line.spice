@@ -2,21 +2,21 @@
 
 .include delay_cell.spice
 
+.subckt dl_inv a y vdd vss
+XM1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ; small gate load
+XM2 y a vdd vdd sg13_lv_pmos w=1u l=0.13u ; twice the NMOS for equal edges
+.ends dl_inv
+
 * Load a splitter output as a ladder driver loads a cell output. This copies
 * the input stage of the interpolator ladder driver and must follow it.
-.subckt dl_driver_load inp inn vbn vdd vss
-XM1 d inp cut vss sg13_lv_nmos w=0.5u l=0.13u ; as the ladder driver
-XM2 sw inn vss vss sg13_lv_nmos w=0.5u l=0.13u ; as the ladder driver
-XM3 d d vdd vdd sg13_lv_pmos w=0.4u l=0.13u ; as the ladder driver
-XM4 sw d vdd vdd sg13_lv_pmos w=1.6u l=0.13u ; as the ladder driver
-XM5 cut swb foot vss sg13_lv_nmos w=1u l=0.13u ; as the ladder driver
-XM10 foot vbn vss vss sg13_lv_nmos w=2u l=0.13u ; as the ladder driver
-XM11 sw swb vdd vdd sg13_lv_pmos w=0.15u l=0.26u ; as the ladder driver
-XM6 swb sw vss vss sg13_lv_nmos w=0.5u l=0.13u ; as the ladder driver
-XM7 swb sw vdd vdd sg13_lv_pmos w=1u l=0.13u ; as the ladder driver
-XCW1 sw vss cparasitic c=0.3f ; as the ladder driver
-XCW2 d vss cparasitic c=0.3f ; as the ladder driver
-XCW3 swb vss cparasitic c=9f ; the output stage a ladder driver has here, plus wiring
+.subckt dl_driver_load inp inn vdd vss
+XM1 mid inp vdd vdd sg13_lv_pmos w=1u l=0.13u ; as the ladder driver
+XM2 sw inn vdd vdd sg13_lv_pmos w=1u l=0.13u ; as the ladder driver
+XM3 mid mid vss vss sg13_lv_nmos w=0.3u l=0.13u ; as the ladder driver
+XM4 sw mid vss vss sg13_lv_nmos w=1u l=0.13u ; as the ladder driver
+XM5 mid vdd vss vss sg13_lv_nmos w=0.15u l=1u ; as the ladder driver
+XM6 sw vdd vss vss sg13_lv_nmos w=0.15u l=2u ; as the ladder driver
+XCW1 sw vss cparasitic c=2.9f ; the inverter a ladder driver has here, plus wiring
 .ends dl_driver_load
 
 * Convert the gated clock to the cell swing
@@ -36,21 +36,16 @@ Xcell gt gn outp outn vbn vbp vdd vss delay_cell
 Xcell inp inn cp cn vbn vbp vdd vss delay_cell
 XCW1 cp vss cparasitic c=1.5f ; wiring
 XCW2 cn vss cparasitic c=1.5f ; wiring
-
-* Compare the two cell currents, as the ladder driver does
-XM1 d cn cut vss sg13_lv_nmos w=0.5u l=0.13u ; as the ladder driver
-XM2 sw cp vss vss sg13_lv_nmos w=0.5u l=0.13u ; as the ladder driver
-XM3 d d vdd vdd sg13_lv_pmos w=0.4u l=0.13u ; as the ladder driver
-XM4 sw d vdd vdd sg13_lv_pmos w=1.6u l=0.13u ; as the ladder driver
-XM7 cut out foot vss sg13_lv_nmos w=1u l=0.13u ; closes once sw is high
-XM8 foot vbn vss vss sg13_lv_nmos w=2u l=0.13u ; as the ladder driver
-XM9 sw out vdd vdd sg13_lv_pmos w=0.15u l=0.26u ; weak keeper
+XM1 mid cp vdd vdd sg13_lv_pmos w=1u l=0.13u ; as the ladder driver
+XM2 sw cn vdd vdd sg13_lv_pmos w=1u l=0.13u ; as the ladder driver
+XM3 mid mid vss vss sg13_lv_nmos w=0.3u l=0.13u ; as the ladder driver
+XM4 sw mid vss vss sg13_lv_nmos w=1u l=0.13u ; as the ladder driver
+XM7 mid vdd vss vss sg13_lv_nmos w=0.15u l=1u ; as the ladder driver
+XM8 sw vdd vss vss sg13_lv_nmos w=0.15u l=2u ; as the ladder driver
 XCW4 sw vss cparasitic c=0.3f ; wiring
-XCW5 d vss cparasitic c=0.3f ; wiring
-
-* Drive the PFD input straight from sw, one inverter fewer than the ladder driver
-XM5 out sw vss vss sg13_lv_nmos w=1u l=0.13u ; drives the PFD input
-XM6 out sw vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the NMOS
+Xinv1 sw swb vdd vss dl_inv
+XM5 out swb vss vss sg13_lv_nmos w=1u l=0.13u ; drives the PFD input
+XM6 out swb vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the NMOS
 XCW3 out vss cparasitic c=3f ; route to the PFD
 .ends dl_converter
 
@@ -98,8 +93,8 @@ XCW4 s0p vss cparasitic c=1.5f ; as a cell output
 XCW5 s0n vss cparasitic c=1.5f ; as a cell output
 XCW6 d0p vss cparasitic c=1.5f ; as a cell output
 XCW7 d0n vss cparasitic c=1.5f ; as a cell output
-Xload s0p s0n vbn vdd vss dl_driver_load
-Xloadd d0p d0n vbn vdd vss dl_driver_load
+Xload s0p s0n vdd vss dl_driver_load
+Xloadd d0p d0n vdd vss dl_driver_load
 
 * Chain the sixteen cells
 X1 s0p s0n o1p o1n vbn vbp vdd vss delay_cell

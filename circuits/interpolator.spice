@@ -1,22 +1,15 @@
 * Interpolator
 
 * Drive a ladder node rail to rail from the cell swing
-.subckt ip_driver inp inn out vbn vdd vss
-
-* Compare the two input currents, so that sw switches at the input crossing
-XM1 d inp cut vss sg13_lv_nmos w=0.5u l=0.13u ; diode branch input, lighter on the cell output than a 1 um PMOS gate
-XM2 sw inn vss vss sg13_lv_nmos w=0.5u l=0.13u ; matches XM1, so both cell outputs see the same load
-XM3 d d vdd vdd sg13_lv_pmos w=0.4u l=0.13u ; mirror diode
-XM4 sw d vdd vdd sg13_lv_pmos w=1.6u l=0.13u ; four times the diode, so that the pull-up matches XM2
-
-* Run the diode branch only while sw is low
-XM5 cut swb foot vss sg13_lv_nmos w=1u l=0.13u ; closes once sw is high, which removes the standing current
-XM10 foot vbn vss vss sg13_lv_nmos w=2u l=0.13u ; limits the branch near 75 uA at lock and turns it off in power-down, when both inputs sit at vdd
-XM11 sw swb vdd vdd sg13_lv_pmos w=0.15u l=0.26u ; weak keeper, holds sw high once the diode branch is closed
+.subckt ip_driver inp inn out vdd vss
+XM1 mid inp vdd vdd sg13_lv_pmos w=1u l=0.13u ; on while inp is low, about 40 uA at lock
+XM2 sw inn vdd vdd sg13_lv_pmos w=1u l=0.13u ; matches XM1, pulls sw up when inp is high
+XM3 mid mid vss vss sg13_lv_nmos w=0.3u l=0.13u ; mirror diode, small for gain
+XM4 sw mid vss vss sg13_lv_nmos w=1u l=0.13u ; pulls sw down when inp is low, three times the diode
+XM5 mid vdd vss vss sg13_lv_nmos w=0.15u l=1u ; bleeds the mirror so that it turns off within an edge
+XM10 sw vdd vss vss sg13_lv_nmos w=0.15u l=2u ; holds sw low in power-down, when both inputs sit at vdd and nothing else drives it
 XCW1 sw vss cparasitic c=0.3f ; wiring
-XCW2 d vss cparasitic c=0.3f ; wiring
-
-* Drive the ladder node
+XCW2 mid vss cparasitic c=0.3f ; wiring
 XM6 swb sw vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives XM8 and XM9, fan-out near five
 XM7 swb sw vdd vdd sg13_lv_pmos w=1u l=0.13u ; twice the NMOS
 XCW3 swb vss cparasitic c=0.3f ; wiring
@@ -53,25 +46,25 @@ XR16 d e vss rppd w=0.5u l=5.4u ; unit of about 2.9 kohm
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ vbn vdd vss
++ vdd vss
 
 * Drive every fourth tap
-XD1 o1p o1n t0 vbn vdd vss ip_driver
-XD2 o2p o2n t4 vbn vdd vss ip_driver
-XD3 o3p o3n t8 vbn vdd vss ip_driver
-XD4 o4p o4n t12 vbn vdd vss ip_driver
-XD5 o5p o5n t16 vbn vdd vss ip_driver
-XD6 o6p o6n t20 vbn vdd vss ip_driver
-XD7 o7p o7n t24 vbn vdd vss ip_driver
-XD8 o8p o8n t28 vbn vdd vss ip_driver
-XD9 o9p o9n t32 vbn vdd vss ip_driver
-XD10 o10p o10n t36 vbn vdd vss ip_driver
-XD11 o11p o11n t40 vbn vdd vss ip_driver
-XD12 o12p o12n t44 vbn vdd vss ip_driver
-XD13 o13p o13n t48 vbn vdd vss ip_driver
-XD14 o14p o14n t52 vbn vdd vss ip_driver
-XD15 o15p o15n t56 vbn vdd vss ip_driver
-XD16 o16p o16n t60 vbn vdd vss ip_driver
+XD1 o1p o1n t0 vdd vss ip_driver
+XD2 o2p o2n t4 vdd vss ip_driver
+XD3 o3p o3n t8 vdd vss ip_driver
+XD4 o4p o4n t12 vdd vss ip_driver
+XD5 o5p o5n t16 vdd vss ip_driver
+XD6 o6p o6n t20 vdd vss ip_driver
+XD7 o7p o7n t24 vdd vss ip_driver
+XD8 o8p o8n t28 vdd vss ip_driver
+XD9 o9p o9n t32 vdd vss ip_driver
+XD10 o10p o10n t36 vdd vss ip_driver
+XD11 o11p o11n t40 vdd vss ip_driver
+XD12 o12p o12n t44 vdd vss ip_driver
+XD13 o13p o13n t48 vdd vss ip_driver
+XD14 o14p o14n t52 vdd vss ip_driver
+XD15 o15p o15n t56 vdd vss ip_driver
+XD16 o16p o16n t60 vdd vss ip_driver
 
 * Interpolate three taps between driven taps
 XS1 t0 t1 t2 t3 t4 vss ip_segment

@@ -259,9 +259,9 @@ def loop_fixture():
         "",
         "* load each cell output as its ladder driver does",
     ]
-    text += [f"Xload{stage} o{stage}p o{stage}n vbn vdd vss dl_driver_load" for stage in range(1, 17) if stage != 4]
+    text += [f"Xload{stage} o{stage}p o{stage}n vdd vss dl_driver_load" for stage in range(1, 17) if stage != 4]
     text += [
-        "Xdriver4 o4p o4n t12 vbn vdd vss ip_driver",
+        "Xdriver4 o4p o4n t12 vdd vss ip_driver",
         "XCT12 t12 vss cparasitic c=20f ; ladder node, four units and a tap buffer",
         "",
         "* tap-bias diodes as the current sources' load",

@@ -53,7 +53,7 @@ def main(path):
         "",
         "* ladder",
         "Xladder",
-        lines(f"{stages} {taps} vbn vpwr vss interpolator"),
+        lines(f"{stages} {taps} vpwr vss interpolator"),
         ".ends siadel_core",
         "",
         "* everything but the logic, for runs that must stay free of XSPICE devices",
