@@ -487,10 +487,11 @@ crossed-corner runs outside CI. No requirement was eased.
        never turns its mirror off, in the converters and the ladder
        drivers alike, with the layout following it.
      - ``phase_error`` with five samples; the model's tap errors
-     - Open. The stage with grounded NMOS inputs and a cut mirror branch
-       takes 80 to 92 ps with 1.9 to 4.5 ps rms in the converter, and the
-       five seeds now give 3.5 to 8.0 ps of static error (converter study
-       and phase_error, schematic). The drawn block keeps the former stage.
+     - Open. A stage with grounded NMOS inputs and a cut mirror branch
+       took 80 to 92 ps with 1.9 to 4.5 ps rms in the converter and brought
+       the five seeds to 3.8 to 8.2 ps, but broke the trim lock search, the
+       function start and relock at fast_hot, so it was not kept
+       (schematic).
    * - M2
      - One buffer's trim steps move with the seed as a whole, by about 15%,
        and single steps at bits 0 to 2 by up to 0.25 ps, so the smallest

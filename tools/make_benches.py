@@ -7,10 +7,10 @@ TAPS = 64
 GROUP = 8
 
 # Whole-circuit events: two, half a period apart in phase, which is what a run of 25 CPU minutes
-# holds on a loaded machine. The first event's delay after a clock edge puts its code in the wrap
-# bins 60 to 63 and 0: at typ it gave code 0, and at fast_hot it is moved by the change of the
-# ladder drivers' delay from the last placement that gave code 61 there.
-FIRST_EVENT = {"typ": "0.74n + 0.45n", "slow_cold": "0.74n + 0.45n", "fast_hot": "0.74n + 0.37n"}
+# holds on a loaded machine. The first event's delay after a clock edge puts its code in the middle
+# of the wrap bins 60 to 63 and 0, from the code offset that the function testbench measured at
+# each corner (code = phase + 6 bins at typ and + 10.5 bins at fast_hot, with the tap buffers at code 16).
+FIRST_EVENT = {"typ": "0.74n + 0.56n", "slow_cold": "0.74n + 0.56n", "fast_hot": "0.74n + 0.515n"}
 EVENTS = 2
 SPACING = "{4n + period/4}"
 
@@ -20,10 +20,10 @@ RUNNING = {"xrun": "run", "xsync": "xseq.en_sync"}
 CLEAR = {"xres": "xseq.restart", "xcold": "xseq.cold", "xarm": "arm_ref", "xseen": "xseq.fb_seen",
          "xc1": "xseq.c1", "xc2": "xseq.c2", "xc3": "xseq.stall_a", "xs1": "xseq.s1", "xs2": "xseq.stall_b"}
 
-# vctrl at lock for each corner, from the end of the phase_error records on the loop fixture,
-# schematic; the whole circuit locks at the same point
-LOCK_VCTRL = {"typ": 0.4342, "slow_cold": 0.2, "fast_hot": 0.6936}
-WHOLE_VCTRL = {"typ": 0.4342, "slow_cold": 0.2, "fast_hot": 0.6936}
+# vctrl at lock for each corner, from cold_lock on the loop fixture and from the function testbench
+# on the whole circuit (schematic)
+LOCK_VCTRL = {"typ": 0.4187, "slow_cold": 0.2, "fast_hot": 0.69}
+WHOLE_VCTRL = {"typ": 0.4187, "slow_cold": 0.2, "fast_hot": 0.69}
 
 # vctrl window in which the pump and the replica bias must work, as expressions of the supply
 VCTRL_WINDOW = ("0.2", "vdd - 0.2")

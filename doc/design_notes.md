@@ -132,8 +132,8 @@ cold_lock now prints the near window as the error at which the pump's wide flag 
 
 ## Converter and ladder driver with grounded NMOS inputs
 
-The converters and the ladder drivers now compare the two cell outputs on a pair of NMOS inputs with grounded sources, so the output node switches near the differential crossing. One input's current is mirrored through a PMOS diode, four times over, to pull the output up, and that branch runs only until the output has switched: a cut device driven from the output closes it, a weak keeper then holds the output, and a footer on vbn limits the branch and turns it off in power-down. Eight copies on a source with the cell's swing give 80 ps rising and 92 ps falling for the converter at typ, with a spread of 1.9 to 4.5 ps rms over two seeds, and 160 ps for the ladder driver into 20 fF, with 1.8 to 4.4 ps rms, against 221 ps and 6.4 to 10.2 ps for the converter before (converter study, schematic). With 0.5 µm inputs the line is 0.8245 T at vctrl 0.35 V at typ against 0.8607 T before, and the five seeds of static_phase_error_mismatch now all settle, at 6.15, 3.59, 8.02, 3.46 and 4.00 ps, against 18 ps to over 50 ps (phase_error with five samples, schematic). At fast_hot the low level of the cell swing, 0.69 V, half opens the NMOS inputs, so the converter's edges differ (37 ps and 67 ps) and each copy draws 105 µA instead of 67 µA. Tried on the way: a symmetric amplifier on a vbn tail, whose PMOS diode dropped 0.7 V and pushed the pair out of saturation (241 to 301 ps), PMOS inputs over a cross-coupled NMOS pair, which never switched because the NMOS is about seven times stronger, and a tail-limited amplifier whose output could not fall below the tail node. Two inverters after the comparator cost 75 to 85 ps, so the converter now drives its output inverter straight from the comparator. Inputs of 0.8 µm made line_range_low 0.883 T. The drawn line and ladder still carry the former stage.
+A converter and ladder driver were tried that compare the two cell outputs on a pair of NMOS inputs with grounded sources, so the output node switches near the differential crossing. One input's current is mirrored through a PMOS diode, four times over, to pull the output up, and that branch runs only until the output has switched: a cut device driven from the output closes it, a weak keeper then holds the output, and a footer on vbn limits the branch and turns it off in power-down. Eight copies on a source with the cell's swing give 80 ps rising and 92 ps falling for the converter at typ, with a spread of 1.9 to 4.5 ps rms over two seeds, and 160 ps for the ladder driver into 20 fF, with 1.8 to 4.4 ps rms, against 221 ps and 6.4 to 10.2 ps for the converter before (converter study, schematic). With 0.5 µm inputs the line is 0.8245 T at vctrl 0.35 V at typ against 0.8607 T before, and the five seeds of static_phase_error_mismatch now all settle, at 6.15, 3.59, 8.02, 3.46 and 4.00 ps, against 18 ps to over 50 ps (phase_error with five samples, schematic). At fast_hot the low level of the cell swing, 0.69 V, half opens the NMOS inputs, so the converter's edges differ (37 ps and 67 ps) and each copy draws 105 µA instead of 67 µA. Tried on the way: a symmetric amplifier on a vbn tail, whose PMOS diode dropped 0.7 V and pushed the pair out of saturation (241 to 301 ps), PMOS inputs over a cross-coupled NMOS pair, which never switched because the NMOS is about seven times stronger, and a tail-limited amplifier whose output could not fall below the tail node. Two inverters after the comparator cost 75 to 85 ps, so the converter drove its output inverter straight from the comparator. Inputs of 0.8 µm made line_range_low 0.883 T. In the whole sign-off of commit bee7d50 the stage broke three things at fast_hot: the trim testbench's lock search saw fb early at every vctrl up to 0.81 V and timed the trim there (steps of 1.11 to 1.33 ps), relock took 25.8 cycles against 11.8 before, and the function testbench had no settled line (next section). The stage was taken out again. It needs its inputs raised above the low level of the swing at fast_hot, and its start from the operating point understood, before it can return.
 
 ## Whole circuit at fast_hot with the faster drivers
 
-With the new converter and ladder drivers the function testbench at fast_hot, started running at the loop fixture's lock point, sees the line swing from −1 ps to −19 ps in its first three cycles and recover to −8.6 ps by the end of the record, so no event falls after the line has settled and no code is judged (function, schematic). Before the change the line was within 10 ps from 0.93 ns there. The likely cause, not yet checked, is the drivers' start from their operating point: at fast_hot the low level of the cell swing half opens their NMOS inputs, each copy draws about 50% more than at typ, and the sixteen vbn footers load the bias as the drivers begin to switch. At typ the same testbench converts with codes 0 and 32 (0.00 LSB).
+With the trial converter and ladder drivers the function testbench at fast_hot, started running at the loop fixture's lock point, sees the line swing from −1 ps to −19 ps in its first three cycles and recover to −8.6 ps by the end of the record, so no event falls after the line has settled and no code is judged (function, schematic). Before the change the line was within 10 ps from 0.93 ns there. The likely cause, not yet checked, is the drivers' start from their operating point: at fast_hot the low level of the cell swing half opens their NMOS inputs, each copy draws about 50% more than at typ, and the sixteen vbn footers load the bias as the drivers begin to switch. At typ the same testbench converted with codes 0 and 32 (0.00 LSB).
