@@ -230,9 +230,9 @@ its cell scaled. No requirement was eased.
        block at typ whose sum agrees with the function testbench within 10%.
      - ``function`` power at typ at codes 16 and 31, ``trim`` power of one
        buffer, the README's block table
-     - Open. The trim testbench now prints the power of one buffer. Two
-       rounds of redesign have not yet met 100 µW with the trim steps held
-       (design notes).
+     - Open after three recorded rounds. The best buffer draws 188.8 µW at
+       code 16 with steps of 0.79 to 0.93 ps at typ, and the macro 21.8 mW
+       (trim and function, schematic, whole sign-off; design notes).
    * - W3
      - The whole sign-off took 442 CPU minutes and the function testbench was
        ended by its time-out on a clean clone.
@@ -242,9 +242,10 @@ its cell scaled. No requirement was eased.
        load the cells with ladder-driver input copies and run their cases one
        after the other. The power-down testbenches run without the logic.
      - CPU time of each testbench in the README, wall time of the whole CI
-     - Open. The function run takes 14 CPU minutes at typ and 17 at
-       fast_hot, but cold_lock still takes about 23 and relock about 23, and
-       the whole CI is over 240 CPU minutes (README).
+     - Met. phase_error, relock and the power-down testbenches start
+       running at the lock point, cold_lock and relock run at reltol 1e-3,
+       and trim counts one buffer through its codes. The whole CI takes
+       208 CPU minutes and 33 minutes of wall time on 8 cores, and no run takes more than 25 minutes (README).
    * - W4
      - Twelve events 21.4 bins apart fell near three codes only, never in the
        wrap bins.
@@ -253,9 +254,8 @@ its cell scaled. No requirement was eased.
        60 to 63 or 0, each code printed. The testbench fails when no code
        falls in the wrap bins.
      - ``function`` at every corner
-     - Met at typ: codes 60 and 29 for events 32 bins apart, 0.50 LSB
-       (function at typ, schematic). The first event is now placed for code
-       62 at typ and fast_hot.
+     - Met at typ: codes 63 and 32, 0.50 LSB, and at fast_hot codes 61 and
+       31, 1.00 LSB (function, schematic, whole sign-off of 9855c9c).
    * - W5
      - The lock flag rose 28 cycles after the error settled within 10 ps, so
        the near window is wider than 10 ps and tracks neither the line nor
@@ -264,9 +264,9 @@ its cell scaled. No requirement was eased.
      - A near window taken from the line's own delay, 10 ± 3 ps at every
        corner, judged where the loop runs long enough.
      - own row ``lock_flag`` at every corner
-     - Open, not built yet. The function record is too short for four
-       windows, so ``lock_flag`` has no figure and is listed in
-       ``signoff/pending``.
+     - Open. cold_lock now prints the window of the present pump, the
+       error at which its wide flag stops firing: 93.4 ps at typ (schematic).
+       The window from the line's own delay is not built yet.
    * - W6
      - bias_stability and startup took vctrl from the supply value, which
        goes stale, while acquisition sweeps the whole window.
@@ -276,7 +276,8 @@ its cell scaled. No requirement was eased.
      - ``bias_stability`` and ``startup`` at every corner
      - Done. The sweep shows that the replica loop has no unity-gain
        crossing at both ends of the window and starts in 12.9 ns near the top
-       at typ, so both rows are listed in ``signoff/pending``.
+       at typ, so both rows are listed in ``signoff/pending`` (findings M3
+       and M4).
    * - W7
      - The pump matches charge with a 20 fF MIM against junctions, 0.2 ps of
        offset at typ but 6 ps at fast_hot.

@@ -30,56 +30,60 @@ make test
 
 ## Results
 
-Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit 8bd2a2c, printed by `tools/results_table.py` from its run folders, unless the text names another run. The lock_flag row was redefined after that run, and had no figure before or after. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, lock_flag, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`.
+Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit 9855c9c, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, lock_flag, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`.
 
 | Row | Limit | Unit | typ | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | function_typ | ≤ 1 | LSB | 0.5 | not run | not run | schematic | met |
 | function | ≤ 1 | LSB | 0.5 | no value | 1 | schematic | pending |
-| power | ≤ 18 | mW | 22.9 | not run | not run | schematic | pending |
+| power | ≤ 18 | mW | 21.89 | not run | not run | schematic | pending |
 | cold_lock | ≤ 200 | cycles | 74.96 | no value | 79.87 | schematic | pending |
-| loop_gain | ≥ 0.05 and ≤ 0.2 | per cycle | 0.1481 | no value | 0.1152 | schematic | pending |
-| relock | ≤ 32 | cycles | not run | not run | 13.77 | schematic | met |
-| static_phase_error | ≤ 3 | ps | 1.421 | no value | 2.203 | schematic | pending |
+| loop_gain | ≥ 0.05 and ≤ 0.2 | per cycle | 0.1482 | no value | 0.1154 | schematic | pending |
+| relock | ≤ 32 | cycles | not run | not run | 11.79 | schematic | met |
+| static_phase_error | ≤ 3 | ps | 1.363 | no value | 2.195 | schematic | pending |
 | bias_stability | ≥ 45 | deg | no value | no value | no value | schematic | pending |
 | bias_startup | ≤ 5 | ns | 12.87 | 12.97 | 12.99 | schematic | pending |
-| trim_step_min | ≥ 0.6 | ps | 0.6679 | no value | 0.621 | schematic | pending |
-| trim_step_max | ≤ 1 | ps | 0.8588 | no value | 0.6725 | schematic | pending |
-| trim_range | ≥ 18 | ps | 23.84 | no value | 19.94 | schematic | pending |
+| trim_step_min | ≥ 0.6 | ps | 0.79 | no value | 0.66 | schematic | pending |
+| trim_step_max | ≤ 1 | ps | 0.93 | no value | 0.92 | schematic | pending |
+| trim_range | ≥ 18 | ps | 26.15 | no value | 23.64 | schematic | pending |
 | dnl_after_trim | ≤ 0.5 | LSB | no value | not run | not run | schematic | pending |
 | dnl_before_trim | printed | LSB | no value | not run | not run | schematic | stretch |
 | precision | ≤ 5 | ps | no value | not run | not run | schematic | pending |
 | inl_after_trim | ≤ 0.6 | LSB | no value | not run | not run | schematic | stretch |
 | model_agreement | ≤ 1 | ps | no value | no value | no value | schematic | pending |
-| powerdown_current | ≤ 20 | uA | not run | not run | 5.672 | schematic | stretch |
+| powerdown_current | ≤ 20 | uA | not run | not run | 6.632 | schematic | stretch |
 | logic_bench | ≤ 0 | count | no value | not run | not run | schematic | pending |
 | logic_reset | ≤ 0 | count | no value | not run | not run | schematic | pending |
 | logic_slack | ≥ 0 | ns | no value | not run | not run | schematic | pending |
 | logic_route | ≤ 0 | count | no value | not run | not run | schematic | pending |
 | line_range_low | ≤ 0.9 | T | 0.8607 | 2.376 | 0.5736 | schematic | pending |
 | line_range_high | ≥ 1.3 | T | 9.903 | 31.15 | 4.282 | schematic | met |
-| lock_flag | ≥ 7 and ≤ 13 | ps | no value | no value | no value | schematic | pending |
-| powerdown_current_low | ≤ 20 | uA | not run | not run | 5.476 | schematic | stretch |
+| lock_flag | ≥ 7 and ≤ 13 | ps | 93.41 | no value | 65.71 | schematic | pending |
+| powerdown_current_low | ≤ 20 | uA | not run | not run | 6.563 | schematic | stretch |
 | static_phase_error_mismatch | ≤ 3 | ps | no value in 3 of 5 seeds | not run | not run | schematic | pending |
+| trim_step_min_mismatch | ≥ 0.6 | ps | 0.401 to 0.67 (5 seeds) | not run | not run | schematic | pending |
+| trim_step_max_mismatch | ≤ 1 | ps | 0.76 to 0.953 (5 seeds) | not run | not run | schematic | met |
 | tap_error | ≤ 3 | ps | no value | not run | not run | extracted | pending |
 
-The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ they gave codes 62 and 31 (0.50 LSB), at fast_hot codes 60 and 30 (1.00 LSB, where the bins are least even), and at slow_cold the line does not settle. Linearity over all codes is left to the model.
+The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ they gave codes 63 and 32 (0.50 LSB), at fast_hot codes 61 and 31 (1.00 LSB, where the bins are least even), and at slow_cold the line does not settle. Linearity over all codes is left to the model.
 
-The first cut does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). The macro draws more than 18 mW at typ, mostly in its tap buffers. The replica bias loses its loop gain at both ends of the vctrl window and starts slowly near the top of it. The drawn line and ladder carry far more wiring than the schematic estimated, and the extracted block does not lock.
+The trim testbench counts the trim word of one tap buffer from 0 to 31, one code every two periods, and times each code in its second period, so every step is taken on the same devices. trim runs it at the lock point that it finds on the line at each corner, and trim_mismatch at the lock-point table's vctrl over five mismatch seeds. cold_lock prints the near window as the error at which the pump's wide flag stops firing while the loop settles.
+
+The first cut does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). The macro draws more than 18 mW at typ, mostly in its tap buffers, after three rounds on the buffer. The replica bias loses its loop gain at both ends of the vctrl window, and near the top of it the start-up kick holds vbn and oscillates. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, which sets the static phase error of three seeds far beyond 3 ps, and one buffer's trim steps move with the seed. The near flag of the present pump changes at 66 to 93 ps of error, not 10 ps. The drawn line and ladder carry more wiring than the line tolerates, and the extracted block does not lock.
 
 ### Power by block at typ
 
-The whole circuit drew 22.9 mW at trim code 16 and 24.5 mW at code 31, over whole clock periods with two events converted (function testbench at typ, schematic, in the whole sign-off of CI). The blocks, each from its own testbench at typ on the schematic, add up to the whole within 10%:
+The whole circuit drew 21.9 mW at trim code 16 and 22.8 mW at code 31, over whole clock periods with two events converted (function testbench at typ, schematic, in the whole sign-off of CI). The blocks, each from its own testbench at typ on the schematic, add up to the whole within 10%:
 
 | Block | Power | Run |
 |---|---|---|
 | Delay line | 3.79 mW | line_tune at lock |
 | Replica bias | 0.81 mW | line_tune at lock |
 | Interpolator | 2.28 mW | line_tune at lock |
-| 64 tap buffers | 12.6 mW (197.5 µW each) | trim, `trim.power_uw` at code 16 |
+| 64 tap buffers | 12.1 mW (188.8 µW each) | trim, `trim.power_uw` at code 16 |
 | Capture array and event tree | 1.42 mW | capture_tb |
 | PFD, pump and sequencer | not measured alone | |
-| Sum of the measured blocks | 20.9 mW | |
+| Sum of the measured blocks | 20.4 mW | |
 
 ### Run time
 
@@ -88,18 +92,19 @@ Each testbench runs ngspice on one thread. The table gives the elapsed time that
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
 | siadel bias_stability | 0.4 | 0.4 | 0.3 |
-| siadel cold_lock | 22.5 | 20.1 | 23.3 |
-| siadel function | 15.1 | 13.1 | 16.7 |
-| siadel line_range | 3.7 | 3.4 | 3.2 |
-| siadel phase_error | 7.2, 30.8 for 5 seeds | 6.4 | 7.4 |
-| siadel powerdown | not run | not run | 9.6 |
-| siadel powerdown_low | not run | not run | 7.9 |
-| siadel relock | not run | not run | 23.5 |
-| siadel startup | 4.7 | 4.8 | 4.4 |
-| siadel trim | 5.1 | 6.0 | 4.9 |
-| line_ladder ladder_taps | 2.7 | not run | not run |
+| siadel cold_lock | 19.6 | 18.6 | 20.5 |
+| siadel function | 13.6 | 9.0 | 16.8 |
+| siadel line_range | 3.8 | 3.9 | 3.7 |
+| siadel phase_error | 4.4, 25.6 for 5 seeds | 4.3 | 5.4 |
+| siadel powerdown | not run | not run | 6.9 |
+| siadel powerdown_low | not run | not run | 6.8 |
+| siadel relock | not run | not run | 8.8 |
+| siadel startup | 4.8 | 4.9 | 4.6 |
+| siadel trim | 2.9 | 2.7 | 3.3 |
+| siadel trim_mismatch | not run, 2.6 for 5 seeds | not run | not run |
+| line_ladder ladder_taps | 3.2 | not run | not run |
 
-The whole CI run on a clean clone of that commit with an empty HOME took 40 minutes of wall time on 8 cores and 260 minutes of CPU time (user time of `.ci/run`), of which the ngspice runs above account for 248 minutes. The run of the next commit, which changed only the lock_flag row, an unused measurement and the README, took 43 minutes and 257 CPU minutes with the same verdicts. That is over the 240-minute aim, so the records must be cut further. The longest runs are cold_lock (a 58 ns and a 70 ns record a corner), relock (two loops through a 20 µs power-down), the function testbench (two events, 8 ns of the whole circuit) and the five mismatch seeds of phase_error. The drawn line and ladder's own sign-off took under 4 minutes, most of it the extracted tap testbench, which stops early when the line cannot reach T.
+The whole CI run on a clean clone of that commit with an empty HOME took 33 minutes of wall time on 8 cores and 208 minutes of CPU time (user time of `.ci/run`), of which the ngspice runs in the table account for 202 minutes, within the 240-minute aim. The longest runs are cold_lock (a 58 ns and a 70 ns record a corner, at reltol 1e-3), the function testbench (two events, 8 ns of the whole circuit), the five mismatch seeds of phase_error and the power-down testbenches. The drawn line and ladder's own sign-off took under 5 minutes, most of it the extracted tap testbench, which stops early when the line cannot reach T.
 
 ## Ports
 
