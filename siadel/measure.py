@@ -185,19 +185,14 @@ def window_decisions(edge_times, wide_time, wide_level, period=PERIOD):
     if high <= 0:
         raise MeasureError("the wide flag never rises, so no pulse was ever outside the window")
     level = 0.5 * high
-    rises = crossings(wide_time, wide_level, level)
+    flags = crossings(wide_time, wide_level, level)
     starts = edge_times + 0.5 * period
-    stops = edge_times + 1.5 * period
-    keep = (starts >= wide_time[0]) & (stops <= wide_time[-1])
-    if not np.all(keep[:np.count_nonzero(keep)]):
+    if len(starts) == 0 or starts[0] < wide_time[0]:
         raise MeasureError("the wide flag's record does not cover the first edges")
-    starts, stops = starts[keep], stops[keep]
-    inside = []
-    for start, stop in zip(starts, stops):
-        already = np.interp(start, wide_time, wide_level) > level
-        rose = np.any((rises > start) & (rises <= stop))
-        inside.append(not (already or rose))
-    return np.array(inside, dtype=bool)
+    starts = starts[starts + period <= wide_time[-1]]
+    already = np.interp(starts, wide_time, wide_level) > level
+    rose = np.array([np.any((flags > start) & (flags <= start + period)) for start in starts], dtype=bool)
+    return ~(already | rose)
 
 
 def near_window(errors, inside, after=8):
