@@ -137,3 +137,7 @@ A converter and ladder driver were tried that compare the two cell outputs on a 
 ## Whole circuit at fast_hot with the faster drivers
 
 With the trial converter and ladder drivers the function testbench at fast_hot, started running at the loop fixture's lock point, sees the line swing from −1 ps to −19 ps in its first three cycles and recover to −8.6 ps by the end of the record, so no event falls after the line has settled and no code is judged (function, schematic). Before the change the line was within 10 ps from 0.93 ns there. The likely cause, not yet checked, is the drivers' start from their operating point: at fast_hot the low level of the cell swing half opens their NMOS inputs, each copy draws about 50% more than at typ, and the sixteen vbn footers load the bias as the drivers begin to switch. At typ the same testbench converted with codes 0 and 32 (0.00 LSB).
+
+## Testbench timing after the running start and the slower tap buffer
+
+Two testbench failures followed the changes of this round. relock's script first failed with "not 1 rises and 1 falls", because enable and run are now high from the first point of the record and have no rising crossing there; `measure.rises` now counts the record's start as a rise when the signal starts high, with a test of both cases. The tap buffer with the grounded trim units is about 17 ps slower at code 16, so the function testbench's codes moved down by two bins: at fast_hot the first event gave code 58, outside the wrap bins, and the run failed its wrap check (function, schematic). The first event was moved 20 ps later at every corner, which gave codes 63 and 32 at typ and 61 and 31 at fast_hot in the whole sign-off. The lock points in `tools/make_benches.py` must likewise follow any change of the line or the bias: with the clamp-level replica the function testbench at typ started 25 ps off and did not settle within its record.
