@@ -104,7 +104,7 @@ Each testbench runs ngspice on one thread. The table gives the elapsed time that
 | siadel trim_mismatch | not run, 2.6 for 5 seeds | not run | not run |
 | line_ladder ladder_taps | 3.2 | not run | not run |
 
-The whole CI run on a clean clone of that commit with an empty HOME took 33 minutes of wall time on 8 cores and 208 minutes of CPU time (user time of `.ci/run`), of which the ngspice runs in the table account for 202 minutes, within the 240-minute aim. The longest runs are cold_lock (a 58 ns and a 70 ns record a corner, at reltol 1e-3), the function testbench (two events, 8 ns of the whole circuit), the five mismatch seeds of phase_error and the power-down testbenches. The drawn line and ladder's own sign-off took under 5 minutes, most of it the extracted tap testbench, which stops early when the line cannot reach T.
+The whole CI run on a clean clone of that commit with an empty HOME took 33 minutes of wall time on 8 cores and 208 minutes of CPU time (user time of `.ci/run`), of which the ngspice runs in the table account for 202 minutes, within the 240-minute aim. A later clean-clone run of commit 7971cb1, which changed only how the near window's script reads the wide flag and a comment, gave the same figures and verdicts in 28 minutes and 175 CPU minutes, with the machine otherwise idle. The longest runs are cold_lock (a 58 ns and a 70 ns record a corner, at reltol 1e-3), the function testbench (two events, 8 ns of the whole circuit), the five mismatch seeds of phase_error and the power-down testbenches. The drawn line and ladder's own sign-off took under 5 minutes, most of it the extracted tap testbench, which stops early when the line cannot reach T.
 
 ## Ports
 
