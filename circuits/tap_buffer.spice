@@ -36,7 +36,7 @@ XCW2 x vss cparasitic c=1f
 * Starved pull-down of the trimmed node
 XM5 y x vdd vdd sg13_lv_pmos w=2.5u l=0.13u ; restores y to vdd within the low half period even at code 31
 XM6 y x n1 vss sg13_lv_nmos w=3.2u l=0.13u ; switch, wide enough not to limit the starved current
-XM7 n1 bn vss vss sg13_lv_nmos w=8u l=0.13u ; starver, 16 times the bias diode
+XM7 n1 bn vss vss sg13_lv_nmos w=7u l=0.13u ; starver, 14 times the bias diode, sets the trim step near 0.8 ps at lock
 XCW3 y vss cparasitic c=2f
 XCW4 n1 vss cparasitic c=0.5f
 

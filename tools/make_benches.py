@@ -63,6 +63,24 @@ Xline clk run vbn vbp ck ref fb
 + o9p o9n o10p o10n o11p o11n o12p o12n o13p o13n o14p o14n o15p o15n o16p o16n
 + vdd 0 delay_line
 
+* Load each cell output as its ladder driver does, so the line locks where the loop does
+Xload1 o1p o1n vdd 0 dl_driver_load
+Xload2 o2p o2n vdd 0 dl_driver_load
+Xload3 o3p o3n vdd 0 dl_driver_load
+Xload4 o4p o4n vdd 0 dl_driver_load
+Xload5 o5p o5n vdd 0 dl_driver_load
+Xload6 o6p o6n vdd 0 dl_driver_load
+Xload7 o7p o7n vdd 0 dl_driver_load
+Xload8 o8p o8n vdd 0 dl_driver_load
+Xload9 o9p o9n vdd 0 dl_driver_load
+Xload10 o10p o10n vdd 0 dl_driver_load
+Xload11 o11p o11n vdd 0 dl_driver_load
+Xload12 o12p o12n vdd 0 dl_driver_load
+Xload13 o13p o13n vdd 0 dl_driver_load
+Xload14 o14p o14n vdd 0 dl_driver_load
+Xload15 o15p o15n vdd 0 dl_driver_load
+Xload16 o16p o16n vdd 0 dl_driver_load
+
 """
 
 TRIM_TAP_CLOCK = r"""* Tap clock, same timing as the line clock
@@ -169,7 +187,7 @@ end
 
 """
 
-TRIM_SWEEP = r"""tran 1p 43n 0 10p
+TRIM_SWEEP = r"""tran 1p 43n 0 2p
 let half = vddv/2
 
 * Time each code in the second period that it holds. Period n of the tap
@@ -550,7 +568,10 @@ def trim_deck(mismatch):
         text += ["Vctl vctrl 0 {vlock}", ".csparam vlock={vlock}"]
     else:
         text += ["Vrun run 0 {vdd}", "Vctl vctrl 0 0.6"]
-    text += ["Xbias vctrl en vbn vbp tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vdd 0 replica_bias", ""]
+    text += ["Xbias vctrl en vbn vbp tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vdd 0 replica_bias", "",
+             "* The other tap-bias groups as the current sources' load"]
+    text += [f"Xtbl{group} tb{group} bnl{group} bpl{group} vdd 0 tap_bias" for group in range(1, TAPS // GROUP)]
+    text += [""]
     if not mismatch:
         text += [TRIM_LINE_CLOCK.rstrip("\n"), ""]
     text += [TRIM_TAP_CLOCK.rstrip("\n"), "", TRIM_BUFFER.rstrip("\n"), ""]

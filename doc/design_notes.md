@@ -141,3 +141,7 @@ With the trial converter and ladder drivers the function testbench at fast_hot, 
 ## Testbench timing after the running start and the slower tap buffer
 
 Two testbench failures followed the changes of this round. relock's script first failed with "not 1 rises and 1 falls", because enable and run are now high from the first point of the record and have no rising crossing there; `measure.rises` now counts the record's start as a rise when the signal starts high, with a test of both cases. The tap buffer with the grounded trim units is about 17 ps slower at code 16, so the function testbench's codes moved down by two bins: at fast_hot the first event gave code 58, outside the wrap bins, and the run failed its wrap check (function, schematic). The first event was moved 20 ps later at every corner, which gave codes 63 and 32 at typ and 61 and 31 at fast_hot in the whole sign-off. The lock points in `tools/make_benches.py` must likewise follow any change of the line or the bias: with the clamp-level replica the function testbench at typ started 25 ps off and did not settle within its record.
+
+## Trim testbench at a bias the loop never has
+
+The trim testbench found its lock point on a line without the ladder drivers' input load, so the line was faster and locked at vctrl 0.473 V at typ, where the loop locks at 0.4187 V (cold_lock, schematic). The tap bias follows the line's tail current, so the testbench timed the steps at a lower starved current and read 0.79 to 0.93 ps, while at the loop's lock point the same buffer gave 0.56 to 0.82 ps (trim_mismatch without mismatch, schematic). Part of that spread was the testbench's own: with a maximum time step of 10 ps, the crossing times moved by about 0.1 ps from code to code, and with 2 ps the steps were a smooth 0.66 to 0.73 ps. Every cell output of the trim testbench's line now carries a copy of the ladder driver's input stage, as in the loop testbenches, and the other tap-bias groups load the replica as in the circuit, so the lock search finds 0.4176 V at typ and 0.6836 V at fast_hot. The starver was then narrowed from 8 µm to 7 µm to centre the steps near 0.8 ps: 0.73 to 0.81 ps at typ and 0.70 to 0.81 ps at fast_hot, and 0.63 to 0.85 ps over the five mismatch seeds (trim and trim_mismatch, schematic), where the former testbench had shown 0.40 to 0.95 ps.
