@@ -145,3 +145,7 @@ Two testbench failures followed the changes of this round. relock's script first
 ## Trim testbench at a bias the loop never has
 
 The trim testbench found its lock point on a line without the ladder drivers' input load, so the line was faster and locked at vctrl 0.473 V at typ, where the loop locks at 0.4187 V (cold_lock, schematic). The tap bias follows the line's tail current, so the testbench timed the steps at a lower starved current and read 0.79 to 0.93 ps, while at the loop's lock point the same buffer gave 0.56 to 0.82 ps (trim_mismatch without mismatch, schematic). Part of that spread was the testbench's own: with a maximum time step of 10 ps, the crossing times moved by about 0.1 ps from code to code, and with 2 ps the steps were a smooth 0.66 to 0.73 ps. Every cell output of the trim testbench's line now carries a copy of the ladder driver's input stage, as in the loop testbenches, and the other tap-bias groups load the replica as in the circuit, so the lock search finds 0.4176 V at typ and 0.6836 V at fast_hot. The starver was then narrowed from 8 µm to 7 µm to centre the steps near 0.8 ps: 0.73 to 0.81 ps at typ and 0.70 to 0.81 ps at fast_hot, and 0.63 to 0.85 ps over the five mismatch seeds (trim and trim_mismatch, schematic), where the former testbench had shown 0.40 to 0.95 ps.
+
+## Crossed corners with the corrected trim testbench
+
+With the trim testbench's line loaded as the loop's and the starver at 7 µm, the trim holds at all four crossings where the line locks: 0.73 to 0.87 ps and 25.9 ps at ss, 1.32 V, −40 °C, 0.75 to 0.78 ps and 23.7 ps at ff, 1.32 V, −40 °C, 0.67 to 0.79 ps and 22.0 ps at ff, 1.08 V, 85 °C, and 0.85 to 0.98 ps and 27.4 ps at ff with wcs passives, 1.32 V, 85 °C (trim on a scratch configuration with the six crossings, schematic). The lock search that had no operating point at ff, 1.32 V, −40 °C now converges, since the line is stopped once its lock point is found. At both slow 1.08 V crossings the line does not lock, as at slow_cold, so no trim figure is printed there.
