@@ -149,3 +149,11 @@ The trim testbench found its lock point on a line without the ladder drivers' in
 ## Crossed corners with the corrected trim testbench
 
 With the trim testbench's line loaded as the loop's and the starver at 7 µm, the trim holds at all four crossings where the line locks: 0.73 to 0.87 ps and 25.9 ps at ss, 1.32 V, −40 °C, 0.75 to 0.78 ps and 23.7 ps at ff, 1.32 V, −40 °C, 0.67 to 0.79 ps and 22.0 ps at ff, 1.08 V, 85 °C, and 0.85 to 0.98 ps and 27.4 ps at ff with wcs passives, 1.32 V, 85 °C (trim on a scratch configuration with the six crossings, schematic). The lock search that had no operating point at ff, 1.32 V, −40 °C now converges, since the line is stopped once its lock point is found. At both slow 1.08 V crossings the line does not lock, as at slow_cold, so no trim figure is printed there.
+
+## Pump matching that tracks the corner, second and third attempts
+
+The pump's zero-charge point at the lock point is +1.75 ps at typ and −1.64 ps at fast_hot (a scratch testbench of the pump alone, schematic), because the 20 fF MIM on the sink's switched node matches the source's turn-off charge at typ only. Two ways of making the match track the corner were tried on that testbench, and neither was kept.
+
+Sizing the sink for the source's overdrive and gate area (10 µm by 0.63 µm instead of 6 µm by 0.4 µm, no MIM) gave +21.2 ps at typ and +21.0 ps at fast_hot, so the residual tracked, but a MIM that cancels it does not: 10 fF gave +6.0 and +1.8 ps, 20 fF −7.8 and −14.9 ps, because the MIM's charge scales with the NMOS overdrive alone.
+
+A replica pump at half scale, pulsed by the overlap of up and dn (the pulse pair of zero error), with an amplifier that trims the sink mirror until the replica's net charge is zero, did not settle within 30 cycles at typ. Three causes were found. The replica's sink device shares the sink gate, and its switch closing pulls that gate down by 70 mV, which weakens both sinks (a 0.15 pF MIM on the gate cut this). The replica's output node must hold about 0.7 pF at half scale to keep its ripple under 10 mV, or the replica leaves compliance during each pulse and stops copying the main pump. With that capacitance and the gain of a five-transistor amplifier, the trim settles in hundreds of cycles, while the phase_error testbench records 44. A faster trim needs a two-stage amplifier with a bounded output and a replica at a smaller scale, and the dump node of a current-steering pump needs a follower of under 2 mV offset, so both remain open.
