@@ -1,8 +1,8 @@
 # Delay line and ladder layout
 
-import math
 import os
 import re
+import sys
 
 import klayout.db as db
 
@@ -11,32 +11,39 @@ TOP = "line_ladder"
 GDS = "build/gds/line_ladder.gds"
 
 STAGES = 16
+PITCH = 10.0
+TAP_JOG = 5.34
 UNIT_PITCH = 0.85
 UNIT_W = "0.5u"
 UNIT_L = "5.4u"
 TIER_UNITS = 10
 TIER_PITCH = 7.2
-BAND_GAP = 1.2
 STRAP_EXTRA = {"c": 2.6, "d": 0.7}
-TRACK = 0.8
-RUN_OFFSET = 2.0
-DUMMY_SIDE = [("xsplitd.", "xsplit."), ("xloadd.", "xload.")]
-COLUMN = 0.5
 WIRE = 0.2
+M1_WIRE = 0.21
 VIA = 0.19
 HALF = VIA / 2
 END = HALF + 0.05
 RAIL = 0.42
 DEVICE_Y = 1.12
+RAIL_GATE = -0.33
+GATE_COLUMN = 0.45
 GATE_MARGIN = 0.29
 PAD = 0.36
-WIDEST = 2.0
+WIDEST = 1.5
 FINGERS = {"n": 4, "p": 2}
-GATE_COLUMN = 0.45
-DP_OFFSET = 0.5
-INNER_GAP = 1.1
-OUTER_GAP = 0.75
+CLEAR = 0.41
+GAP = 0.4
+FAST_TRACK = float(os.environ.get('FT', 1.0))
+SLOW_TRACK = 0.8
+CHANNEL_MARGIN = float(os.environ.get('CM', 0.5))
+BAND_GAP = 2.4
+LINE_OFFSET = 0.55
+JOG_OFFSET = 1.35
+RUN_OFFSET = 2.0
+MIDDLE_SHIFT = float(os.environ.get('SHIFT', 0.7))
 SUPPLY = ("vpwr", "vss")
+EXITS = ("gb",)
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -45,10 +52,41 @@ LAYERS = {
     "m1pin": (8, 2), "m3pin": (30, 2), "m4pin": (50, 2),
 }
 
-# Pairs of rows in each half, from the middle of the block outward: the cells
-# with the drivers' input pairs and mirrors, the rest of the drivers, and the
-# clock receiver and gate, which are kept out of the cells' channel
-PAIRS = [("a", ("cn", "n"), ("cp", "p")), ("b", ("dp", "p"), ("dn", "n")), ("c", ("fn", "n"), ("fp", "p"))]
+# Stage tile, in the tile's own frame: x runs with the signal, and local
+# heights run from each row's rail toward its channel. Row 1 holds the cell
+# NMOS and the driver's mirror, row 2 the loads and the driver's input pair,
+# row 3 the driver's PMOS and row 4 its bleeders and NMOS. The mirror node
+# and the switching node of the driver each run straight up one column, so
+# both drains, the mirror and the bleeders line up under each other.
+# Entries: role, row, x, mirrored, left terminal, right terminal, gate side
+TILE = [
+    ("mn1", 1, 0.0, False, "d", "s", "chan"),
+    ("mt", 1, 1.4, False, "d", "d", "rail"),
+    ("mn2", 1, 4.44, True, "s", "d", "chan"),
+    ("n3", 1, 5.84, True, "d", "s", "chan"),
+    ("n4", 1, 7.69, True, "d", "s", "chan"),
+    ("p1", 2, 6.43, False, "d", "s", "chan"),
+    ("p2", 2, 8.28, False, "d", "s", "chan"),
+    ("mp5", 2, 9.68, False, "s", "d", "rail"),
+    ("mp4", 2, 11.08, True, "d", "s", "chan"),
+    ("mp7", 2, 12.78, False, "s", "d", "rail"),
+    ("mp6", 2, 14.18, True, "d", "s", "chan"),
+    ("op", 3, 3.59, False, "d", "s", "rail"),
+    ("ip", 3, 7.32, False, "d", "s", "chan"),
+    ("on", 4, 3.59, False, "d", "s", "chan"),
+    ("b1", 4, 4.99, False, "s", "d", "rail"),
+    ("ip_n", 4, 7.32, False, "d", "s", "chan"),
+    ("b2", 4, 8.72, False, "d", "s", "rail"),
+]
+JUNCTION = 3.74
+
+CELL_ROLES = {"mn1": "xm1", "mn2": "xm2", "mt": "xm3", "mp4": "xm4", "mp5": "xm5", "mp6": "xm6", "mp7": "xm7"}
+DRIVER_ROLES = {"p1": "xm1", "p2": "xm2", "n3": "xm3", "n4": "xm4", "b1": "xm5", "b2": "xm10",
+                "ip_n": "xm6", "ip": "xm7", "on": "xm8", "op": "xm9"}
+LOAD_ROLES = {"p1": "xm1", "p2": "xm2", "n3": "xm3", "n4": "xm4", "b1": "xm5", "b2": "xm6",
+              "ip_n": "xm7", "ip": "xm8"}
+CONVERTER_ROLES = {"p1": "xm1", "p2": "xm2", "n3": "xm3", "n4": "xm4", "b1": "xm7", "b2": "xm8",
+                   "ip_n": "xinv1.xm1", "ip": "xinv1.xm2", "on": "xm5", "op": "xm6"}
 
 
 # Read the schematic
@@ -129,6 +167,20 @@ class Canvas:
             if lower:
                 self.box(levels[lower], x - 0.19, y - 0.2, x + 0.19, y + 0.2)
 
+    def stack_between(self, x, y, low, high):
+        for level in range(low, high):
+            self.square(f"via{level}", x, y, HALF)
+            if level > low:
+                self.box(f"m{level}", x - 0.19, y - 0.2, x + 0.19, y + 0.2)
+
+    def vertical(self, layer, x, y0, y1):
+        low, high = min(y0, y1), max(y0, y1)
+        self.box(layer, x - WIRE / 2, low - END, x + WIRE / 2, max(high + END, low + 0.6))
+
+    def horizontal(self, layer, y, x0, x1, width=WIRE):
+        low, high = min(x0, x1), max(x0, x1)
+        self.box(layer, low - END, y - width / 2, max(high + END, low + 0.6), y + width / 2)
+
     def pcell(self, name, params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.pcells:
@@ -156,58 +208,37 @@ class Footprint:
         strips = sorted({(b.left, b.bottom, b.right, b.top): b for b in canvas.shapes_of(self.pcell, "m1")}.values(),
                         key=lambda b: b.left)
         self.all_strips = strips
-        strips = [strips[0], strips[-1]]
-        polys = sorted(canvas.shapes_of(self.pcell, "poly"), key=lambda b: b.left)
-        gate = polys[0]
+        self.strips = [strips[0], strips[-1]]
+        self.polys = sorted(canvas.shapes_of(self.pcell, "poly"), key=lambda b: b.left)
+        self.gate = self.polys[0]
         self.act_top = max(b.top for b in canvas.shapes_of(self.pcell, "activ"))
         self.act_right = max(b.right for b in canvas.shapes_of(self.pcell, "activ"))
-        self.strips = strips
-        self.gate = gate
-        self.polys = polys
-        self.x_left = strips[0].center().x
-        self.x_right = strips[1].center().x
         if fingers == 1:
-            self.x_gate = self.x_right + GATE_COLUMN
+            self.x_gate = self.strips[1].center().x + GATE_COLUMN
             self.y_contact = self.act_top + 0.36
             self.width = self.x_gate + GATE_MARGIN
         else:
-            # Join the fingers below the active and contact them beside it
             self.x_gate = self.act_right + 0.35
-            self.y_contact = -0.33
+            self.y_contact = RAIL_GATE
             self.width = self.act_right + 0.7
 
 
 # One row of devices. Local heights run from the outer edge of its rail
-# toward the channel that it shares with the other row of its pair.
+# toward its channel.
 class Row:
-    def __init__(self, group, role, kind, sign, inner):
-        self.key = f"{group}_{role}"
-        self.group = group
-        self.role = role
+    def __init__(self, name, kind, sign):
+        self.name = name
         self.kind = kind
         self.rail = "vss" if kind == "n" else "vpwr"
         self.sign = sign
-        self.inner = inner
-        self.devices = []
         self.base = 0.0
+        self.items = []
 
     def y(self, local):
         return self.base + self.sign * local
 
     def box(self, canvas, layer, x0, l0, x1, l1):
         canvas.box(layer, x0, self.y(l0), x1, self.y(l1))
-
-
-# Two rows facing one channel. The inner row reaches the tracks on metal 4
-# and the outer row on metal 2, so that their stubs never meet.
-class Pair:
-    def __init__(self, group, name, inner, outer):
-        self.key = f"{group}_{name}"
-        self.inner = inner
-        self.outer = outer
-        self.pins = []
-        self.tracks = {}
-        self.track_y = []
 
 
 def main():
@@ -217,7 +248,6 @@ def main():
     print(f"line_ladder: {len(devices)} devices from {SCHEMATIC}")
 
     # Draw the widest devices with several fingers, which keeps the rows low
-    # and the stubs to the channel short
     for dev in devices.values():
         if dev["kind"] != "r" and dev["w"] > WIDEST:
             dev["fingers"] = FINGERS[dev["kind"]]
@@ -228,7 +258,6 @@ def main():
     layout.dbu = 0.001
     top = layout.create_cell(TOP)
     canvas = Canvas(layout, top)
-
     footprints = {}
 
     def footprint(name):
@@ -238,184 +267,160 @@ def main():
             footprints[key] = Footprint(canvas, *key)
         return footprints[key]
 
-    def width(names):
-        return sum(footprint(n).width for n in names)
-
-    def members(prefix):
-        return [n for n in devices if n.startswith(prefix) and "xcell." not in n and devices[n]["kind"] != "r"]
-
-    # Sort a cell and its driver into the four rows. The cell's two halves lie
-    # either side of its tail, the driver's input pair sits between the
-    # cell's loads and its mirror beside the cell's NMOS. The driver's
-    # bleeders, inverter and output stage go to the outer pair.
-    def unit_rows(cell_prefix, driver_prefix):
-        body = subckts["delay_cell"]
-        inp, inn, outp, outn = body["ports"][:4]
-        left, middle, right = {"n": [], "p": []}, [], {"n": [], "p": []}
-        for inst, nodes, model, params in body["items"]:
-            kind = model[-4]
-            if kind == "n":
-                side = left if nodes[1] == inp else right if nodes[1] == inn else None
-            else:
-                side = left if nodes[0] == outn else right
-            if side is None:
-                middle.append(cell_prefix + inst)
-            else:
-                side[kind].append(cell_prefix + inst)
-        out_n = devices[left["n"][0]]["d"]
-        out_p = devices[right["n"][0]]["d"]
-        driver = members(driver_prefix)
-        first = sorted((n for n in driver if devices[n]["kind"] == "p"
-                        and devices[n]["g"] in (out_n, out_p)),
-                       key=lambda n: devices[n]["g"] != out_n)
-        firsts = [devices[n]["d"] for n in first]
-        mirror = sorted((n for n in driver if devices[n]["kind"] == "n"
-                         and devices[n]["d"] in firsts and devices[n]["l"] < 1.0),
-                        key=lambda n: firsts.index(devices[n]["d"]))
-        rest = [n for n in driver if n not in first and n not in mirror]
-        return {
-            "cn": left["n"] + middle + right["n"] + mirror,
-            "cp": left["p"] + first + right["p"],
-            "dp": [n for n in rest if devices[n]["kind"] == "p"],
-            "dn": sorted((n for n in rest if devices[n]["kind"] == "n"), key=lambda n: devices[n]["l"]),
-        }
-
-    # Build the rows of both halves
+    # Rows of both halves, and the receiver's own row of PMOS
     rows = {}
-    pairs = {}
-    for group, side in (("top", 1), ("bottom", -1)):
-        for name, (inner, inner_kind), (outer, outer_kind) in PAIRS:
-            row_in = Row(group, inner, inner_kind, side, True)
-            row_out = Row(group, outer, outer_kind, -side, False)
-            rows[(group, inner)] = row_in
-            rows[(group, outer)] = row_out
-            pairs[(group, name)] = Pair(group, name, row_in, row_out)
+    for half, side in (("top", 1), ("bottom", -1)):
+        for index, kind, sign in ((1, "n", side), (2, "p", -side), (3, "p", side), (4, "n", -side)):
+            rows[(half, index)] = Row(f"{half}{index}", kind, sign)
+    rows[("top", "rx")] = Row("toprx", "p", -1)
 
-    # Place a unit at its slot. Neighbouring slots are mirror images, so each
-    # cell output runs one pitch to the next cell's input on both sides. The
-    # outer PMOS stay to one side of the slot centre, clear of the ladder column.
-    def put_unit(group, cell_prefix, driver_prefix, centre, mirrored):
-        lists = unit_rows(cell_prefix, driver_prefix)
-        for role, names in lists.items():
-            if not names:
-                continue
-            if mirrored:
-                names = names[::-1]
-            if role == "dp":
-                x = centre + DP_OFFSET if mirrored else centre - DP_OFFSET - width(names)
-            else:
-                x = centre - width(names) / 2
-            for name in names:
-                rows[(group, role)].devices.append((name, x, mirrored))
-                x += footprint(name).width
-
-    # A mirrored device followed by a plain one would bring their actives
-    # together, so a gap goes between them
-    def put_block(group, n_names, p_names, centre, mirrored=()):
-        for role, names in (("fn", n_names), ("fp", p_names)):
-            gaps = [0.6 if a in mirrored and b not in mirrored else 0.0 for a, b in zip(names, names[1:])] + [0.0]
-            x = centre - (width(names) + sum(gaps)) / 2
-            for name, gap in zip(names, gaps):
-                rows[(group, role)].devices.append((name, x, name in mirrored))
-                x += footprint(name).width + gap
-
-    def probe_half(cell_prefix, driver_prefix):
-        lists = unit_rows(cell_prefix, driver_prefix)
-        return max(width(lists["cn"]), width(lists["cp"])) / 2
-
-    half = max(probe_half(f"x{k}.", f"xd{k}.") for k in range(1, STAGES + 1))
-    tier = (TIER_UNITS - 1) * UNIT_PITCH + 0.9
-    pitch = math.ceil(max(tier + 0.8, 2 * half + 0.5) * 10 - 1e-6) / 10
-    print(f"line_ladder: stage pitch {pitch} um, widest stage {2 * half:.2f} um, segment {tier:.2f} um")
-
-    # Stages, the split and the converter
-    for k in range(1, STAGES + 1):
-        if k <= 8:
-            put_unit("top", f"x{k}.", f"xd{k}.", (k - 1) * pitch, k % 2 == 1)
+    # Place one device: X is the left edge of its footprint
+    def put(row, name, x, mirror, left, right, gate_side):
+        fp = footprint(name)
+        dev = devices[name]
+        item = {"row": row, "name": name, "x": x, "fp": fp, "mirror": mirror, "left": left, "right": right,
+                "gate": dev["g"], "gate_side": "rail" if fp.fingers > 1 else gate_side,
+                "o": x + fp.width - fp.act_right if mirror else x}
+        if item["gate_side"] == "rail":
+            item["gcol"] = item["o"] - 0.35 if mirror else item["o"] + fp.act_right + 0.35
         else:
-            put_unit("bottom", f"x{k}.", f"xd{k}.", (17 - k) * pitch, k % 2 == 1)
-    put_unit("bottom", "xconv.xcell.", "xconv.", 0.0, True)
-    put_unit("top", "xsplit.xcell.", "xload.", -pitch, False)
+            item["gcol"] = x + fp.width - fp.x_gate if mirror else x + fp.x_gate
+        row.items.append(item)
+        return item
 
-    # The gate and both splitters' input stages sit between the two split
-    # cells, the dummy side drawn as the mirror image of the line side
+    def strip_x(item, side):
+        fp = item["fp"]
+        return item["o"] + fp.strips[0 if side == "left" else 1].center().x
+
+    def pin_local(item, side):
+        fp = item["fp"]
+        if side == "gate":
+            return DEVICE_Y + (RAIL_GATE if item["gate_side"] == "rail" else fp.y_contact)
+        if fp.fingers > 1:
+            return DEVICE_Y + fp.act_top + 0.28
+        return DEVICE_Y + fp.strips[0].top - 0.1
+
+    def pin(item, side, net=None):
+        x = item["gcol"] if side == "gate" else strip_x(item, side)
+        return {"net": net or item[side], "x": x, "row": item["row"], "local": pin_local(item, side),
+                "strip": side != "gate", "item": item}
+
+    # Place a stage-like tile. d is the direction of the signal in x.
+    units = []
+
+    def put_tile(half, x0, d, roles, swap):
+        unit = {"half": half, "x0": x0, "d": d, "items": {}}
+        for role, row_index, x, mirror, left_term, right_term, gate_side in TILE:
+            if role not in roles:
+                continue
+            if swap and role in ("mn1", "mn2"):
+                role = "mn2" if role == "mn1" else "mn1"
+            name = roles[role]
+            fp = footprint(name)
+            dev = devices[name]
+            gx = x0 + x if d > 0 else x0 - x - fp.width
+            left, right = dev[left_term], dev[right_term]
+            if d < 0:
+                left, right = right, left
+            item = put(rows[(half, row_index)], name, gx, mirror != (d < 0), left, right, gate_side)
+            item["local_left"] = "left" if d > 0 else "right"
+            item["local_right"] = "right" if d > 0 else "left"
+            item["term_side"] = {left_term: item["local_left"], right_term: item["local_right"]}
+            unit["items"][role] = item
+        units.append(unit)
+        return unit
+
+    def roles_of(cell, driver, table):
+        out = {role: cell + inst for role, inst in CELL_ROLES.items()}
+        out.update({role: driver + inst for role, inst in table.items()})
+        return {role: name for role, name in out.items() if name in devices}
+
+    # The line runs left to right in the upper half and back in the lower
+    # half. The lower stage 9 sits so that the outputs of stage 8 drop straight
+    # onto its input gates, and the lower drivers reach their ladder taps
+    # through one equal jog each.
+    x_stage = {k: (k - 1) * PITCH - JUNCTION + TAP_JOG for k in range(1, 9)}
+    x_nine = x_stage[8] + 6.8
+    x_stage.update({k: x_nine - (k - 9) * PITCH for k in range(9, STAGES + 1)})
+    for k in range(1, STAGES + 1):
+        put_tile("top" if k <= 8 else "bottom", x_stage[k], 1 if k <= 8 else -1,
+                 roles_of(f"x{k}.", f"xd{k}.", DRIVER_ROLES), k % 2 == (0 if k <= 8 else 1))
+    split = put_tile("top", x_stage[1] - PITCH, 1, roles_of("xsplit.xcell.", "xload.", LOAD_ROLES), True)
+    conv = put_tile("bottom", x_stage[16] - PITCH, -1, roles_of("xconv.xcell.", "xconv.", CONVERTER_ROLES), True)
+
+    # The gate's output inverter and both splitters' input stages sit between
+    # the two split cells, the dummy side drawn as the mirror image of the
+    # line side. The gate's NAND stays with the receiver.
     def by_kind(names, kind):
         return [n for n in names if devices[n]["kind"] == kind]
 
     top_level = [n for n in devices if "." not in n and devices[n]["kind"] != "r"]
-    gate = [n for n in top_level if int(n[2:]) >= 17]
+    gate = [n for n in top_level if int(n[2:]) >= 21]
     receiver = [n for n in top_level if n not in gate]
-    split_own = members("xsplit.")
-    splitd_own = members("xsplitd.")
+    split_own = sorted(n for n in devices if n.startswith("xsplit.xm"))
+    splitd_own = sorted(n for n in devices if n.startswith("xsplitd.xm"))
+
+    def put_run(row, names, x, mirrored=()):
+        for index, name in enumerate(names):
+            if index and names[index - 1] in mirrored and name not in mirrored:
+                x += 0.6
+            fp = footprint(name)
+            put(row, name, x, name in mirrored, None, None, "chan")["generic"] = True
+            x += fp.width
+        return x
+
+    def run_width(names, mirrored=()):
+        gaps = sum(0.6 for a, b in zip(names, names[1:]) if a in mirrored and b not in mirrored)
+        return sum(footprint(n).width for n in names) + gaps
+
     middle_n = by_kind(splitd_own, "n")[::-1] + by_kind(gate, "n") + by_kind(split_own, "n")
     middle_p = by_kind(splitd_own, "p")[::-1] + by_kind(gate, "p") + by_kind(split_own, "p")
-    middle_half = max(width(middle_n), width(middle_p)) / 2
-    middle_centre = -pitch - half - 0.5 - middle_half
-    put_block("top", middle_n, middle_p, middle_centre, set(splitd_own))
-    splitd_centre = middle_centre - middle_half - 0.5 - half
-    put_unit("top", "xsplitd.xcell.", "xloadd.", splitd_centre, True)
-    put_unit("top", "xconvd.xcell.", "xconvd.", splitd_centre - pitch, False)
+    middle_width = max(run_width(middle_n, splitd_own), run_width(middle_p, splitd_own))
+    middle_right = split["x0"] - 0.6
+    middle_left = middle_right - middle_width - MIDDLE_SHIFT
+    for names, row, shift in ((middle_n, rows[("top", 1)], 0.0), (middle_p, rows[("top", 2)], MIDDLE_SHIFT)):
+        put_run(row, names, middle_right - shift - run_width(names, splitd_own), set(splitd_own))
+    splitd = put_tile("top", middle_left - 0.6, -1, roles_of("xsplitd.xcell.", "xloadd.", LOAD_ROLES), True)
+    convd = put_tile("top", middle_left - 0.6 - PITCH, -1, roles_of("xconvd.xcell.", "xconvd.", CONVERTER_ROLES), False)
+    x_tiles = min(item["x"] for row in rows.values() for item in row.items) - 1.0
+    strap_x = {"vss": x_tiles - 1.0, "vpwr": x_tiles - 2.0}
+
+    # The clock receiver and latch keep their own pair of rows left of the straps
     receiver_n, receiver_p = by_kind(receiver, "n"), by_kind(receiver, "p")
-    receiver_half = max(width(receiver_n), width(receiver_p)) / 2
-    put_block("top", receiver_n, receiver_p, splitd_centre - pitch - half - 1.0 - receiver_half)
+    receiver_width = max(run_width(receiver_n), run_width(receiver_p))
+    receiver_right = strap_x["vpwr"] - 3.0
+    put_run(rows[("top", 1)], receiver_n, receiver_right - receiver_width)
+    put_run(rows[("top", "rx")], receiver_p, receiver_right - receiver_width)
 
-    for key in [k for k, pair in pairs.items() if not pair.inner.devices or not pair.outer.devices]:
-        del rows[(key[0], pairs[key].inner.role)], rows[(key[0], pairs[key].outer.role)], pairs[key]
-
-    placed = [n for r in rows.values() for n, _, _ in r.devices]
+    placed = [item["name"] for row in rows.values() for item in row.items]
     missing = [n for n in devices if devices[n]["kind"] != "r" and n not in placed]
     if missing or len(placed) != len(set(placed)):
-        raise SystemExit(f"line_ladder: devices not placed once: {missing[:8]}")
+        fail(f"line_ladder: devices not placed once: {missing[:8]}")
+    print(f"line_ladder: stage pitch {PITCH} um, {len(placed)} transistors placed")
 
-    pair_of = {}
-    for pair in pairs.values():
-        pair_of[pair.inner.key] = pair
-        pair_of[pair.outer.key] = pair
-
-    # Shared rails: the middle one, the one between the pairs of each half,
-    # and the outer one of each half
-    def rail_key(row):
-        name = pair_of[row.key].key[-1]
-        if row.inner:
-            return {"a": "rail_mid", "b": f"rail_{row.group}_ab", "c": f"rail_{row.group}_b"}[name]
-        return {"a": f"rail_{row.group}_ab", "b": f"rail_{row.group}_b", "c": f"rail_{row.group}_c"}[name]
-
-    order = ["band_bottom", "rail_bottom_c", "bottom_c", "rail_bottom_b", "bottom_b", "rail_bottom_ab", "bottom_a",
-             "rail_mid", "top_a", "rail_top_ab", "top_b", "rail_top_b", "top_c", "rail_top_c", "band_top"]
-    x_min = min(x for r in rows.values() for _, x, _ in r.devices) - 1.0
-    strap_x = {"vss": x_min - 1.5, "vpwr": x_min - 2.5}
-
-    # Turn every device so that neighbours meet on a shared net, which a
-    # short first-metal bridge then joins, and tie each diode's gate to its
-    # drain. Every group of terminals so joined keeps a single pin.
-    parent = {}
-
-    def find(item):
-        while parent[item] != item:
-            parent[item] = parent[parent[item]]
-            item = parent[item]
-        return item
-
-    def join(a, b):
-        parent[find(a)] = find(b)
-
-    drawn = []
+    # Choose the strips of the generic blocks: neighbours meet on a shared net,
+    # and a diode's gate lies over its drain
+    blocks = [item for row in rows.values() for item in row.items if item["left"] is None]
     for row in rows.values():
-        row.devices.sort(key=lambda item: item[1])
+        row.items.sort(key=lambda item: item["x"])
         previous = None
-        for index, (name, x, mirror) in enumerate(row.devices):
-            dev = devices[name]
-            fp = footprint(name)
-            following = row.devices[index + 1] if index + 1 < len(row.devices) else None
-            touching = previous is not None and abs(previous["x"] + previous["fp"].width - x) < 1e-6
+        for index, item in enumerate(row.items):
+            if item["left"] is not None:
+                previous = item
+                continue
+            dev = devices[item["name"]]
+            fp = item["fp"]
+            following = row.items[index + 1] if index + 1 < len(row.items) else None
+            touching = previous is not None and abs(previous["x"] + previous["fp"].width - item["x"]) < 1e-6
             left_before = previous["right"] if touching else None
             ahead = set()
-            if following and abs(x + fp.width - following[1]) < 1e-6:
-                ahead = {devices[following[0]]["s"], devices[following[0]]["d"]}
+            if following is not None and abs(item["x"] + fp.width - following["x"]) < 1e-6:
+                other = devices[following["name"]]
+                ahead = {other["s"], other["d"]}
 
             def score(left, right):
                 useful = lambda net: net != row.rail
-                under_gate = left if mirror else right
+                under_gate = left if item["mirror"] else right
                 return (2 * (left == left_before and useful(left)) + (under_gate == dev["g"] and useful(under_gate))
                         + (right in ahead and useful(right)))
 
@@ -424,329 +429,561 @@ def main():
                 left = right = dev["d"]
             elif score(dev["d"], dev["s"]) > score(left, right):
                 left, right = dev["d"], dev["s"]
-            # A mirrored device has its gate column on its left
-            under_gate = "left" if mirror else "right"
-            item = {"row": row, "name": name, "x": x, "fp": fp, "left": left, "right": right,
-                    "gate": dev["g"], "bridge": touching and left == left_before and left != row.rail,
-                    "diode": (left, right)[under_gate == "right"] == dev["g"] and dev["g"] != row.rail,
-                    "under_gate": under_gate,
-                    "o": x + fp.width - fp.act_right if mirror else x,
-                    "gcol": x + fp.width - fp.x_gate if mirror else x + fp.x_gate}
-            for term in ("left", "right", "gate"):
-                parent[(name, term)] = (name, term)
-            if item["bridge"]:
-                join((name, "left"), (previous["name"], "right"))
-            if item["diode"]:
-                join((name, under_gate), (name, "gate"))
-            if fp.fingers > 1:
-                item["diode"] = False
-                join((name, "left"), (name, "right"))
-            drawn.append(item)
+            item["left"], item["right"] = left, right
             previous = item
 
-    # Pick one pin for every joined group, the one nearest the channel
-    def pin_of(item, term):
-        fp = item["fp"]
-        if term == "gate":
-            return item["gcol"], DEVICE_Y + fp.y_contact
-        strip = fp.strips[0 if term == "left" else 1]
-        if fp.fingers > 1:
-            return item["o"] + strip.center().x, DEVICE_Y + fp.act_top + 0.28
-        return item["o"] + strip.center().x, DEVICE_Y + strip.top - 0.1
+    # Bridge touching strips on one net, and tie diodes
+    joined = {}
+
+    def find(key):
+        while joined.setdefault(key, key) != key:
+            key = joined[key]
+        return key
+
+    def join(a, b):
+        joined[find(a)] = find(b)
+
+    for row in rows.values():
+        for a, b in zip(row.items, row.items[1:]):
+            touching = abs(a["x"] + a["fp"].width - b["x"]) < 1e-6
+            if touching and a["right"] == b["left"] and b["left"] != row.rail:
+                b["bridge"] = a
+                join((b["name"], "left"), (a["name"], "right"))
+        for item in row.items:
+            under = "left" if item["mirror"] else "right"
+            item["diode"] = (item["fp"].fingers == 1 and item["gate_side"] == "chan"
+                             and item[under] == item["gate"] and item["gate"] != row.rail)
+            if item["diode"]:
+                join((item["name"], under), (item["name"], "gate"))
+            if item["fp"].fingers > 1:
+                join((item["name"], "left"), (item["name"], "right"))
+
+    # Pins of the generic blocks, one for every joined group
+    pins = {"top_a": [], "bottom_a": [], "top_b": [], "bottom_b": [], "top_rx": []}
+
+    def channel_of(row):
+        half = "top" if row.name.startswith("top") else "bottom"
+        return f"{half}_{'a' if row.name[-1] in '12' else 'b'}"
+
+    receiver_set = set(receiver)
 
     groups = {}
-    for item in drawn:
-        for term in ("left", "right", "gate"):
-            net = item[term]
-            if term != "gate" and net == item["row"].rail:
+    for item in blocks:
+        row = item["row"]
+        for side in ("left", "right", "gate"):
+            net = item[side]
+            if side != "gate" and net == row.rail:
                 continue
-            groups.setdefault(find((item["name"], term)), []).append((item, term, net))
+            groups.setdefault(find((item["name"], side)), []).append((item, side, net))
     count = {}
-    for members_of in groups.values():
-        count[members_of[0][2]] = count.get(members_of[0][2], 0) + 1
-    pins = []
-    for members_of in groups.values():
-        if count[members_of[0][2]] == 1 and members_of[0][2] not in ports:
+    for members in groups.values():
+        count[members[0][2]] = count.get(members[0][2], 0) + 1
+    for members in groups.values():
+        net = members[0][2]
+        if count[net] == 1 and net not in ports:
             continue
-        item, term, net = max(members_of, key=lambda m: (pin_of(m[0], m[1])[1], m[1] == "gate"))
-        x, local = pin_of(item, term)
-        pins.append({"row": item["row"], "net": net, "x": x, "local": local, "strip": term != "gate"})
+        item, side, _ = max(members, key=lambda m: (pin_local(m[0], m[1]), m[1] == "gate"))
+        entry = pin(item, side, net)
+        key = "top_rx" if item["name"] in receiver_set else channel_of(item["row"])
+        pins[key].append(entry)
 
-    # Bias gates, and supply gates away from the middle rail, reach tracks over
-    # the rails, out of the channels
-    biases = {"vbn", "vbp"}
-    anchors = {}
-    blocked = {}
-    rail_nets = {}
-    for pin in pins:
-        row, net = pin["row"], pin["net"]
-        pair = pair_of[row.key]
-        if row.inner:
-            blocked.setdefault(pair.key, []).append((pin["x"], net))
-        if net in biases or (net in SUPPLY and rail_key(row) != "rail_mid"):
-            key = rail_key(row)
-            pin["rail"] = key
-            rail_nets.setdefault((key, net), []).append(pin["x"])
-            anchors.setdefault(net, {}).setdefault(key, []).append(pin["x"])
-            continue
-        pair.pins.append((net, pin["x"], row.inner))
-        anchors.setdefault(net, {}).setdefault(pair.key, []).append(pin["x"])
-
-    # Join each driver output to its junction on the ladder
-    junction_x = {}
-    for k in range(1, STAGES + 1):
-        net = f"t{4 * (k - 1)}"
-        band = "band_top" if k <= 8 else "band_bottom"
-        junction_x[net] = ((k - 1) if k <= 8 else (17 - k)) * pitch
-        anchors.setdefault(net, {})[band] = [junction_x[net]]
-
-    # Choose an m4 column for every net that spans several pairs. A column
-    # keeps clear of the inner rows' stubs of other nets in every pair it
-    # touches, and starts from a pin of its own net where it can.
-    columns = {}
-    taken = []
-    for net in sorted(anchors, key=lambda n: (n not in junction_x, n)):
-        if net in SUPPLY:
-            continue
-        levels = [order.index(key) for key in anchors[net]]
-        if len(set(levels)) < 2:
-            continue
-        lo, hi = min(levels), max(levels)
-        crossed = [order[i] for i in range(lo, hi + 1)]
-
-        def free(x):
-            if x < x_min:
-                return False
-            for key in crossed:
-                for bx, bnet in blocked.get(key, []):
-                    if abs(x - bx) < COLUMN - 1e-6 and (bnet != net or abs(x - bx) > 1e-6):
-                        return False
-            return all(abs(x - tx) >= COLUMN - 1e-6 or th < lo or tl > hi for tx, tl, th in taken)
-
-        if net in junction_x:
-            x = junction_x[net]
-        else:
-            xs = [x for v in anchors[net].values() for x in v]
-            centre = sum(xs) / len(xs)
-            own = sorted((x for key, v in anchors[net].items() for x in v
-                          if any(abs(bx - x) < 1e-6 and bnet == net for bx, bnet in blocked.get(key, []))),
-                         key=lambda x: abs(x - centre))
-            start = round(centre / 0.05) * 0.05
-            grid = (start + (s // 2 + 1) * 0.05 * (1 if s % 2 else -1) if s else start for s in range(40000))
-            # The dummy side takes the mirror image of its line side's column
-            mirror = [2 * middle_centre - columns[net.replace(d, l, 1)][0] for d, l in DUMMY_SIDE
-                      if net.startswith(d) and net.replace(d, l, 1) in columns]
-            x = next(x for x in mirror + own + list(grid) if free(x))
-        columns[net] = (x, lo, hi)
-        taken.append((x, lo, hi))
-
-    # Pack the channel tracks, then order them across the channel so that
-    # each net lies nearest the side where most of its stubs and its column
-    # come from
-    for pair in pairs.values():
-        spans, pulls = {}, {}
-        for net, xc, inner in pair.pins:
-            spans.setdefault(net, []).append(xc)
-            pulls.setdefault(net, []).append(0.0 if inner else 1.0)
-        level = order.index(pair.key)
-        middle = order.index("rail_mid")
-        for net in spans:
-            if net in SUPPLY:
-                spans[net].append(strap_x[net])
-            if net in columns:
-                x, lo, hi = columns[net]
-                spans[net].append(x)
-                outward = (hi > level) if level > middle else (lo < level)
-                inward = (lo < level) if level > middle else (hi > level)
-                pulls[net] += [1.0] * outward + [0.0] * inward
-        used = []
-        for net in sorted(spans, key=lambda n: (max(spans[n]) - min(spans[n]), min(spans[n]))):
-            a, b = min(spans[net]) - END, max(spans[net]) + END
-            b = max(b, a + 0.8)
-            for taken_here in used:
-                if all(b + 0.4 <= ta or tb + 0.4 <= a for ta, tb, _ in taken_here):
-                    taken_here.append((a, b, net))
-                    break
+    # Tie each supply gate straight across the channel to the other row's
+    # rail, from its contact or its pin, whichever meets no other stub; else
+    # by a short track of its own to the nearest strip on that supply
+    ties = []
+    for key, entries in pins.items():
+        for number, entry in enumerate([e for e in entries if e["net"] in SUPPLY]):
+            half = key.split("_")[0]
+            if key == "top_rx":
+                other = rows[("top", "rx")] if entry["row"].kind == "n" else rows[("top", 1)]
             else:
-                used.append([(a, b, net)])
-        ranked = sorted(used, key=lambda t: sum(sum(pulls[n]) / len(pulls[n]) for _, _, n in t) / len(t))
-        pair.count = max(1, len(ranked))
-        pair.tracks = {net: (i, a, b) for i, t in enumerate(ranked) for a, b, net in t}
-
-    # Size the pairs and stack them outward from the middle. Pairs share the
-    # rails between them.
-    for pair in pairs.values():
-        for row in (pair.inner, pair.outer):
-            row.tallest = max(footprint(n).act_top for n, _, _ in row.devices)
-        pair.start = DEVICE_Y + pair.inner.tallest + INNER_GAP
-        pair.height = pair.start + (pair.count - 1) * TRACK + OUTER_GAP + pair.outer.tallest + DEVICE_Y
-    edge = {}
-    for group, side in (("top", 1), ("bottom", -1)):
-        y = 0.0
-        for name, _, _ in PAIRS:
-            if (group, name) not in pairs:
+                other = rows[(half, 2 if entry["row"].kind == "n" else 1)]
+            item = entry["item"]
+            gx = item["o"] + item["fp"].gate.center().x
+            step = 1 if gx > entry["x"] else -1
+            choices = [entry["x"] + step * shift for shift in (0.0, 0.15, 0.3, 0.45)
+                       if abs(entry["x"] + step * shift - gx) >= END]
+            free = [x for x in choices if all(abs(x - e["x"]) >= CLEAR for e in entries if e is not entry)]
+            if os.environ.get("TRACKS"):
+                print("tie", entry["net"], item["name"], f"{entry['x']:.2f}", [f"{x:.2f}" for x in choices],
+                      [(e["net"], round(e["x"], 2), e["row"].name) for e in entries if e is not entry and min(abs(x - e["x"]) for x in choices) < CLEAR])
+            if free and item["fp"].fingers == 1:
+                entries.remove(entry)
+                ties.append({"net": entry["net"], "x": free[0], "pins": [entry], "rail": other, "crosses": {key}})
                 continue
-            pair = pairs[(group, name)]
-            pair.inner.base = y
-            pair.outer.base = y + side * pair.height
-            pair.track_y = [y + side * (pair.start + i * TRACK) for i in range(pair.count)]
-            y = pair.outer.base
-        edge[group] = y
+            best = None
+            for row in rows.values():
+                if row is entry["row"] or row.rail != entry["net"]:
+                    continue
+                for candidate in row.items:
+                    if not candidate.get("generic") or candidate["fp"].fingers > 1:
+                        continue
+                    if (candidate["name"] in receiver_set) != (key == "top_rx"):
+                        continue
+                    for side in ("left", "right"):
+                        x = strip_x(candidate, side)
+                        if candidate[side] == entry["net"] and (best is None or abs(x - entry["x"]) < abs(best[0] - entry["x"])):
+                            best = (x, candidate, side)
+            entry["net"] = f"{entry['net']}.tie{number}"
+            entries.append(pin(best[1], best[2], entry["net"]))
 
-    # Keep both bands equally far out, so that every driven tap has the same column
-    reach = max(abs(y) for y in edge.values())
-    edge = {"top": reach, "bottom": -reach}
+    # Tile pins, columns and local joins
+    columns = []
+    local_wires = []
+    labels = []
 
-    # Place the rail tracks on their rails, one beside the other and clear of
-    # the via stacks that join the rails to their straps
-    rail_y = {}
-    stacks = {}
+    def lp(unit, role, side):
+        item = unit["items"][role]
+        if side == "gate":
+            return pin(item, "gate")
+        if side in ("d", "s"):
+            return pin(item, item["term_side"][side])
+        return pin(item, item["local_" + side])
+
+    for unit in units:
+        items = unit["items"]
+        half = unit["half"]
+        a, b = pins[f"{half}_a"], pins[f"{half}_b"]
+        a += [lp(unit, "mn1", "d"), lp(unit, "mn2", "d"), lp(unit, "p1", "gate"), lp(unit, "p2", "gate"),
+              lp(unit, "mp4", "d"), lp(unit, "mp7", "d"), lp(unit, "mn1", "gate"), lp(unit, "mn2", "gate")]
+        b += [lp(unit, "ip_n", "left"), lp(unit, "ip", "left")]
+        if "on" in items:
+            b += [lp(unit, "on", "gate"), lp(unit, "op", "gate")]
+
+        # Mirror and switching node columns
+        mid = [lp(unit, "n3", "left"), lp(unit, "p1", "left"), lp(unit, "b1", "right")]
+        sw = [lp(unit, "n4", "left"), lp(unit, "p2", "left"), lp(unit, "ip", "gate"), lp(unit, "ip_n", "gate")]
+        crossed = {f"{half}_a", f"{half}_b"}
+        columns += [{"net": mid[0]["net"], "x": mid[0]["x"], "pins": mid, "crosses": crossed},
+                    {"net": sw[0]["net"], "x": sw[0]["x"], "pins": sw, "crosses": crossed}]
+        if "on" in items:
+            out = [lp(unit, "op", "left"), lp(unit, "on", "left")]
+            columns.append({"net": out[0]["net"], "x": out[0]["x"], "pins": out, "unit": unit,
+                            "crosses": {f"{half}_b"}})
+
+    # Drop the outputs of stage 8 onto the input gates of stage 9
+    eight, nine = units[7], units[8]
+    drops = []
+    for role in ("mn1", "mn2"):
+        start = lp(eight, role, "d")
+        target = [p for p in (lp(nine, "mn1", "gate"), lp(nine, "mn2", "gate")) if p["net"] == start["net"]][0]
+        drops.append((start, target))
+    pins["bottom_a"] = [p for p in pins["bottom_a"] if p["net"] not in ("o8p", "o8n")]
+
+    # The gate's NAND output leaves the receiver's channel at its right end
+    boundary = receiver_right + 0.8
+    for index, net in enumerate(EXITS):
+        pins["top_rx"].append({"net": net, "x": boundary + 0.6 * index, "virtual": True})
+
+    # Route the channels
+    tracks = {}
+    fast = {n for n in set(p["net"] for ps in pins.values() for p in ps)
+            if re.fullmatch(r"o\d+[pn]|s0[pn]|d0[pn]|xconvd?\.c[pn]|v\w+\.tie\d+", n)}
+    for key, entries in pins.items():
+        here = [c for c in columns + ties if key in c["crosses"]]
+        tracks[key] = route(entries, here, fast, FAST_TRACK if key.endswith("_a") else SLOW_TRACK,
+                            1 if key.endswith("_a") else 0)
+
+    # Size the channels and stack the rows
+    def reach(row_list):
+        return max((pin_local(item, "gate") + 0.13 if item["gate_side"] == "chan" else DEVICE_Y + item["fp"].act_top + 0.36)
+                   for row in row_list for item in row.items)
+
+    inner_a = reach([rows[("top", 1)], rows[("bottom", 1)]])
+    outer_a = reach([rows[("top", 2)], rows[("bottom", 2)]])
+    inner_b = reach([rows[("top", 3)], rows[("bottom", 3)]])
+    outer_b = reach([rows[("top", 4)], rows[("bottom", 4)]])
+    inner_rx = inner_a
+    outer_rx = reach([rows[("top", "rx")]])
+
+    def span(key, inner, outer):
+        count = max([t["slot"] for t in tracks[key]] + [0]) + 1
+        pitch = FAST_TRACK if key.endswith("_a") else SLOW_TRACK
+        first = inner + CHANNEL_MARGIN
+        return first, first + (count - 1) * pitch + CHANNEL_MARGIN + outer, pitch
+
+    first_a, height_a, pitch_a = max(span("top_a", inner_a, outer_a), span("bottom_a", inner_a, outer_a))
+    first_b, height_b, pitch_b = max(span("top_b", inner_b, outer_b), span("bottom_b", inner_b, outer_b))
+    first_rx, height_rx, pitch_rx = span("top_rx", inner_rx + 0.25, outer_rx)
+    for half, side in (("top", 1), ("bottom", -1)):
+        rows[(half, 2)].base = rows[(half, 3)].base = side * height_a
+        rows[(half, 4)].base = side * (height_a + height_b)
+    rows[("top", "rx")].base = height_rx
+    slot_y = {
+        "top_a": lambda s: first_a + s * pitch_a, "bottom_a": lambda s: -(first_a + s * pitch_a),
+        "top_b": lambda s: height_a + first_b + s * pitch_b, "bottom_b": lambda s: -(height_a + first_b + s * pitch_b),
+        "top_rx": lambda s: first_rx + s * pitch_rx,
+    }
+    if os.environ.get("TRACKS"):
+        for key in tracks:
+            for t in sorted(tracks[key], key=lambda t: (t["slot"], t["x0"])):
+                print(key, t["slot"], f"{t['x0']:.2f} {t['x1']:.2f}", t["net"], "fast" if t["net"] in fast else "")
+    print(f"line_ladder: channels {height_a:.2f} and {height_b:.2f} um, "
+          f"tracks {[max([t['slot'] for t in tracks[k]] + [-1]) + 1 for k in tracks]}")
+
+    # Draw the devices, their bridges and ties
     for row in rows.values():
-        stacks.setdefault(rail_key(row), (row.rail, row.y(RAIL / 2)))
-    for row in rows.values():
-        key = rail_key(row)
-        for net in sorted({n for (k, n) in rail_nets if k == key}):
-            if (key, net) in rail_y:
+        for item in row.items:
+            draw_device(canvas, row, item)
+
+    # Local first-metal joins of each tile: the mirror gates, and the bleeder
+    # of the switching node to the inverter gate
+    for unit in units:
+        items = unit["items"]
+        row1 = items["mn1"]["row"]
+        n3, n4 = items["n3"], items["n4"]
+        y3 = DEVICE_Y + n3["fp"].y_contact
+        y4 = DEVICE_Y + n4["fp"].y_contact
+        x3 = n3["gcol"]
+        x4 = n4["gcol"]
+        row1.box(canvas, "m1", min(x3, x4) - 0.13, y3 - 0.13, max(x3, x4) + 0.13, y3 + 0.13)
+        row1.box(canvas, "m1", x4 - 0.13, y3 - 0.13, x4 + 0.13, y4 + 0.13)
+        inverter, bleeder = items["ip_n"], items["b2"]
+        row4 = inverter["row"]
+        xb = strip_x(bleeder, bleeder["local_left"])
+        yi = DEVICE_Y + inverter["fp"].y_contact
+        row4.box(canvas, "m1", min(xb, inverter["gcol"]) - 0.08, yi - 0.13, max(xb, inverter["gcol"]) + 0.08, yi + 0.13)
+        row4.box(canvas, "m1", xb - 0.08, DEVICE_Y + bleeder["fp"].strips[0].top - 0.02, xb + 0.08, yi + 0.13)
+
+    if os.environ.get("ITEMS"):
+        for row in rows.values():
+            for item in row.items:
+                if re.match(os.environ["ITEMS"], item["name"]):
+                    print(item["name"], row.name, f"x={item['x']:.2f} o={item['o']:.2f} gcol={item['gcol']:.2f}",
+                          f"L={strip_x(item, 'left'):.2f}:{item['left']} R={strip_x(item, 'right'):.2f}:{item['right']}",
+                          f"g={item['gate']} pinL_y={row.y(pin_local(item, 'left')):.2f} gate_y={row.y(pin_local(item, 'gate')):.2f}")
+
+    # Draw the pins' stubs and the tracks
+    exits = {}
+    for key, entries in pins.items():
+        net_slot = {t["net"]: t for t in tracks[key]}
+        landed = {}
+        for entry in entries:
+            if entry.get("virtual"):
                 continue
-            here = [y for (k, _), y in rail_y.items() if k == key]
-            if net in SUPPLY:
-                here += [y for other, y in stacks.values() if other != net]
-            for offset in (0.0, 0.5, -0.5, 1.0, -1.0):
-                y = row.base + row.sign * (RAIL / 2) * (0 if key == "rail_mid" else 1) + row.sign * offset
-                if all(abs(y - other) > 0.55 for other in here):
-                    rail_y[(key, net)] = y
-                    break
-
-    # Lay out the ladder bands outside the rows
-    unit = canvas.pcell("rppd", {"w": UNIT_W, "l": UNIT_L, "b": "0"})
-    heads = sorted(canvas.shapes_of(unit, "m1"), key=lambda b: b.bottom)
-    bands = {}
-    for group, side in (("top", 1), ("bottom", -1)):
-        near = edge[group] + side * BAND_GAP
-        origin = near - heads[0].bottom if side > 0 else near - heads[1].top
-        bands[group] = {"side": side, "tiers": [origin, origin + side * TIER_PITCH],
-                        "bridge": origin + (heads[0] if side > 0 else heads[1]).center().y}
-
-    def anchor_y(key, net):
-        if key.startswith("band"):
-            return bands[key[5:]]["bridge"]
-        if key.startswith("rail"):
-            return rail_y[(key, net)]
-        pair = next(p for p in pairs.values() if p.key == key)
-        return pair.track_y[pair.tracks[net][0]]
-
-    # Draw the devices, their bridges and their pins
-    for item in drawn:
-        row, x, fp, name, o = item["row"], item["x"], item["fp"], item["name"], item["o"]
-        canvas.place(fp.pcell, o, row.y(DEVICE_Y), row.sign < 0)
-        if fp.fingers > 1:
-            draw_fingers(canvas, row, item)
-        else:
-            g = fp.gate
-            gx = o + g.center().x
-            yc = DEVICE_Y + fp.y_contact
-            row.box(canvas, "poly", o + g.left, DEVICE_Y + g.top - 0.01, o + g.right, yc)
-            row.box(canvas, "poly", min(o + g.left, gx - 0.15), yc - 0.15, max(o + g.right, gx + 0.15), yc + 0.15)
-            canvas.square("cont", gx, row.y(yc), 0.08)
-            row.box(canvas, "m1", min(gx - 0.13, item["gcol"] - END), yc - 0.13,
-                    max(gx + 0.13, item["gcol"] + END), yc + 0.13)
-            for term, strip in (("left", fp.strips[0]), ("right", fp.strips[1])):
-                if item[term] == row.rail:
-                    xc = o + strip.center().x
-                    row.box(canvas, "m1", xc - 0.08, RAIL - 0.01, xc + 0.08, DEVICE_Y + strip.bottom + 0.01)
-        if item["bridge"]:
-            left_of = next(d for d in drawn if d["row"] is row and abs(d["x"] + d["fp"].width - x) < 1e-6)
-            x0 = left_of["o"] + left_of["fp"].strips[1].left
-            row.box(canvas, "m1", x0, DEVICE_Y + 0.02, o + fp.strips[0].right, DEVICE_Y + 0.22)
-        if item["diode"]:
-            strip = fp.strips[0 if item["under_gate"] == "left" else 1]
-            row.box(canvas, "m1", o + strip.left, DEVICE_Y + strip.top - 0.01, o + strip.right,
-                    DEVICE_Y + fp.y_contact)
-    for pin in pins:
-        row, x, local = pin["row"], pin["x"], pin["local"]
-        if pin.get("rail"):
-            target = rail_y[(pin["rail"], pin["net"])]
-        else:
-            pair = pair_of[row.key]
-            target = pair.track_y[pair.tracks[pin["net"]][0]]
-        stub(canvas, row, x, local, target, pin["strip"])
-
-    # Draw the tracks, the m4 columns and the supply straps
-    for pair in pairs.values():
-        for net, (i, a, b) in pair.tracks.items():
-            ty = pair.track_y[i]
-            canvas.box("m3", a, ty - WIRE / 2, b, ty + WIRE / 2)
-            if net in SUPPLY:
-                canvas.square("via3", strap_x[net], ty, HALF)
-    for (key, net), xs in rail_nets.items():
-        y = rail_y[(key, net)]
-        xs = list(xs)
-        if net in columns:
-            xs.append(columns[net][0])
-        if net in SUPPLY:
-            xs.append(strap_x[net])
-            canvas.square("via3", strap_x[net], y, HALF)
-        canvas.box("m3", min(xs) - END, y - WIRE / 2, max(max(xs) + END, min(xs) + 0.8), y + WIRE / 2)
-    for net, (x, lo, hi) in columns.items():
-        ys = [anchor_y(key, net) for key in anchors[net]]
-        canvas.box("m4", x - WIRE / 2, min(ys) - END, x + WIRE / 2, max(ys) + END)
-        for key in anchors[net]:
-            ay = anchor_y(key, net)
-            if key.startswith("band"):
-                canvas.stack(x, ay, "m4")
+            track = net_slot[entry["net"]]
+            kind = track["net"] in fast or is_inner(entry)
+            near = [x for x in landed.get((entry["net"], kind), []) if abs(x - entry["x"]) < 0.3]
+            draw_stub(canvas, entry, slot_y[key](track["slot"]), track["net"] in fast, not near)
+            landed.setdefault((entry["net"], kind), []).append(entry["x"])
+        for track in tracks[key]:
+            y = slot_y[key](track["slot"])
+            if track["net"] in fast:
+                canvas.horizontal("m1", y, track["x0"], track["x1"], M1_WIRE)
             else:
-                canvas.square("via3", x, ay, HALF)
+                canvas.horizontal("m3", y, track["x0"], track["x1"])
+            if track["net"] in ports and track["net"] not in SUPPLY:
+                labels.append(("m1pin" if track["net"] in fast else "m3pin", track["x0"] + 0.2, y, track["net"]))
+            exits.setdefault(track["net"], []).append((key, y, track))
 
-    # Draw the rails, taps and wells
-    y_low = min(bands["bottom"]["tiers"]) - 2.0
-    y_high = max(bands["top"]["tiers"]) + 8.0
-    for net, x in strap_x.items():
-        canvas.box("m4", x - 0.3, y_low, x + 0.3, y_high)
-        canvas.label("m4pin", x, y_low + 0.5, net)
-    strap_vias = []
+    # Join it to its track beside the inverter on metal 5, over the dummy tiles
+    for index, net in enumerate(EXITS):
+        x = boundary + 0.6 * index
+        (_, y_rx, _), = [e for e in exits[net] if e[0] == "top_rx"]
+        (_, y_a, track), = [e for e in exits[net] if e[0] == "top_a"]
+        canvas.vertical("m4", x, y_rx, y_a)
+        canvas.square("via3", x, y_rx, HALF)
+        canvas.square("via4", x, y_a, HALF)
+        canvas.box("m4", x - 0.19, y_a - 0.2, x + 0.19, y_a + 0.2)
+        inner = [e["x"] for e in pins["top_a"] if e["net"] == net and not e.get("virtual") and is_inner(e)]
+        drop = min(inner) if inner else track["x0"]
+        canvas.horizontal("m5", y_a, x, drop)
+        canvas.stack_between(drop, y_a, 3 if not inner else 4, 5)
+
+    # Draw the columns, the supply ties and the drops
+    for tie in ties:
+        entry = tie["pins"][0]
+        y0, y1 = entry["row"].y(entry["local"]), tie["rail"].y(RAIL / 2)
+        canvas.square("via1", tie["x"], y0, HALF)
+        canvas.square("via1", tie["x"], y1, HALF)
+        canvas.vertical("m2", tie["x"], y0, y1)
+    for column in columns:
+        ys = [p["row"].y(p["local"]) for p in column["pins"]]
+        canvas.box("m2", column["x"] - WIRE / 2, min(ys) - END, column["x"] + WIRE / 2, max(ys) + END)
+        for p in column["pins"]:
+            draw_pin_pad(canvas, p)
+            canvas.square("via1", p["x"], p["row"].y(p["local"]), HALF)
+    for start, target in drops:
+        y0, y1 = start["row"].y(start["local"]), target["row"].y(target["local"])
+        draw_pin_pad(canvas, start)
+        canvas.square("via1", start["x"], y0, HALF)
+        canvas.square("via1", target["x"], y1, HALF)
+        if abs(start["x"] - target["x"]) < 1e-6:
+            canvas.vertical("m2", start["x"], y0, y1)
+        else:
+            canvas.vertical("m2", start["x"], y0, 0.0)
+            canvas.horizontal("m2", 0.0, start["x"], target["x"])
+            canvas.vertical("m2", target["x"], 0.0, y1)
+
+    # Rails, taps and wells
+    y_edge = {"top": rows[("top", 4)].base, "bottom": rows[("bottom", 4)].base}
     for row in rows.values():
-        x0 = min(x for _, x, _ in row.devices) - 0.5
-        x1 = max(x + footprint(n).width for n, x, _ in row.devices)
-        row.box(canvas, "m1", strap_x[row.rail] - 0.3, 0, x1, RAIL)
+        if not row.items:
+            continue
+        x0 = min(item["x"] for item in row.items) - 0.5
+        x1 = max(item["x"] + item["fp"].width for item in row.items)
+        row.x0, row.x1 = x0, x1
+        strap = strap_x[row.rail]
+        if row.name == "toprx":
+            rail_from, rail_to = x0, strap + 0.3
+        else:
+            rail_from, rail_to = min(strap - 0.3, x0), x1
+        row.box(canvas, "m1", rail_from, 0, rail_to, RAIL)
         row.box(canvas, "activ", x0, 0, x1, RAIL)
         xc = x0 + 0.3
         while xc < x1 - 0.3:
             canvas.square("cont", xc, row.y(RAIL / 2), 0.08)
             xc += 0.5
-
-        # Rails shared by two rows take one via stack, since two would leave a notch
-        ry = row.y(RAIL / 2)
-        if all(net != row.rail or abs(y - ry) > 1.0 for net, y in strap_vias):
-            canvas.stack(strap_x[row.rail], ry, "m4")
-            strap_vias.append((row.rail, ry))
+        row.tallest = max(item["fp"].act_top for item in row.items)
         if row.kind == "n":
             row.box(canvas, "psd", x0 - 0.1, -0.1, x1 + 0.1, RAIL + 0.1)
         else:
             row.box(canvas, "nwell", x0 - 0.5, -0.4, x1 + 0.5, DEVICE_Y + row.tallest + 0.4)
             row.box(canvas, "psd", x0 + 0.3, DEVICE_Y - 0.3, x1 - 0.3, DEVICE_Y + row.tallest + 0.3)
 
+    # Supply straps and their vias at every rail
+    unit_cell = canvas.pcell("rppd", {"w": UNIT_W, "l": UNIT_L, "b": "0"})
+    heads = sorted(canvas.shapes_of(unit_cell, "m1"), key=lambda b: b.bottom)
+    bands = {}
+    for half, side in (("top", 1), ("bottom", -1)):
+        near = y_edge[half] + side * BAND_GAP
+        origin = near - heads[0].bottom if side > 0 else near - heads[1].top
+        bands[half] = {"side": side, "tiers": [origin, origin + side * TIER_PITCH],
+                       "bridge": origin + (heads[0] if side > 0 else heads[1]).center().y}
+    y_low = min(bands["bottom"]["tiers"]) - 2.0
+    y_high = max(bands["top"]["tiers"]) + 8.0
+    for net, x in strap_x.items():
+        canvas.box("m4", x - 0.3, y_low, x + 0.3, y_high)
+        canvas.label("m4pin", x, y_low + 0.5, net)
+    done = []
+    for row in rows.values():
+        if not row.items:
+            continue
+        ry = row.y(RAIL / 2)
+        if all(net != row.rail or abs(y - ry) > 0.5 for net, y in done):
+            canvas.stack(strap_x[row.rail], ry, "m4")
+            done.append((row.rail, ry))
+
+    # Bias and supply gates on the rail side reach lines over the rails
+    lines = {}
+    for row in rows.values():
+        for item in row.items:
+            if item["gate_side"] != "rail" or item["gate"] not in ("vbn", "vbp", "vpwr"):
+                continue
+            net = item["gate"]
+            if net == "vpwr":
+                ly = row.base - row.sign * LINE_OFFSET
+            else:
+                ly = row.base
+            gy = row.y(DEVICE_Y + RAIL_GATE)
+            canvas.square("via1", item["gcol"], gy, HALF)
+            canvas.vertical("m2", item["gcol"], gy, ly)
+            canvas.square("via2", item["gcol"], ly, HALF)
+            lines.setdefault((net, round(ly, 3)), []).append(item["gcol"])
+    bias_left = min(x for (net, _), xs in lines.items() if net == "vbp" for x in xs) - 0.6
+    vbp_y = [ly for net, ly in lines if net == "vbp"]
+    canvas.vertical("m4", bias_left, min(vbp_y), max(vbp_y))
+    for ly in vbp_y:
+        canvas.square("via3", bias_left, ly, HALF)
+    for (net, ly), xs in lines.items():
+        x_from = strap_x["vpwr"] if net == "vpwr" else bias_left if net == "vbp" else min(xs)
+        canvas.horizontal("m3", ly, x_from, max(xs))
+        if net == "vpwr":
+            canvas.square("via3", strap_x["vpwr"], ly, HALF)
+            canvas.box("m3", strap_x["vpwr"] - 0.19, ly - 0.2, strap_x["vpwr"] + 0.19, ly + 0.2)
+        elif net not in [lab[3] for lab in labels]:
+            labels.append(("m3pin", min(xs), ly, net))
+
+    # Driver outputs to the ladder: the lower ones jog one way along the band,
+    # the upper ones carry an equal open jog
+    for column in columns:
+        unit = column.get("unit")
+        if unit is None:
+            continue
+        x = column["x"]
+        outer = max((p for p in column["pins"]), key=lambda p: abs(p["row"].y(p["local"])))
+        y_from = outer["row"].y(outer["local"])
+        if unit is conv or unit is convd:
+            net = "fb" if unit is conv else "ref"
+            labels.append(("m1pin", x, outer["row"].y(outer["local"]), net))
+            continue
+        side = 1 if unit["half"] == "top" else -1
+        jog_y = y_edge[unit["half"]] + side * JOG_OFFSET
+        target = bands[unit["half"]]["bridge"]
+        junction = x - side * TAP_JOG
+        canvas.vertical("m2", x, y_from, jog_y)
+        canvas.square("via2", x, jog_y, HALF)
+        canvas.horizontal("m3", jog_y, x, junction)
+        canvas.vertical("m3", junction, jog_y, target)
+        canvas.stack(junction, target, "m3")
+
     # Draw the ladder
-    draw_ladder(canvas, unit, heads, pitch, tier, bands)
+    draw_ladder(canvas, unit_cell, heads, PITCH, (TIER_UNITS - 1) * UNIT_PITCH + 0.9, bands)
 
     # Label the ports
     labelled = set()
-    for pair in pairs.values():
-        for net, (i, a, b) in pair.tracks.items():
-            if net in ports and net not in labelled and net not in SUPPLY:
-                canvas.label("m3pin", a + 0.2, pair.track_y[i], net)
-                labelled.add(net)
-    for (key, net), xs in rail_nets.items():
-        if net in ports and net not in labelled and net not in SUPPLY:
-            canvas.label("m3pin", min(xs) - END + 0.2, rail_y[(key, net)], net)
-            labelled.add(net)
+    for layer, x, y, net in labels:
+        if net in labelled:
+            continue
+        canvas.label(layer, x, y, net)
+        labelled.add(net)
     missing = [p for p in ports if p not in labelled and p not in SUPPLY and not p.startswith("t")]
     if missing:
-        raise SystemExit(f"line_ladder: ports without a pin: {missing}")
+        fail(f"line_ladder: ports without a pin: {missing}")
 
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     layout.write(GDS)
     box = top.dbbox()
     print(f"line_ladder: wrote {GDS}, {box.width():.1f} x {box.height():.1f} um")
+
+
+# Stop the run where KLayout would swallow the reason
+def fail(message):
+    print(message, file=sys.stderr, flush=True)
+    os._exit(1)
+
+
+# Pack one channel's tracks. A fast net runs on metal 1 and reaches it on
+# metal 2 from both rows; a slow net runs on metal 3, reached on metal 2
+# from the outer row and on metal 4 from the inner row. Where an inner
+# metal 2 stub and an outer one meet, the inner net's track must lie lower.
+def route(entries, columns, fast, pitch, slow_from=0):
+    preferred = {net: preferred_slot(net) for net in set(e["net"] for e in entries)}
+    spans = {}
+    for entry in entries:
+        spans.setdefault(entry["net"], []).append(entry["x"])
+    below = {net: set() for net in spans}
+    real = [e for e in entries if not e.get("virtual")]
+    outer_m2 = [e for e in real if not is_inner(e)]
+    inner_m2 = [e for e in real if is_inner(e) and e["net"] in fast]
+    for a in inner_m2:
+        for b in outer_m2:
+            if a["net"] != b["net"] and abs(a["x"] - b["x"]) < CLEAR:
+                below[b["net"]].add(a["net"])
+    for column in columns:
+        for entry in real:
+            if entry["net"] != column["net"] and abs(entry["x"] - column["x"]) < CLEAR:
+                fail(f"line_ladder: pin of {entry['net']} at {entry['x']:.2f} "
+                     f"against the column of {column['net']} at {column['x']:.2f}")
+    ends = {net: (min(xs) - END, max(max(xs) + END, min(xs) - END + 0.8)) for net, xs in spans.items()}
+    slots = []
+    placed = {}
+    remaining = sorted(spans, key=lambda n: (n not in fast, ends[n][0]))
+    fixed = {}
+    for net in [n for n in remaining if preferred[n] is not None]:
+        slot = preferred[net]
+        a, b = ends[net]
+        if any(not (b + GAP <= ta or tb + GAP <= a) for ta, tb in fixed.get(slot, [])):
+            fail(f"line_ladder: {net} overlaps another line output in its track")
+        fixed.setdefault(slot, []).append((a, b))
+        placed[net] = slot
+        remaining.remove(net)
+    for net, slot in placed.items():
+        if any(placed.get(other, slot) >= slot for other in below[net]):
+            fail(f"line_ladder: {net} must lie above {sorted(below[net])}")
+    while remaining or len(slots) < len(fixed):
+        slot = len(slots)
+        taken = list(fixed.get(slot, []))
+        for net in list(remaining):
+            if any(placed.get(other, slot) >= slot for other in below[net]):
+                continue
+            if net not in fast and slot < slow_from:
+                continue
+            a, b = ends[net]
+            if any(not (b + GAP <= ta or tb + GAP <= a) for ta, tb in taken):
+                continue
+            taken.append((a, b))
+            placed[net] = slot
+            remaining.remove(net)
+        if not taken:
+            fail(f"line_ladder: tracks cannot be ordered: {remaining[:6]}")
+        slots.append(taken)
+    return [{"net": net, "slot": placed[net], "x0": ends[net][0] + END, "x1": ends[net][1] - END} for net in spans]
+
+
+# Line outputs keep fixed tracks: the n outputs of even and odd stages
+# nearest the inner row, then the p outputs, so that no output runs beside
+# the other half of its own pair
+def preferred_slot(net):
+    match = re.fullmatch(r"o(\d+)([pn])", net)
+    if match:
+        stage, half = int(match.group(1)), match.group(2)
+    else:
+        special = {"s0": 0, "d0": 0, "xconv.c": 17, "xconvd.c": 1}
+        for prefix, stage in special.items():
+            if net[:-1] == prefix:
+                half = net[-1]
+                break
+        else:
+            return None
+    return (0 if half == "n" else 2) + stage % 2
+
+
+def is_inner(entry):
+    return entry["row"].name[-1] in "13" or entry["row"].name == "top1"
+
+
+def draw_pin_pad(canvas, entry):
+    if entry["strip"]:
+        row, x, local = entry["row"], entry["x"], entry["local"]
+        row.box(canvas, "m1", x - HALF - 0.01, local - 0.3, x + HALF + 0.01, local + END)
+
+
+# Take a pin to its track
+def draw_stub(canvas, entry, ty, fast, land=True):
+    row, x, local = entry["row"], entry["x"], entry["local"]
+    y = row.y(local)
+    draw_pin_pad(canvas, entry)
+    canvas.square("via1", x, y, HALF)
+    if fast:
+        canvas.vertical("m2", x, y, ty)
+        via = "via1"
+    elif is_inner(entry):
+        for layer, lower in (("m2", "via2"), ("m3", "via3")):
+            canvas.box(layer, x - WIRE / 2, y - PAD, x + WIRE / 2, y + PAD)
+            canvas.square(lower, x, y, HALF)
+        canvas.vertical("m4", x, y, ty)
+        via = "via3"
+    else:
+        canvas.vertical("m2", x, y, ty)
+        via = "via2"
+    if land:
+        canvas.square(via, x, ty, HALF)
+
+
+# Draw one transistor with its gate contact, rail ties, bridge and diode tie
+def draw_device(canvas, row, item):
+    fp, o, gcol = item["fp"], item["o"], item["gcol"]
+    canvas.place(fp.pcell, o, row.y(DEVICE_Y), row.sign < 0)
+    if fp.fingers > 1:
+        draw_fingers(canvas, row, item)
+    else:
+        g = fp.gate
+        if item["gate_side"] == "rail":
+            yc = DEVICE_Y + RAIL_GATE
+            bottom = DEVICE_Y + g.bottom
+            row.box(canvas, "poly", min(o + g.left, gcol - 0.15), min(bottom - 0.3, yc - 0.15),
+                    max(o + g.right, gcol + 0.15), bottom + 0.01)
+            canvas.square("cont", gcol, row.y(yc), 0.08)
+            row.box(canvas, "m1", gcol - 0.13, yc - 0.19, gcol + 0.13, yc + 0.17)
+        else:
+            gx = o + g.center().x
+            yc = DEVICE_Y + fp.y_contact
+            row.box(canvas, "poly", o + g.left, DEVICE_Y + g.top - 0.01, o + g.right, yc)
+            row.box(canvas, "poly", min(o + g.left, gx - 0.15), yc - 0.15, max(o + g.right, gx + 0.15), yc + 0.15)
+            canvas.square("cont", gx, row.y(yc), 0.08)
+            row.box(canvas, "m1", min(gx - 0.13, gcol - END), yc - 0.13, max(gx + 0.13, gcol + END), yc + 0.13)
+        for side, strip in (("left", fp.strips[0]), ("right", fp.strips[1])):
+            if item[side] == row.rail:
+                xc = o + strip.center().x
+                row.box(canvas, "m1", xc - 0.08, RAIL - 0.01, xc + 0.08, DEVICE_Y + strip.bottom + 0.01)
+    if item.get("bridge"):
+        left_of = item["bridge"]
+        x0 = left_of["o"] + left_of["fp"].all_strips[-1].left
+        row.box(canvas, "m1", x0, DEVICE_Y + 0.02, o + fp.strips[0].right, DEVICE_Y + 0.22)
+    if item.get("diode"):
+        strip = fp.strips[0 if item["mirror"] else 1]
+        row.box(canvas, "m1", o + strip.left, DEVICE_Y + strip.top - 0.01, o + strip.right, DEVICE_Y + fp.y_contact)
 
 
 # Join the fingers of a wide device: poly below the active to a contact
@@ -756,8 +993,8 @@ def draw_fingers(canvas, row, item):
     bottom = DEVICE_Y + fp.polys[0].bottom
     row.box(canvas, "poly", min(x + fp.polys[0].left, gcol - 0.15), bottom - 0.3,
             max(x + fp.polys[-1].right, gcol + 0.15), bottom + 0.01)
-    canvas.square("cont", gcol, row.y(DEVICE_Y + fp.y_contact), 0.08)
-    row.box(canvas, "m1", gcol - 0.13, DEVICE_Y + fp.y_contact - 0.19, gcol + 0.13, DEVICE_Y + fp.y_contact + 0.17)
+    canvas.square("cont", gcol, row.y(DEVICE_Y + RAIL_GATE), 0.08)
+    row.box(canvas, "m1", gcol - 0.13, DEVICE_Y + RAIL_GATE - 0.19, gcol + 0.13, DEVICE_Y + RAIL_GATE + 0.17)
     top = DEVICE_Y + fp.act_top
     for index, strip in enumerate(fp.all_strips):
         if index % 2:
@@ -767,31 +1004,8 @@ def draw_fingers(canvas, row, item):
     row.box(canvas, "m1", x + fp.all_strips[0].left, top + 0.2, x + fp.all_strips[-1].right, top + 0.36)
 
 
-# Take a pin to a track: metal 2 from an outer row, a via stack and metal 4
-# from an inner row
-def stub(canvas, row, x, local, ty, strip):
-    y = row.y(local)
-    canvas.square("via1", x, y, HALF)
-    if strip:
-        row.box(canvas, "m1", x - HALF - 0.01, local - 0.3, x + HALF + 0.01, local + END)
-    if row.inner:
-        for layer, via in (("m2", "via2"), ("m3", "via3")):
-            canvas.box(layer, x - WIRE / 2, y - PAD, x + WIRE / 2, y + PAD)
-            canvas.square(via, x, y, HALF)
-        canvas.box("m4", x - WIRE / 2, min(y, ty) - END, x + WIRE / 2, max(max(y, ty) + END, min(y, ty) + 0.6))
-        canvas.square("via3", x, ty, HALF)
-    else:
-        canvas.box("m2", x - WIRE / 2, min(y, ty) - END, x + WIRE / 2, max(max(y, ty) + END, min(y, ty) + 0.6))
-        canvas.square("via2", x, ty, HALF)
-
-
 # Ladder: sixteen graded segments, each folded into two tiers of ten units
-# with a dummy at both ends of each tier. The near tier holds the seven a-b
-# units and the d-e unit, the far tier the five b-c and three c-d units, so
-# the driven taps a and e lie on the side facing the drivers and b and d
-# cross between the tiers where they face each other.
-
-
+# with a dummy at both ends of each tier.
 def draw_ladder(canvas, unit, heads, pitch, tier, bands):
     margin = (pitch - tier) / 2 + 0.2
     for k in range(1, STAGES + 1):
@@ -879,6 +1093,9 @@ def draw_ladder(canvas, unit, heads, pitch, tier, bands):
             far = bottom_y if y == top_y else top_y
             canvas.box("m5", min(x, x + offset) - WIRE / 2, y - END, max(x, x + offset) + WIRE / 2, y + END)
             canvas.box("m5", x + offset - WIRE / 2, min(y, far) - END, x + offset + WIRE / 2, max(y, far) + END)
+
+
+main()
 
 
 main()
