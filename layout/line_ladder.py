@@ -12,7 +12,10 @@ GDS = "build/gds/line_ladder.gds"
 
 STAGES = 16
 PITCH = 10.0
-TAP_JOG = 5.34
+JUNCTION = 3.74
+FOLD = 4.88
+DROP_JOG = 0.5
+TAP_JOG = (PITCH + 2 * JUNCTION - FOLD) / 2
 UNIT_PITCH = 0.85
 UNIT_W = "0.5u"
 UNIT_L = "5.4u"
@@ -67,10 +70,10 @@ TILE = [
     ("n4", 1, 7.69, True, "d", "s", "chan"),
     ("p1", 2, 6.43, False, "d", "s", "chan"),
     ("p2", 2, 8.28, False, "d", "s", "chan"),
-    ("mp5", 2, 9.68, False, "s", "d", "rail"),
-    ("mp4", 2, 11.08, True, "d", "s", "chan"),
-    ("mp7", 2, 12.78, False, "s", "d", "rail"),
-    ("mp6", 2, 14.18, True, "d", "s", "chan"),
+    ("mp7", 2, 9.68, False, "s", "d", "rail"),
+    ("mp6", 2, 11.08, True, "d", "s", "chan"),
+    ("mp5", 2, 12.78, False, "s", "d", "rail"),
+    ("mp4", 2, 14.18, True, "d", "s", "chan"),
     ("op", 3, 3.59, False, "d", "s", "rail"),
     ("ip", 3, 7.32, False, "d", "s", "chan"),
     ("on", 4, 3.59, False, "d", "s", "chan"),
@@ -78,7 +81,7 @@ TILE = [
     ("ip_n", 4, 7.32, False, "d", "s", "chan"),
     ("b2", 4, 8.72, False, "d", "s", "rail"),
 ]
-JUNCTION = 3.74
+
 
 CELL_ROLES = {"mn1": "xm1", "mn2": "xm2", "mt": "xm3", "mp4": "xm4", "mp5": "xm5", "mp6": "xm6", "mp7": "xm7"}
 DRIVER_ROLES = {"p1": "xm1", "p2": "xm2", "n3": "xm3", "n4": "xm4", "b1": "xm5", "b2": "xm10",
@@ -308,13 +311,11 @@ def main():
     # Place a stage-like tile. d is the direction of the signal in x.
     units = []
 
-    def put_tile(half, x0, d, roles, swap):
+    def put_tile(half, x0, d, roles):
         unit = {"half": half, "x0": x0, "d": d, "items": {}}
         for role, row_index, x, mirror, left_term, right_term, gate_side in TILE:
             if role not in roles:
                 continue
-            if swap and role in ("mn1", "mn2"):
-                role = "mn2" if role == "mn1" else "mn1"
             name = roles[role]
             fp = footprint(name)
             dev = devices[name]
@@ -340,13 +341,13 @@ def main():
     # onto its input gates, and the lower drivers reach their ladder taps
     # through one equal jog each.
     x_stage = {k: (k - 1) * PITCH - JUNCTION + TAP_JOG for k in range(1, 9)}
-    x_nine = x_stage[8] + 6.8
+    x_nine = x_stage[8] + FOLD
     x_stage.update({k: x_nine - (k - 9) * PITCH for k in range(9, STAGES + 1)})
     for k in range(1, STAGES + 1):
         put_tile("top" if k <= 8 else "bottom", x_stage[k], 1 if k <= 8 else -1,
-                 roles_of(f"x{k}.", f"xd{k}.", DRIVER_ROLES), k % 2 == (0 if k <= 8 else 1))
-    split = put_tile("top", x_stage[1] - PITCH, 1, roles_of("xsplit.xcell.", "xload.", LOAD_ROLES), True)
-    conv = put_tile("bottom", x_stage[16] - PITCH, -1, roles_of("xconv.xcell.", "xconv.", CONVERTER_ROLES), True)
+                 roles_of(f"x{k}.", f"xd{k}.", DRIVER_ROLES))
+    split = put_tile("top", x_stage[1] - PITCH, 1, roles_of("xsplit.xcell.", "xload.", LOAD_ROLES))
+    conv = put_tile("bottom", x_stage[16] - PITCH, -1, roles_of("xconv.xcell.", "xconv.", CONVERTER_ROLES))
 
     # The gate's output inverter and both splitters' input stages sit between
     # the two split cells, the dummy side drawn as the mirror image of the
@@ -380,8 +381,8 @@ def main():
     middle_left = middle_right - middle_width - MIDDLE_SHIFT
     for names, row, shift in ((middle_n, rows[("top", 1)], 0.0), (middle_p, rows[("top", 2)], MIDDLE_SHIFT)):
         put_run(row, names, middle_right - shift - run_width(names, splitd_own), set(splitd_own))
-    splitd = put_tile("top", middle_left - 0.6, -1, roles_of("xsplitd.xcell.", "xloadd.", LOAD_ROLES), True)
-    convd = put_tile("top", middle_left - 0.6 - PITCH, -1, roles_of("xconvd.xcell.", "xconvd.", CONVERTER_ROLES), False)
+    splitd = put_tile("top", middle_left - 0.6, -1, roles_of("xsplitd.xcell.", "xloadd.", LOAD_ROLES))
+    convd = put_tile("top", middle_left - 0.6 - PITCH, -1, roles_of("xconvd.xcell.", "xconvd.", CONVERTER_ROLES))
     x_tiles = min(item["x"] for row in rows.values() for item in row.items) - 1.0
     strap_x = {"vss": x_tiles - 1.0, "vpwr": x_tiles - 2.0}
 
@@ -545,7 +546,8 @@ def main():
         half = unit["half"]
         a, b = pins[f"{half}_a"], pins[f"{half}_b"]
         a += [lp(unit, "mn1", "d"), lp(unit, "mn2", "d"), lp(unit, "p1", "gate"), lp(unit, "p2", "gate"),
-              lp(unit, "mp4", "d"), lp(unit, "mp7", "d"), lp(unit, "mn1", "gate"), lp(unit, "mn2", "gate")]
+              lp(unit, "mp6", "d"), lp(unit, "mp5", "d"),
+              lp(unit, "mn1", "gate"), lp(unit, "mn2", "gate")]
         b += [lp(unit, "ip_n", "left"), lp(unit, "ip", "left")]
         if "on" in items:
             b += [lp(unit, "on", "gate"), lp(unit, "op", "gate")]
@@ -711,9 +713,9 @@ def main():
         if abs(start["x"] - target["x"]) < 1e-6:
             canvas.vertical("m2", start["x"], y0, y1)
         else:
-            canvas.vertical("m2", start["x"], y0, 0.0)
-            canvas.horizontal("m2", 0.0, start["x"], target["x"])
-            canvas.vertical("m2", target["x"], 0.0, y1)
+            canvas.vertical("m2", start["x"], y0, -DROP_JOG)
+            canvas.horizontal("m2", -DROP_JOG, start["x"], target["x"])
+            canvas.vertical("m2", target["x"], -DROP_JOG, y1)
 
     # Rails, taps and wells
     y_edge = {"top": rows[("top", 4)].base, "bottom": rows[("bottom", 4)].base}
@@ -901,9 +903,10 @@ def route(entries, columns, fast, pitch, slow_from=0):
     return [{"net": net, "slot": placed[net], "x0": ends[net][0] + END, "x1": ends[net][1] - END} for net in spans]
 
 
-# Line outputs keep fixed tracks: the n outputs of even and odd stages
-# nearest the inner row, then the p outputs, so that no output runs beside
-# the other half of its own pair
+# Line outputs keep fixed tracks: the n outputs of even stages, every p
+# output, then the n outputs of odd stages. The n outputs reach half a pitch
+# further, so neighbouring ones overlap, and every stage meets its own pair
+# the same way.
 def preferred_slot(net):
     match = re.fullmatch(r"o(\d+)([pn])", net)
     if match:
@@ -916,7 +919,7 @@ def preferred_slot(net):
                 break
         else:
             return None
-    return (0 if half == "n" else 2) + stage % 2
+    return 1 if half == "p" else 2 * (stage % 2)
 
 
 def is_inner(entry):
