@@ -44,7 +44,7 @@ BAND_GAP = 2.4
 LINE_OFFSET = 0.55
 JOG_OFFSET = 1.35
 RUN_OFFSET = 2.0
-MIDDLE_SHIFT = float(os.environ.get('SHIFT', 0.7))
+MIDDLE_SPREAD = float(os.environ.get('SPREAD', 0.35))
 SUPPLY = ("vpwr", "vss")
 EXITS = ("gb",)
 
@@ -374,13 +374,21 @@ def main():
         gaps = sum(0.6 for a, b in zip(names, names[1:]) if a in mirrored and b not in mirrored)
         return sum(footprint(n).width for n in names) + gaps
 
-    middle_n = by_kind(splitd_own, "n")[::-1] + by_kind(gate, "n") + by_kind(split_own, "n")
-    middle_p = by_kind(splitd_own, "p")[::-1] + by_kind(gate, "p") + by_kind(split_own, "p")
-    middle_width = max(run_width(middle_n, splitd_own), run_width(middle_p, splitd_own))
-    middle_right = split["x0"] - 0.6
-    middle_left = middle_right - middle_width - MIDDLE_SHIFT
-    for names, row, shift in ((middle_n, rows[("top", 1)], 0.0), (middle_p, rows[("top", 2)], MIDDLE_SHIFT)):
-        put_run(row, names, middle_right - shift - run_width(names, splitd_own), set(splitd_own))
+    # Keep the block its own mirror image about the gate: the dummy side's
+    # devices are mirrored, and the PMOS input stages stand further out
+    # than the NMOS ones, so that their supply ties clear each other
+    runs = []
+    for kind, row, spread in (("n", rows[("top", 1)], 0.0), ("p", rows[("top", 2)], MIDDLE_SPREAD)):
+        middle = by_kind(gate, kind)
+        front = by_kind(split_own, kind)
+        runs.append((row, middle, front, by_kind(splitd_own, kind)[::-1], run_width(middle) / 2 + 0.6 + spread))
+    half = max(inner + run_width(front) for _, _, front, _, inner in runs)
+    centre = split["x0"] - 0.6 - half
+    for row, middle, front, dummy, inner in runs:
+        put_run(row, middle, centre - run_width(middle) / 2)
+        put_run(row, front, centre + inner)
+        put_run(row, dummy, centre - inner - run_width(front), set(dummy))
+    middle_left = centre - half
     splitd = put_tile("top", middle_left - 0.6, -1, roles_of("xsplitd.xcell.", "xloadd.", LOAD_ROLES))
     convd = put_tile("top", middle_left - 0.6 - PITCH, -1, roles_of("xconvd.xcell.", "xconvd.", CONVERTER_ROLES))
     x_tiles = min(item["x"] for row in rows.values() for item in row.items) - 1.0
@@ -432,6 +440,14 @@ def main():
                 left, right = dev["d"], dev["s"]
             item["left"], item["right"] = left, right
             previous = item
+
+    # Give the dummy side's input stages the mirror image of the line side's strips
+    by_name = {item["name"]: item for row in rows.values() for item in row.items}
+    for name, item in by_name.items():
+        twin = by_name.get(name.replace("xsplitd.", "xsplit.", 1))
+        if name.startswith("xsplitd.") and item.get("generic") and twin is not None:
+            rename = lambda net: net.replace("xsplit.", "xsplitd.", 1)
+            item["left"], item["right"] = rename(twin["right"]), rename(twin["left"])
 
     # Bridge touching strips on one net, and tie diodes
     joined = {}
@@ -883,7 +899,7 @@ def route(entries, columns, fast, pitch, slow_from=0):
     for net, slot in placed.items():
         if any(placed.get(other, slot) >= slot for other in below[net]):
             fail(f"line_ladder: {net} must lie above {sorted(below[net])}")
-    while remaining or len(slots) < len(fixed):
+    while remaining or len(slots) <= max(fixed, default=-1):
         slot = len(slots)
         taken = list(fixed.get(slot, []))
         for net in list(remaining):
@@ -897,16 +913,15 @@ def route(entries, columns, fast, pitch, slow_from=0):
             taken.append((a, b))
             placed[net] = slot
             remaining.remove(net)
-        if not taken:
+        if not taken and remaining and slot >= len(fixed):
             fail(f"line_ladder: tracks cannot be ordered: {remaining[:6]}")
         slots.append(taken)
     return [{"net": net, "slot": placed[net], "x0": ends[net][0] + END, "x1": ends[net][1] - END} for net in spans]
 
 
-# Line outputs keep fixed tracks: the n outputs of even stages, every p
-# output, then the n outputs of odd stages. The n outputs reach half a pitch
-# further, so neighbouring ones overlap, and every stage meets its own pair
-# the same way.
+# Line outputs keep fixed tracks: the n outputs of even and of odd stages
+# nearest the inner row, since neighbouring ones overlap, and every p output
+# two tracks further out, so that no output runs beside its own pair
 def preferred_slot(net):
     match = re.fullmatch(r"o(\d+)([pn])", net)
     if match:
@@ -919,7 +934,7 @@ def preferred_slot(net):
                 break
         else:
             return None
-    return 1 if half == "p" else 2 * (stage % 2)
+    return 3 if half == "p" else stage % 2
 
 
 def is_inner(entry):
