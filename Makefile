@@ -36,7 +36,7 @@ function: rtl
 	$(SIGNOFF) sim $(CONFIG) function --corner typ
 
 # Run the tests, then the whole sign-off of every configuration
-test: rtl layout
+test: rtl layout extract
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/line_ladder.toml
@@ -44,10 +44,14 @@ test: rtl layout
 # Draw the delay line and ladder into build/gds
 KLAYOUT ?= klayout
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png extract
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/line_ladder.py
+
+# Extract it into build/extracted/line_ladder.spice, the netlist that the macro's testbenches include
+extract: layout
+	$(SIGNOFF) extract signoff/line_ladder.toml line_ladder
 
 # Render the layout into doc/line_ladder.png
 layout-png: layout
