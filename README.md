@@ -130,40 +130,46 @@ Once the near flag is set, each pump pulse is cut at the end of a six-inverter d
 
 ## Layout
 
-The delay line and the interpolator are drawn as one block, `line_ladder`, by `layout/line_ladder.py` with the kit's PCells. Its schematic is `circuits/line_ladder.spice`, the two circuits joined without their estimated wire loads. To draw it into `build/gds/line_ladder.gds`, and to check it alone:
+The delay line and the interpolator are drawn as one block, `line_ladder`, by `layout/line_ladder.py` with the kit's PCells. Its schematic is `circuits/line_ladder.spice`, the two circuits joined without their estimated wire loads, and the top netlist instantiates it in place of `delay_line` and `interpolator`. To draw it into `build/gds/line_ladder.gds`, and to check it alone:
 
 ```
 make layout
 signoff run signoff/line_ladder.toml --only drc,lvs
-signoff extract signoff/line_ladder.toml line_ladder
+make extract
 ```
+
+`make extract` writes the extraction to `build/extracted/line_ladder.spice`, which `signoff/siadel.toml` names as the block's netlist, so the whole-circuit testbenches and the loop fixture (function, powerdown, phase_error, cold_lock, relock) simulate the extracted block. The testbenches that instantiate `delay_line` by itself (line_range, line_tune, bias_stability, startup, trim) still run the schematic line with its estimated wire loads, and trim_mismatch still biases its tap buffers at the schematic line's lock point.
 
 ![line_ladder](doc/line_ladder.png)
 
-Stages 1 to 8 run left to right in the upper half and stages 16 to 9 right to left in the lower half, so the ladder folds at both ends and every segment, the wrap included, has the same length. Each half is built of pairs of rows, each pair facing one routing channel, stacked outward from the shared ground rail in the middle:
+Stages 1 to 8 run left to right in the upper half and stages 16 to 9 right to left in the lower half, so the ladder folds at both ends and every segment, the wrap included, has the same length. Every stage is drawn as the same tile, 10 µm wide, mirrored in the lower half. Each half holds four rows, stacked outward from the ground rail that both halves share:
 
-| Pair | Inner row | Outer row |
-|---|---|---|
-| Cells | Cell NMOS and the driver's mirror | Cell loads and the driver's input pair |
-| Drivers | Inverter and output PMOS | Bleeders, inverter and output NMOS |
-| Clock (upper half only) | Receiver, gate and splitter inputs, NMOS | The same, PMOS |
+| Row | Devices |
+|---|---|
+| 1, NMOS | Cell input pair with the four-finger tail between its halves, and the driver's mirror |
+| 2, PMOS | Driver input pair, then the cell loads |
+| 3, PMOS | Driver inverter and output PMOS, sharing the supply rail of row 2 |
+| 4, NMOS | Driver output NMOS, bleeders and inverter |
 
-The stage pitch is 9.4 µm, set by the folded ladder segment. Neighbouring stages are drawn as mirror images of each other, so each cell output runs one pitch to the next cell's input on both sides of the differential pair. The inner row of a pair reaches the metal 3 channel tracks on metal 4 and the outer row on metal 2, and nets that span pairs use metal 4 columns. The cell tail is drawn with four fingers and the output PMOS of each driver with two, which keeps the rows low. Neighbouring terminals on one net are joined on metal 1 and every diode's gate is tied to its drain there, so such a group takes a single pin, and the tail needs no track at all. vbn and vbp, and the gates tied to a supply outside the middle rail, run on metal 3 over the rails, out of the channels. Every transistor is drawn from the schematic, and the delay cell from `circuits/delay_cell.spice`, so a changed cell needs no change to the script.
+The cell outputs are the only nets in the channel between rows 1 and 2. Each runs on one metal 1 track, 0.21 µm wide, from its cell to the next cell's input gate, and every pin reaches its track on a straight metal 2 stub. The n output of each stage leaves from the far side of its cell and reaches half a pitch further than the p output, so neighbouring n outputs alternate between the two tracks nearest row 1, and the p outputs share one track two pitches further out, so that no output runs beside the other half of its pair. The tracks lie 1 µm apart, and the pins of the two outputs of one stage at least 1.6 µm apart. The driver's mirror node and switching node each run up one straight metal 2 column: the mirror diode and the input PMOS drain in rows 1 and 2 and the bleeder in row 4 line up under the mirror column, and the mirror output, the second input drain, both inverter gates and the second bleeder under the switching column. The outputs of stage 8 drop through the middle rail straight onto the input gates of stage 9. The remaining nets of the drivers run on metal 3 tracks in the channel between rows 3 and 4, reached on metal 2 from row 4 and on metal 4 from row 3. vbn, vbp and the bleeders' gate supply run on metal 3 over or beside the rails, reached from gate contacts on the rail side of their devices.
 
-The ladder lies in two bands outside the rows. Each segment is folded into two tiers of ten rppd units of 0.5 µm by 5.4 µm, drawn upright, with a dummy at both ends of each tier. The near tier holds the seven a–b units and the d–e unit, so both driven taps face the drivers, and the far tier holds the five b–c and three c–d units. The c and d straps are widened to bring the three interpolated taps' wiring closer together. Every driven tap has one metal 5 run across the whole block. The runs at the two folds close the ring and the others end open, so the fold taps carry no more wiring than the rest. The gate sits between the two splitters, the dummy side drawn as the mirror image of the line side.
+The clock gate's output inverter and both splitters' input stages sit in rows 1 and 2 between the two split cells, the dummy side drawn as the mirror image of the line side. The receiver, the run latch and the gate's NAND have their own pair of rows left of the supply straps, and the NAND's output reaches the inverter on metal 5 over the dummy tiles. Every transistor is drawn from the schematic, and the delay cell from `circuits/delay_cell.spice`.
+
+The ladder lies in two bands outside the rows. Each segment is folded into two tiers of ten rppd units of 0.5 µm by 5.4 µm, drawn upright, with a dummy at both ends of each tier. The near tier holds the seven a–b units and the d–e unit, so both driven taps face the drivers, and the far tier holds the five b–c and three c–d units. Every driven tap has one metal 5 run across the whole block, and the runs at the two folds close the ring. Each driver reaches its tap through one metal 3 jog of 6.3 µm along the band, to the left in the upper half and to the right in the lower half, so that every driven tap carries the same wiring.
 
 The block is clean in DRC and matches its schematic. Its extracted wiring is given below (`signoff extract signoff/line_ladder.toml line_ladder`, capacitance to every other net summed).
 
 | Node | Wiring |
 |---|---|
-| Cell outputs o1p to o16n | 4.2 to 6.3 fF, 5.0 fF on average |
-| Mirror node mid of the drivers, loads and converters | 4.4 to 5.8 fF |
-| Mirror node sw of the drivers, loads and converters | 5.8 to 8.6 fF |
-| Cell tail | 1.4 fF |
-| Driven taps | 9.8 to 10.5 fF |
-| Interpolated taps | 1.8 to 2.4 fF |
+| Cell outputs o1p to o16p | 3.40 to 3.68 fF, 3.45 fF on average |
+| Cell outputs o1n to o16n | 4.15 to 4.62 fF, 4.48 fF on average |
+| Mirror node mid of the drivers, loads and converters | 2.71 to 2.81 fF |
+| Switching node sw of the drivers, loads and converters | 2.45 to 2.51 fF |
+| Cell tail | 1.48 to 1.52 fF |
+| Driven taps | 7.04 to 7.62 fF |
+| Interpolated taps | 1.75 to 2.37 fF |
 
-The extracted block does not lock yet (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`). The line is 1.13 T long at vctrl 0.35 V at typ, and even at the fast end of the vctrl window fb follows ref by more than a period.
+The block is 155.2 µm by 70.5 µm. Extracted, it locks in its own tap testbench at typ (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`): fb follows ref by one period at vctrl 0.355 V, the largest tap error is 1.93 ps and the bins lie between 8.43 and 10.60 ps. The line is 0.994 T long at vctrl 0.35 V. The shortest bin, 8.4 ps, is the one before the fold at t32, where the outputs of stage 8 drop into the lower half.
 
 ## Files
 

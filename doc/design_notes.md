@@ -141,3 +141,23 @@ With the trial converter and ladder drivers the function testbench at fast_hot, 
 ## Testbench timing after the running start and the slower tap buffer
 
 Two testbench failures followed the changes of this round. relock's script first failed with "not 1 rises and 1 falls", because enable and run are now high from the first point of the record and have no rising crossing there; `measure.rises` now counts the record's start as a rise when the signal starts high, with a test of both cases. The tap buffer with the grounded trim units is about 17 ps slower at code 16, so the function testbench's codes moved down by two bins: at fast_hot the first event gave code 58, outside the wrap bins, and the run failed its wrap check (function, schematic). The first event was moved 20 ps later at every corner, which gave codes 63 and 32 at typ and 61 and 31 at fast_hot in the whole sign-off. The lock points in `tools/make_benches.py` must likewise follow any change of the line or the bias: with the clamp-level replica the function testbench at typ started 25 ps off and did not settle within its record.
+
+## Where the compact layout's wiring lay
+
+The compact layout's extraction (Magic, as `signoff extract signoff/line_ladder.toml line_ladder` runs it) was split by layer in proportion to each layer's area and fringe capacitance, and by the net at the other end. About 0.8 fF of each cell output, 0.4 fF of each mirror node and 0.5 fF of each switching node lie inside the kit's PCells, on the metal 1 strips and gate poly of the devices' own terminals, and cannot be drawn away.
+
+| Node | Total | Metal 1 | Metal 2 | Metal 3 | Metal 4 | To vss and substrate | To vpwr | To other signals |
+|---|---|---|---|---|---|---|---|---|
+| o1p | 4.23 fF | 1.27 fF, 8.7 µm | 0.91 fF, 7.3 µm | 1.22 fF, 11.0 µm | 0.83 fF, 8.1 µm | 0.72 fF | 0.83 fF | 2.67 fF |
+| o1n | 4.55 fF | 1.28 fF, 8.7 µm | 1.52 fF, 12.1 µm | 1.41 fF, 12.7 µm | 0.34 fF, 3.3 µm | 0.94 fF | 0.76 fF | 2.85 fF |
+| o2n | 6.00 fF | 1.63 fF, 8.7 µm | 1.42 fF, 8.9 µm | 2.09 fF, 14.7 µm | 0.86 fF, 6.5 µm | 0.77 fF | 0.74 fF | 4.49 fF |
+| xd1.mid | 4.77 fF | 0.70 fF, 4.9 µm | 1.05 fF, 8.6 µm | 1.15 fF, 10.6 µm | 1.87 fF, 18.8 µm | 1.00 fF | 0.49 fF | 3.28 fF |
+| xd1.sw | 6.04 fF | 0.96 fF, 5.6 µm | 1.41 fF, 9.7 µm | 1.36 fF, 10.5 µm | 2.30 fF, 19.2 µm | 0.85 fF | 0.87 fF | 4.32 fF |
+
+The outputs carried about 25 µm of wire each beyond their devices, a third of it in the metal 4 and metal 2 stubs to the channel tracks, and two thirds of their capacitance went to other signals rather than to ground. The largest single couplings were between neighbouring channel tracks at a 0.6 µm gap (0.4 to 0.8 fF each, o2n to o3p 0.84 fF) and from each output to its driver's mirror and switching nodes (0.4 fF each). The mirror and switching nodes crossed from the cell pair to the driver pair on metal 4 columns of 19 µm, because the bleeders and the inverter sat two rows away, and the switching node also coupled 1.2 fF to its own driven tap.
+
+## Third layout of the line and ladder
+
+The line and ladder were redrawn as identical stage tiles of 10 µm (README, Layout), with every cell output on one metal 1 track reached by straight metal 2 stubs, and the driver's mirror and switching nodes each on one straight metal 2 column through its four rows. Extraction now puts 3.40 to 3.68 fF on the p outputs, 4.15 to 4.62 fF on the n outputs, 2.71 to 2.81 fF on the mirror nodes and 2.45 to 2.51 fF on the switching nodes, and the extracted line is 0.994 T at vctrl 0.35 V at typ against 1.13 T in the compact layout (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`, extracted). Three steps mattered more than the totals suggest. Metal 2 stubs 0.45 µm apart coupled 0.9 to 1.2 fF between an output and the mirror or switching node beside it, until the driver's input pair moved so that its gate stubs stand 0.96 µm from the columns. Tracks of the p and n outputs of one stage side by side coupled 0.8 to 1 fF, which counts twice because the two swing apart, and the line stayed at 1.16 T until the track order kept them apart. Tiles drawn in two alternating variants, which balanced the p and n outputs, gave each stage's driver a mirror node coupled to the opposite output and left every other segment of the ladder 8 to 10 ps short, a tap error of 10.2 ps, so every tile is now drawn alike and the n output, which reaches half a pitch further, carries about 1 fF more than the p output in every stage.
+
+The extracted block locks in ladder_taps at typ at vctrl 0.355 V, with a tap error of 1.93 ps and bins between 8.43 and 10.60 ps (14.4 CPU minutes). Before the dummy splitter's input stage was drawn as the exact mirror image of the line's, the clock coupled 2.6 fF into the line splitter's transmission-gate output against 1.3 fF into the dummy's, the loop locked the line about 5 ps short of T, and the wrap segment of the ladder came out 45 ps long, a tap error of 3.30 ps.
