@@ -37,14 +37,14 @@ WIDEST = 1.5
 FINGERS = {"n": 4, "p": 2}
 CLEAR = 0.41
 GAP = 0.4
-FAST_TRACK = float(os.environ.get('FT', 1.0))
+FAST_TRACK = 1.0
 SLOW_TRACK = 0.8
-CHANNEL_MARGIN = float(os.environ.get('CM', 0.5))
+CHANNEL_MARGIN = 0.5
 BAND_GAP = 2.4
 LINE_OFFSET = 0.55
 JOG_OFFSET = 1.35
 RUN_OFFSET = 2.0
-MIDDLE_SPREAD = float(os.environ.get('SPREAD', 0.35))
+MIDDLE_SPREAD = 0.35
 SUPPLY = ("vpwr", "vss")
 EXITS = ("gb",)
 
@@ -389,7 +389,7 @@ def main():
         put_run(row, front, centre + inner)
         put_run(row, dummy, centre - inner - run_width(front), set(dummy))
     middle_left = centre - half
-    splitd = put_tile("top", middle_left - 0.6, -1, roles_of("xsplitd.xcell.", "xloadd.", LOAD_ROLES))
+    put_tile("top", middle_left - 0.6, -1, roles_of("xsplitd.xcell.", "xloadd.", LOAD_ROLES))
     convd = put_tile("top", middle_left - 0.6 - PITCH, -1, roles_of("xconvd.xcell.", "xconvd.", CONVERTER_ROLES))
     x_tiles = min(item["x"] for row in rows.values() for item in row.items) - 1.0
     strap_x = {"vss": x_tiles - 1.0, "vpwr": x_tiles - 2.0}
@@ -521,9 +521,6 @@ def main():
             choices = [entry["x"] + step * shift for shift in (0.0, 0.15, 0.3, 0.45)
                        if abs(entry["x"] + step * shift - gx) >= END]
             free = [x for x in choices if all(abs(x - e["x"]) >= CLEAR for e in entries if e is not entry)]
-            if os.environ.get("TRACKS"):
-                print("tie", entry["net"], item["name"], f"{entry['x']:.2f}", [f"{x:.2f}" for x in choices],
-                      [(e["net"], round(e["x"], 2), e["row"].name) for e in entries if e is not entry and min(abs(x - e["x"]) for x in choices) < CLEAR])
             if free and item["fp"].fingers == 1:
                 entries.remove(entry)
                 ties.append({"net": entry["net"], "x": free[0], "pins": [entry], "rail": other, "crosses": {key}})
@@ -546,7 +543,6 @@ def main():
 
     # Tile pins, columns and local joins
     columns = []
-    local_wires = []
     labels = []
 
     def lp(unit, role, side):
@@ -632,10 +628,6 @@ def main():
         "top_b": lambda s: height_a + first_b + s * pitch_b, "bottom_b": lambda s: -(height_a + first_b + s * pitch_b),
         "top_rx": lambda s: first_rx + s * pitch_rx,
     }
-    if os.environ.get("TRACKS"):
-        for key in tracks:
-            for t in sorted(tracks[key], key=lambda t: (t["slot"], t["x0"])):
-                print(key, t["slot"], f"{t['x0']:.2f} {t['x1']:.2f}", t["net"], "fast" if t["net"] in fast else "")
     print(f"line_ladder: channels {height_a:.2f} and {height_b:.2f} um, "
           f"tracks {[max([t['slot'] for t in tracks[k]] + [-1]) + 1 for k in tracks]}")
 
@@ -662,14 +654,6 @@ def main():
         yi = DEVICE_Y + inverter["fp"].y_contact
         row4.box(canvas, "m1", min(xb, inverter["gcol"]) - 0.08, yi - 0.13, max(xb, inverter["gcol"]) + 0.08, yi + 0.13)
         row4.box(canvas, "m1", xb - 0.08, DEVICE_Y + bleeder["fp"].strips[0].top - 0.02, xb + 0.08, yi + 0.13)
-
-    if os.environ.get("ITEMS"):
-        for row in rows.values():
-            for item in row.items:
-                if re.match(os.environ["ITEMS"], item["name"]):
-                    print(item["name"], row.name, f"x={item['x']:.2f} o={item['o']:.2f} gcol={item['gcol']:.2f}",
-                          f"L={strip_x(item, 'left'):.2f}:{item['left']} R={strip_x(item, 'right'):.2f}:{item['right']}",
-                          f"g={item['gate']} pinL_y={row.y(pin_local(item, 'left')):.2f} gate_y={row.y(pin_local(item, 'gate')):.2f}")
 
     # Draw the pins' stubs and the tracks
     exits = {}
