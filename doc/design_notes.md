@@ -161,3 +161,5 @@ The outputs carried about 25 µm of wire each beyond their devices, a third of i
 The line and ladder were redrawn as identical stage tiles of 10 µm (README, Layout), with every cell output on one metal 1 track reached by straight metal 2 stubs, and the driver's mirror and switching nodes each on one straight metal 2 column through its four rows. Extraction now puts 3.40 to 3.68 fF on the p outputs, 4.15 to 4.62 fF on the n outputs, 2.71 to 2.81 fF on the mirror nodes and 2.45 to 2.51 fF on the switching nodes, and the extracted line is 0.994 T at vctrl 0.35 V at typ against 1.13 T in the compact layout (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`, extracted). Three steps mattered more than the totals suggest. Metal 2 stubs 0.45 µm apart coupled 0.9 to 1.2 fF between an output and the mirror or switching node beside it, until the driver's input pair moved so that its gate stubs stand 0.96 µm from the columns. Tracks of the p and n outputs of one stage side by side coupled 0.8 to 1 fF, which counts twice because the two swing apart, and the line stayed at 1.16 T until the track order kept them apart. Tiles drawn in two alternating variants, which balanced the p and n outputs, gave each stage's driver a mirror node coupled to the opposite output and left every other segment of the ladder 8 to 10 ps short, a tap error of 10.2 ps, so every tile is now drawn alike and the n output, which reaches half a pitch further, carries about 1 fF more than the p output in every stage.
 
 The extracted block locks in ladder_taps at typ at vctrl 0.355 V, with a tap error of 1.93 ps and bins between 8.43 and 10.60 ps (14.4 CPU minutes). Before the dummy splitter's input stage was drawn as the exact mirror image of the line's, the clock coupled 2.1 fF into the line splitter's transmission-gate output against 1.4 fF into the dummy's, the loop locked the line about 5 ps short of T, and the wrap segment of the ladder came out 45 ps long, a tap error of 3.30 ps.
+
+With the extraction in the loop fixture the loop holds lock at typ with a static phase error of 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0 --out build/signoff/pe_ext`, 5.9 CPU minutes), once the testbench starts at the drawn line's lock point. Started at the schematic's lock point of 0.419 V, the loop first pulled vctrl to 0 and had not settled after 28 ns. cold_lock at typ does not yet give a figure (`signoff sim signoff/siadel.toml cold_lock --corner typ --out build/signoff/cl_ext`, 23.0 CPU minutes): from both starts the phase error falls steadily from −42 ps to −5.3 ps and −4.6 ps and vctrl climbs to 0.346 V, but the error reaches 10 ps only 10 edges before the end of the record. The extracted line's delay changes by only 14 ps between vctrl 0.05 V and 0.24 V, so the loop crosses that range slowly, and the records, sized for the schematic line, are too short. At fast_hot the extracted line locks at vctrl 0.624 V, but 60 of the 65 tap edges are missing: t0 switches and the drivers of stages 2 to 16 do not (`signoff sim signoff/line_ladder.toml ladder_taps --corner fast_hot`, extracted, 14.0 CPU minutes). Only the driver of stage 1 sees the full swing of the splitter, so the drivers' input stages with their real mirror and switching node capacitance do not switch on the smaller swing of the line at fast_hot.
