@@ -171,7 +171,7 @@ The block is clean in DRC and matches its schematic. Its extracted wiring is giv
 
 The block is 155.2 µm by 70.5 µm. Extracted, it locks in its own tap testbench at typ (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`): fb follows ref by one period at vctrl 0.355 V, the largest tap error is 1.93 ps and the bins lie between 8.43 and 10.60 ps. The line is 0.994 T long at vctrl 0.35 V. The shortest bin, 8.4 ps, is the one before the fold at t32, where the outputs of stage 8 drop into the lower half.
 
-With the extraction in the loop fixture the static phase error at typ is 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0`). cold_lock at typ gives no figure yet, because the loop, though converging from both starts, settles within 10 ps too near the end of its records, and at fast_hot the drivers of stages 2 to 16 do not switch (Design notes, Third layout of the line and ladder).
+With the extraction in the loop fixture the static phase error at typ is 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0`). cold_lock at typ gives no figure yet, because the loop, though converging from both starts, settles within 10 ps too near the end of its records, and at fast_hot the ladder drivers do not switch at lock, in the schematic block as well (Design notes, Third layout of the line and ladder).
 
 ## Files
 

@@ -162,4 +162,4 @@ The line and ladder were redrawn as identical stage tiles of 10 µm (README, Lay
 
 The extracted block locks in ladder_taps at typ at vctrl 0.355 V, with a tap error of 1.93 ps and bins between 8.43 and 10.60 ps (14.4 CPU minutes). Before the dummy splitter's input stage was drawn as the exact mirror image of the line's, the clock coupled 2.1 fF into the line splitter's transmission-gate output against 1.4 fF into the dummy's, the loop locked the line about 5 ps short of T, and the wrap segment of the ladder came out 45 ps long, a tap error of 3.30 ps.
 
-With the extraction in the loop fixture the loop holds lock at typ with a static phase error of 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0 --out build/signoff/pe_ext`, 5.9 CPU minutes), once the testbench starts at the drawn line's lock point. Started at the schematic's lock point of 0.419 V, the loop first pulled vctrl to 0 and had not settled after 28 ns. cold_lock at typ does not yet give a figure (`signoff sim signoff/siadel.toml cold_lock --corner typ --out build/signoff/cl_ext`, 23.0 CPU minutes): from both starts the phase error falls steadily from −42 ps to −5.3 ps and −4.6 ps and vctrl climbs to 0.346 V, but the error reaches 10 ps only 10 edges before the end of the record. The extracted line's delay changes by only 14 ps between vctrl 0.05 V and 0.24 V, so the loop crosses that range slowly, and the records, sized for the schematic line, are too short. At fast_hot the extracted line locks at vctrl 0.624 V, but 60 of the 65 tap edges are missing: t0 switches and the drivers of stages 2 to 16 do not (`signoff sim signoff/line_ladder.toml ladder_taps --corner fast_hot`, extracted, 14.0 CPU minutes). The driver of stage 1 is the only one fed by the splitter's full swing, which suggests that the drivers' input stages, with their real mirror and switching node capacitance, no longer switch on the line's smaller swing at fast_hot. That was not traced further. At slow_cold the extracted line gives no fourth fb edge within 5 ns even at the fast end of the vctrl window (`signoff sim signoff/line_ladder.toml ladder_taps --corner slow_cold`, extracted, 3.3 CPU minutes), as the schematic line, whose line_range_low is 2.38 T at slow_cold, already fails to reach T there.
+With the extraction in the loop fixture the loop holds lock at typ with a static phase error of 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0 --out build/signoff/pe_ext`, 5.9 CPU minutes), once the testbench starts at the drawn line's lock point. Started at the schematic's lock point of 0.419 V, the loop first pulled vctrl to 0 and had not settled after 28 ns. cold_lock at typ does not yet give a figure (`signoff sim signoff/siadel.toml cold_lock --corner typ --out build/signoff/cl_ext`, 23.0 CPU minutes): from both starts the phase error falls steadily from −42 ps to −5.3 ps and −4.6 ps and vctrl climbs to 0.346 V, but the error reaches 10 ps only 10 edges before the end of the record. The extracted line's delay changes by only 14 ps between vctrl 0.05 V and 0.24 V, so the loop crosses that range slowly, and the records, sized for the schematic line, are too short. At fast_hot the extracted line locks at vctrl 0.624 V, but 60 of the 65 tap edges are missing: t0 switches and the drivers of stages 2 to 16 do not (`signoff sim signoff/line_ladder.toml ladder_taps --corner fast_hot`, extracted, 14.0 CPU minutes). The schematic block without any wiring fails the same way at fast_hot: it locks at vctrl 0.727 V and no tap switches at all (`signoff sim signoff/line_ladder.toml ladder_taps --corner fast_hot --schematic`, 11.2 CPU minutes), so the ladder drivers do not work on the line's swing at lock at fast_hot whatever the wiring, and the layout is not the cause. At slow_cold the extracted line gives no fourth fb edge within 5 ns even at the fast end of the vctrl window (`signoff sim signoff/line_ladder.toml ladder_taps --corner slow_cold`, extracted, 3.3 CPU minutes), as the schematic line, whose line_range_low is 2.38 T at slow_cold, already fails to reach T there.
