@@ -157,3 +157,27 @@ The pump's zero-charge point at the lock point is +1.75 ps at typ and −1.64 ps
 Sizing the sink for the source's overdrive and gate area (10 µm by 0.63 µm instead of 6 µm by 0.4 µm, no MIM) gave +21.2 ps at typ and +21.0 ps at fast_hot, so the residual tracked, but a MIM that cancels it does not: 10 fF gave +6.0 and +1.8 ps, 20 fF −7.8 and −14.9 ps, because the MIM's charge scales with the NMOS overdrive alone.
 
 A replica pump at half scale, pulsed by the overlap of up and dn (the pulse pair of zero error), with an amplifier that trims the sink mirror until the replica's net charge is zero, did not settle within 30 cycles at typ. Three causes were found. The replica's sink device shares the sink gate, and its switch closing pulls that gate down by 70 mV, which weakens both sinks (a 0.15 pF MIM on the gate cut this). The replica's output node must hold about 0.7 pF at half scale to keep its ripple under 10 mV, or the replica leaves compliance during each pulse and stops copying the main pump. With that capacitance and the gain of a five-transistor amplifier, the trim settles in hundreds of cycles, while the phase_error testbench records 44. A faster trim needs a two-stage amplifier with a bounded output and a replica at a smaller scale, and the dump node of a current-steering pump needs a follower of under 2 mV offset, so both remain open.
+
+## Where the compact layout's wiring lay
+
+The compact layout's extraction (Magic, as `signoff extract signoff/line_ladder.toml line_ladder` runs it) was split by layer in proportion to each layer's area and fringe capacitance, and by the net at the other end. About 0.8 fF of each cell output, 0.4 fF of each mirror node and 0.5 fF of each switching node lie inside the kit's PCells, on the metal 1 strips and gate poly of the devices' own terminals, and cannot be drawn away.
+
+| Node | Total | Metal 1 | Metal 2 | Metal 3 | Metal 4 | To vss and substrate | To vpwr | To other signals |
+|---|---|---|---|---|---|---|---|---|
+| o1p | 4.23 fF | 1.27 fF, 8.7 µm | 0.91 fF, 7.3 µm | 1.22 fF, 11.0 µm | 0.83 fF, 8.1 µm | 0.72 fF | 0.83 fF | 2.67 fF |
+| o1n | 4.55 fF | 1.28 fF, 8.7 µm | 1.52 fF, 12.1 µm | 1.41 fF, 12.7 µm | 0.34 fF, 3.3 µm | 0.94 fF | 0.76 fF | 2.85 fF |
+| o2n | 6.00 fF | 1.63 fF, 8.7 µm | 1.42 fF, 8.9 µm | 2.09 fF, 14.7 µm | 0.86 fF, 6.5 µm | 0.77 fF | 0.74 fF | 4.49 fF |
+| xd1.mid | 4.77 fF | 0.70 fF, 4.9 µm | 1.05 fF, 8.6 µm | 1.15 fF, 10.6 µm | 1.87 fF, 18.8 µm | 1.00 fF | 0.49 fF | 3.28 fF |
+| xd1.sw | 6.04 fF | 0.96 fF, 5.6 µm | 1.41 fF, 9.7 µm | 1.36 fF, 10.5 µm | 2.30 fF, 19.2 µm | 0.85 fF | 0.87 fF | 4.32 fF |
+
+The outputs carried about 25 µm of wire each beyond their devices, a third of it in the metal 4 and metal 2 stubs to the channel tracks, and two thirds of their capacitance went to other signals rather than to ground. The largest single couplings were between neighbouring channel tracks at a 0.6 µm gap (0.4 to 0.8 fF each, o2n to o3p 0.84 fF) and from each output to its driver's mirror and switching nodes (0.4 fF each). The mirror and switching nodes crossed from the cell pair to the driver pair on metal 4 columns of 19 µm, because the bleeders and the inverter sat two rows away, and the switching node also coupled 1.2 fF to its own driven tap.
+
+## Third layout of the line and ladder
+
+The line and ladder were redrawn as identical stage tiles of 10 µm (README, Layout), with every cell output on one metal 1 track reached by straight metal 2 stubs, and the driver's mirror and switching nodes each on one straight metal 2 column through its four rows. Extraction now puts 3.40 to 3.68 fF on the p outputs, 4.15 to 4.62 fF on the n outputs, 2.71 to 2.81 fF on the mirror nodes and 2.45 to 2.51 fF on the switching nodes, and the extracted line is 0.994 T at vctrl 0.35 V at typ against 1.13 T in the compact layout (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`, extracted). Three steps mattered more than the totals suggest. Metal 2 stubs 0.45 µm apart coupled 0.9 to 1.2 fF between an output and the mirror or switching node beside it, until the driver's input pair moved so that its gate stubs stand 0.96 µm from the columns. Tracks of the p and n outputs of one stage side by side coupled 0.8 to 1 fF, which counts twice because the two swing apart, and the line stayed at 1.16 T until the track order kept them apart. Tiles drawn in two alternating variants, which balanced the p and n outputs, gave each stage's driver a mirror node coupled to the opposite output and left every other segment of the ladder 8 to 10 ps short, a tap error of 10.2 ps, so every tile is now drawn alike and the n output, which reaches half a pitch further, carries about 1 fF more than the p output in every stage.
+
+The extracted block locks in ladder_taps at typ at vctrl 0.355 V, with a tap error of 1.93 ps and bins between 8.43 and 10.60 ps (14.4 CPU minutes). Before the dummy splitter's input stage was drawn as the exact mirror image of the line's, the clock coupled 2.1 fF into the line splitter's transmission-gate output against 1.4 fF into the dummy's, the loop locked the line about 5 ps short of T, and the wrap segment of the ladder came out 45 ps long, a tap error of 3.30 ps.
+
+With the extraction in the loop fixture the loop holds lock at typ with a static phase error of 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0 --out build/signoff/pe_ext`, 5.9 CPU minutes), once the testbench starts at the drawn line's lock point. Started at the schematic's lock point of 0.419 V, the loop first pulled vctrl to 0 and had not settled after 28 ns. cold_lock at typ does not yet give a figure (`signoff sim signoff/siadel.toml cold_lock --corner typ --out build/signoff/cl_ext`, 23.0 CPU minutes): from both starts the phase error falls steadily from −42 ps to −5.3 ps and −4.6 ps and vctrl climbs to 0.346 V, but the error reaches 10 ps only 10 edges before the end of the record. The extracted line's delay changes by only 14 ps between vctrl 0.05 V and 0.24 V, so the loop crosses that range slowly, and the records, sized for the schematic line, are too short. At fast_hot the extracted line locks at vctrl 0.624 V, but 60 of the 65 tap edges are missing: t0 switches and the drivers of stages 2 to 16 do not (`signoff sim signoff/line_ladder.toml ladder_taps --corner fast_hot`, extracted, 14.0 CPU minutes). The schematic block without any wiring fails the same way at fast_hot: it locks at vctrl 0.727 V and no tap switches at all (`signoff sim signoff/line_ladder.toml ladder_taps --corner fast_hot --schematic`, 11.2 CPU minutes), so the ladder drivers do not work on the line's swing at lock at fast_hot whatever the wiring, and the layout is not the cause. At slow_cold the extracted line gives no fourth fb edge within 5 ns even at the fast end of the vctrl window (`signoff sim signoff/line_ladder.toml ladder_taps --corner slow_cold`, extracted, 3.3 CPU minutes), as the schematic line, whose line_range_low is 2.38 T at slow_cold, already fails to reach T there.
+
+The extraction was then kept out of the macro's testbenches. With it in the loop fixture and the loop started at the schematic's fast_hot lock point of 0.69 V, phase_error at fast_hot had not settled after 28 ns (`signoff sim signoff/siadel.toml phase_error --corner fast_hot --samples 0`, extracted line and ladder, schematic pump), and the fast_hot and slow_cold lock points of the drawn line, the longer cold_lock records that it needs and the silent drivers at fast_hot are all still open. The same drivers switch at fast_hot in a testbench of one driver alone, on a swing from vdd down to 0.62 V or 0.69 V with 40 ps edges and the extracted 2.8 fF and 2.5 fF on its mirror and switching nodes (a scratch driver testbench, schematic), and the whole circuit with the schematic line converts at fast_hot, so what silences them in the tap testbench is not yet understood.
