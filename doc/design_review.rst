@@ -502,7 +502,11 @@ crossed-corner runs outside CI. No requirement was eased.
        bias diode and starver of larger area, and the cause of the single
        steps found in a run of its own.
      - ``trim_mismatch`` with five samples
-     - Open.
+     - Met. The single steps scattered because the testbench timed its
+       crossings on a 10 ps time step; on a 2 ps step, with the starver
+       narrowed to centre the steps near 0.8 ps at the loop's lock point
+       (M7), the five seeds give 0.63 to 0.85 ps (trim_mismatch, schematic).
+       The level still moves by about 10% with the seed.
    * - M3
      - The replica's kick released only above vbn of 0.42 V, but above vctrl
        of about 0.75 V at typ the line needs a lower vbn, so the kick held
@@ -533,8 +537,33 @@ crossed-corner runs outside CI. No requirement was eased.
      - Each unit grounded through its switch, with an off leaker on both
        capacitor nodes.
      - ``trim`` at the crossed corners, outside CI
-     - Done at ss, 1.32 V, −40 °C. At ff, 1.32 V, −40 °C the lock search
-       still has no operating point, in the line or the bias.
+     - Done. With the line stopped once the lock point is found, the trim
+       testbench converges at all four crossings where the line locks, with
+       steps of 0.67 to 0.98 ps (trim on a scratch configuration, schematic).
+   * - M7
+     - The trim testbench's line had no ladder-driver loads, so it locked at
+       vctrl 0.473 V at typ where the loop locks at 0.4187 V, and the steps
+       were timed at a starved current the circuit never has: 0.79 to
+       0.93 ps there against 0.66 to 0.73 ps at the loop's lock point.
+     - serious
+     - Load the trim testbench's line as the loop fixture's, and centre the
+       steps at the loop's lock point.
+     - ``trim``, ``trim_mismatch``
+     - Done. The lock search finds 0.4176 V at typ and 0.6836 V at
+       fast_hot, and the steps are 0.73 to 0.81 ps and 0.70 to 0.81 ps with
+       the starver at 7 µm (trim, schematic).
+   * - M8
+     - The drawn line and ladder lock extracted at typ, but in its own tap
+       testbench at fast_hot the ladder drivers do not switch at lock, in the
+       schematic block as well, and in the loop the extracted line needs
+       longer cold_lock records than a 25-minute run holds.
+     - serious
+     - Find what silences the drivers at fast_hot (a driver alone switches
+       there), calibrate the drawn line's lock points at every corner, and
+       shorten acquisition through the flat low end of the line's range.
+     - ``ladder_taps`` at every corner; the loop testbenches on the
+       extraction
+     - Open. The macro's testbenches simulate the schematic line meanwhile.
    * - M6
      - The trim testbench took each code on another copy of the buffer, so
        under mismatch its steps mixed the copies' offsets (−5.4 to 7.9 ps).
