@@ -10,34 +10,49 @@ XM2 enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; static control, minimum
 
 * Set the amplifier reference current
 XM3 rtop enb vdd vdd sg13_lv_pmos w=1u l=0.13u ; switch, small drop at 20 uA
-XR1 rtop nref vss rppd w=0.5u l=61u ; about 32 kohm, 20 uA at typ
+XR1 rtop vref vss rppd w=0.5u l=19.5u ; with XR3 about 32 kohm, 20 uA at typ
+XR3 vref nref vss rppd w=0.5u l=41.5u ; taps vref at about 0.95 V at typ, a fixed share of vdd above the diode
 XM4 nref nref vss vss sg13_lv_nmos w=2u l=0.5u ; reference diode, long for mirror accuracy
 XM5 nref enb vss vss sg13_lv_nmos w=0.3u l=0.13u ; holds the mirrors off in power-down
-XM6 pbias nref vss vss sg13_lv_nmos w=2u l=0.5u ; 1:1 copy for the PMOS tail
-XM7 pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ; PMOS tail reference diode
-XM8 pbias en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds the PMOS tail off in power-down
+XM6 pbias nref vss vss sg13_lv_nmos w=2u l=0.5u ; 1:1 copy for the PMOS side
+XM7 pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.26u ; PMOS reference diode, short to keep pbias light for a fast start
+XM8 pbias en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds the PMOS side off in power-down
 
-* Amplify rep - vctrl into vbn with an NMOS pair, for vctrl above about 0.6 V
-XM9 ntail nref vss vss sg13_lv_nmos w=4u l=0.5u ; twice the reference, lower than the PMOS side for phase margin at fast_hot
-XM10 na rep ntail vss sg13_lv_nmos w=1u l=0.26u ; input pair, 0.26 um2 of gate on vctrl
-XM11 vbn vctrl ntail vss sg13_lv_nmos w=1u l=0.26u ; matches XM10
-XM12 na na ntop vdd sg13_lv_pmos w=1u l=0.26u ; mirror diode
-XM13 vbn na ntop vdd sg13_lv_pmos w=1u l=0.26u ; matches XM12
-XM48 ntop enb vdd vdd sg13_lv_pmos w=2u l=0.13u ; opens in power-down, else XM10 and XM11 pass current from the mirror into vbn
-
-* Amplify rep - vctrl into vbn with a PMOS pair, for vctrl below about 0.7 V
-XM14 ptail pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ; four times the reference, sets the slew rate and loop bandwidth
-XM15 pa rep ptail vdd sg13_lv_pmos w=8u l=0.13u ; input pair, wide for gm at slow_cold where it works alone
-XM16 vbn vctrl ptail vdd sg13_lv_pmos w=8u l=0.13u ; matches XM15
-XM17 pa pa vss vss sg13_lv_nmos w=1u l=0.26u ; mirror diode
-XM18 vbn pa vss vss sg13_lv_nmos w=1u l=0.26u ; matches XM17
+* Set the clamp level of the regulation target
+XM9 vhi nref vss vss sg13_lv_nmos w=0.5u l=0.5u ; a quarter of the reference, 5 uA
+XM10 vhi vhi vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; equal to a replica load, so the replica carries about 10 uA at rep = vhi
 
 * Copy one side of a delay cell at half scale
 XM19 rep vdd rtail vss sg13_lv_nmos w=0.4u l=0.13u ; half of the cell pair device, held on
 XM20 rtail vbr vss vss sg13_lv_nmos w=2u l=0.13u ; half of the cell tail
 XM21 rep rep vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; half of the cell diode load
-XM22 rep vctrl vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; half of the cell bias load, the only device on vctrl besides the pairs
-XCW1 rep vss cparasitic c=1f ; wiring to both amplifiers
+XM22 rep vctrl vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; half of the cell bias load
+XCW1 rep vss cparasitic c=1f ; wiring to the amplifier and the kick sensor
+
+* Compare rep with the lower of vctrl and vhi
+XM14 ptail pbias vdd vdd sg13_lv_pmos w=4u l=0.26u ; equal to the reference diode, 20 uA
+XM15 x rep ptail vdd sg13_lv_pmos w=4u l=0.13u ; input pair, wide for a low source voltage near the clamp
+XM16 pb vctrl ptail vdd sg13_lv_pmos w=4u l=0.13u ; matches XM15, 0.52 um2 of gate on vctrl
+XM17 pb vhi ptail vdd sg13_lv_pmos w=4u l=0.13u ; matches XM16, takes over once vctrl rises above vhi
+XM18 pb pb vss vss sg13_lv_nmos w=1u l=0.26u ; mirror diode
+XM50 x pb vss vss sg13_lv_nmos w=1u l=0.26u ; matches XM18
+XCW3 x vss cparasitic c=1f ; wiring to the output stage
+
+* Drive vbn from a common-source stage
+XM51 vbn x vss vss sg13_lv_nmos w=9u l=0.26u ng=3 ; nine times XM18 at nine times its current, so that x sits at the diode voltage
+XM49 vbn pbias vdd vdd sg13_lv_pmos w=18u l=0.26u ng=3 ; 4.5 times the reference diode, 90 uA, for a second pole well above the unity-gain frequency
+
+* Hold vbn below vref at the bottom of the window, where the copy cannot reach vctrl
+XM52 atail nref vss vss sg13_lv_nmos w=2u l=0.5u ; equal to the reference, 20 uA, mirrored 1:2 into x, more than the first stage can pull from it
+XM53 qa vbr atail vss sg13_lv_nmos w=4u l=0.26u ; clamp pair, steers current into x once vbn nears vref
+XM54 vdd vref atail vss sg13_lv_nmos w=4u l=0.26u ; matches XM53
+XM55 qa qa vdd vdd sg13_lv_pmos w=2u l=0.26u ; clamp mirror diode
+XM56 x qa vdd vdd sg13_lv_pmos w=4u l=0.26u ; twice XM55, for loop gain at the bottom of the window
+XCW4 qa vss cparasitic c=1f ; wiring of the clamp mirror
+
+* Compensate at the first-stage output
+XC1 x cz cap_cmim w=9u l=9u ; about 0.12 pF, Miller capacitance that sets the unity-gain frequency
+XR2 cz vbn vss rppd w=0.5u l=4u ; about 2 kohm, moves the right-half-plane zero to the left
 
 * Buffer vctrl onto vbp with a full-size half cell whose loads are both diodes
 XM23 vbp vdd btail vss sg13_lv_nmos w=0.8u l=0.13u ; cell pair device, held on
@@ -49,14 +64,14 @@ XM27 vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; pulls vbp to vdd in power-down
 * Hold vbn low in power-down
 XM28 vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; overrides the amplifier, which is off then
 
-* Kick vbn up until the tails begin to conduct
-XM29 low vbn vdd vdd sg13_lv_pmos w=0.3u l=1u ; weak, sets a low threshold
-XM30 low vbn vss vss sg13_lv_nmos w=2u l=0.13u ; strong against XM29
-XM31 kick low vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; NAND of low and en
-XM32 kick en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; NAND of low and en
-XM33 kick low kickn vss sg13_lv_nmos w=0.6u l=0.13u ; NAND of low and en
-XM34 kickn en vss vss sg13_lv_nmos w=0.6u l=0.13u ; NAND of low and en
-XM35 vbn kick vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; about 100 uA into vbn while kicking
+* Kick vbn up while the replica carries no current
+XM29 flow rep vdd vdd sg13_lv_pmos w=2u l=0.13u ; turns on once rep falls about a threshold below vdd
+XM30 flow vdd vss vss sg13_lv_nmos w=0.15u l=4u ; weak pull-down, so flow reaches vdd at the clamp level of rep
+XM31 kick enb vdd vdd sg13_lv_pmos w=3u l=0.13u ; series switch, on while enabled
+XM35 vbn flow kick vdd sg13_lv_pmos w=3u l=0.13u ; about 250 uA into vbn until rep falls
+XM58 kx flow vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; inverts flow
+XM59 kx flow vss vss sg13_lv_nmos w=0.3u l=0.13u ; inverts flow
+XM57 x kx pb vss sg13_lv_nmos w=0.5u l=0.13u ; ties x to the diode voltage while kicking and in power-down, so that x starts near its operating point
 
 * Source the tap-bias currents, a quarter of a cell tail each
 XM36 tbd vdd tbs vss sg13_lv_nmos w=0.22u l=0.13u ; about a quarter of the cell pair device, held on, so that XM47 sees the drain voltage of a cell tail
