@@ -30,29 +30,29 @@ XM22 rep vctrl vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; half of the cell bias load
 XCW1 rep vss cparasitic c=1f ; wiring to the amplifier and the kick sensor
 
 * Compare rep with the lower of vctrl and vhi
-XM14 ptail pbias vdd vdd sg13_lv_pmos w=4u l=0.26u ; equal to the reference diode, 20 uA
+XM14 ptail pbias vdd vdd sg13_lv_pmos w=8u l=0.26u ; twice the reference diode, 40 uA, for first-stage gm without more gate on rep
 XM15 x rep ptail vdd sg13_lv_pmos w=4u l=0.13u ; input pair, wide for a low source voltage near the clamp
 XM16 pb vctrl ptail vdd sg13_lv_pmos w=4u l=0.13u ; matches XM15, 0.52 um2 of gate on vctrl
 XM17 pb vhi ptail vdd sg13_lv_pmos w=4u l=0.13u ; matches XM16, takes over once vctrl rises above vhi
-XM18 pb pb vss vss sg13_lv_nmos w=1u l=0.26u ; mirror diode
-XM50 x pb vss vss sg13_lv_nmos w=1u l=0.26u ; matches XM18
+XM18 pb pb vss vss sg13_lv_nmos w=2u l=0.26u ; mirror diode, same density as before at twice the current
+XM50 x pb vss vss sg13_lv_nmos w=2u l=0.26u ; matches XM18
 XCW3 x vss cparasitic c=1f ; wiring to the output stage
 
 * Drive vbn from a common-source stage
-XM51 vbn x vss vss sg13_lv_nmos w=9u l=0.26u ng=3 ; nine times XM18 at nine times its current, so that x sits at the diode voltage
-XM49 vbn pbias vdd vdd sg13_lv_pmos w=18u l=0.26u ng=3 ; 4.5 times the reference diode, 90 uA, for a second pole well above the unity-gain frequency
+XM51 vbn x vss vss sg13_lv_nmos w=18u l=0.26u ng=6 ; nine times XM18 at nine times its current, so that x sits at the diode voltage
+XM49 vbn pbias vdd vdd sg13_lv_pmos w=36u l=0.26u ng=6 ; nine times the reference diode, 180 uA, for a second pole near 1 GHz against the load of the line on vbn
 
 * Hold vbn below vref at the bottom of the window, where the copy cannot reach vctrl
-XM52 atail nref vss vss sg13_lv_nmos w=2u l=0.5u ; equal to the reference, 20 uA, mirrored 1:2 into x, more than the first stage can pull from it
+XM52 atail nref vss vss sg13_lv_nmos w=2u l=0.5u ; equal to the reference, 20 uA, mirrored 1:3 into x, more than the first stage can pull from it
 XM53 qa vbr atail vss sg13_lv_nmos w=4u l=0.26u ; clamp pair, steers current into x once vbn nears vref
 XM54 vdd vref atail vss sg13_lv_nmos w=4u l=0.26u ; matches XM53
 XM55 qa qa vdd vdd sg13_lv_pmos w=2u l=0.26u ; clamp mirror diode
-XM56 x qa vdd vdd sg13_lv_pmos w=4u l=0.26u ; twice XM55, for loop gain at the bottom of the window
+XM56 x qa vdd vdd sg13_lv_pmos w=6u l=0.26u ; three times XM55, 60 uA, so that the clamp still outweighs the 40 uA first stage
 XCW4 qa vss cparasitic c=1f ; wiring of the clamp mirror
 
 * Compensate at the first-stage output
-XC1 x cz cap_cmim w=9u l=9u ; about 0.12 pF, Miller capacitance that sets the unity-gain frequency
-XR2 cz vbn vss rppd w=0.5u l=4u ; about 2 kohm, moves the right-half-plane zero to the left
+XC1 x cz cap_cmim w=9.2u l=9.2u ; about 0.13 pF, Miller capacitance that sets the unity-gain frequency, near 290 MHz at the typ lock point
+XR2 cz vbn vss rppd w=0.5u l=5.5u ; about 2.9 kohm, puts a left-half-plane zero near the second pole, longer lifts the crossing past 1 GHz
 
 * Buffer vctrl onto vbp with a full-size half cell whose loads are both diodes
 XM23 vbp vdd btail vss sg13_lv_nmos w=0.8u l=0.13u ; cell pair device, held on
@@ -65,7 +65,7 @@ XM27 vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; pulls vbp to vdd in power-down
 XM28 vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; overrides the amplifier, which is off then
 
 * Kick vbn up while the replica carries no current
-XM29 flow rep vdd vdd sg13_lv_pmos w=2u l=0.13u ; turns on once rep falls about a threshold below vdd
+XM29 flow rep vdd vdd sg13_lv_pmos w=1u l=0.13u ; turns on once rep falls about a threshold below vdd, narrow to keep the rep pole high
 XM30 flow vdd vss vss sg13_lv_nmos w=0.15u l=4u ; weak pull-down, so flow reaches vdd at the clamp level of rep
 XM31 kick enb vdd vdd sg13_lv_pmos w=3u l=0.13u ; series switch, on while enabled
 XM35 vbn flow kick vdd sg13_lv_pmos w=3u l=0.13u ; about 250 uA into vbn until rep falls
