@@ -14,8 +14,8 @@ XR1 rtop vref vss rppd w=0.5u l=19.5u ; with XR3 about 32 kohm, 20 uA at typ
 XR3 vref nref vss rppd w=0.5u l=41.5u ; taps vref at about 0.95 V at typ, a fixed share of vdd above the diode
 XM4 nref nref vss vss sg13_lv_nmos w=2u l=0.5u ; reference diode, long for mirror accuracy
 XM5 nref enb vss vss sg13_lv_nmos w=0.3u l=0.13u ; holds the mirrors off in power-down
-XM6 pbias nref vss vss sg13_lv_nmos w=2u l=0.5u ; 1:1 copy for the PMOS side
-XM7 pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.26u ; PMOS reference diode, short to keep pbias light for a fast start
+XM6 pbias nref vss vss sg13_lv_nmos w=4u l=0.5u ; twice the reference, 40 uA, to slew pbias down quickly at enable
+XM7 pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.13u ; PMOS reference diode, minimum length like every device on pbias to keep pbias light for a fast start
 XM8 pbias en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds the PMOS side off in power-down
 
 * Set the clamp level of the regulation target
@@ -30,35 +30,36 @@ XM22 rep vctrl vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; half of the cell bias load
 XCW1 rep vss cparasitic c=1f ; wiring to the amplifier and the kick sensor
 
 * Compare rep with the lower of vctrl and vhi
-XM14 ptail pbias vdd vdd sg13_lv_pmos w=8u l=0.26u ; twice the reference diode, 40 uA, for first-stage gm without more gate on rep
-XM15 x rep ptail vdd sg13_lv_pmos w=4u l=0.13u ; input pair, wide for a low source voltage near the clamp
-XM16 pb vctrl ptail vdd sg13_lv_pmos w=4u l=0.13u ; matches XM15, 0.52 um2 of gate on vctrl
-XM17 pb vhi ptail vdd sg13_lv_pmos w=4u l=0.13u ; matches XM16, takes over once vctrl rises above vhi
+XM14 ptail pbias vdd vdd sg13_lv_pmos w=4u l=0.13u ; equal to the reference diode, 40 uA, for slew at the Miller capacitor
+XM15 x rep ptail vdd sg13_lv_pmos w=2u l=0.13u ; input pair, narrow for more slew per unit of gm and a light rep node
+XM16 pb vctrl ptail vdd sg13_lv_pmos w=2u l=0.13u ; matches XM15, 0.26 um2 of gate on vctrl
+XM17 pb vhi ptail vdd sg13_lv_pmos w=2u l=0.13u ; matches XM16, takes over once vctrl rises above vhi
 XM18 pb pb vss vss sg13_lv_nmos w=2u l=0.26u ; mirror diode, same density as before at twice the current
 XM50 x pb vss vss sg13_lv_nmos w=2u l=0.26u ; matches XM18
 XCW3 x vss cparasitic c=1f ; wiring to the output stage
 
 * Drive vbn from a common-source stage
 XM51 vbn x vss vss sg13_lv_nmos w=18u l=0.26u ng=6 ; nine times XM18 at nine times its current, so that x sits at the diode voltage
-XM49 vbn pbias vdd vdd sg13_lv_pmos w=36u l=0.26u ng=6 ; nine times the reference diode, 180 uA, for a second pole near 1 GHz against the load of the line on vbn
+XM49 vbn pbias vdd vdd sg13_lv_pmos w=18u l=0.13u ng=6 ; 4.5 times the reference diode, 180 uA, for a second pole near 1 GHz against the load of the line on vbn
 
 * Hold vbn below vref at the bottom of the window, where the copy cannot reach vctrl
-XM52 atail nref vss vss sg13_lv_nmos w=2u l=0.5u ; equal to the reference, 20 uA, mirrored 1:3 into x, more than the first stage can pull from it
-XM53 qa vbr atail vss sg13_lv_nmos w=4u l=0.26u ; clamp pair, steers current into x once vbn nears vref
-XM54 vdd vref atail vss sg13_lv_nmos w=4u l=0.26u ; matches XM53
-XM55 qa qa vdd vdd sg13_lv_pmos w=2u l=0.26u ; clamp mirror diode
-XM56 x qa vdd vdd sg13_lv_pmos w=6u l=0.26u ; three times XM55, 60 uA, so that the clamp still outweighs the 40 uA first stage
+XM52 atail nref vss vss sg13_lv_nmos w=4u l=0.5u ; twice the reference, 40 uA, mirrored 2:3 into x, more than the first stage can pull from it
+XM53 qa vbr atail vss sg13_lv_nmos w=8u l=0.26u ; clamp pair, steers current into x once vbn nears vref
+XM54 vdd vref atail vss sg13_lv_nmos w=8u l=0.26u ; matches XM53
+XM55 qa qa vdd vdd sg13_lv_pmos w=4u l=0.26u ; clamp mirror diode
+XM56 x qa vdd vdd sg13_lv_pmos w=6u l=0.26u ; 1.5 times XM55, 60 uA, so that the clamp outweighs the 40 uA first stage
 XCW4 qa vss cparasitic c=1f ; wiring of the clamp mirror
 
 * Compensate at the first-stage output
-XC1 x cz cap_cmim w=9.2u l=9.2u ; about 0.13 pF, Miller capacitance that sets the unity-gain frequency, near 290 MHz at the typ lock point
-XR2 cz vbn vss rppd w=0.5u l=5.5u ; about 2.9 kohm, puts a left-half-plane zero near the second pole, longer lifts the crossing past 1 GHz
+XC1 x cz cap_cmim w=7.6u l=7.6u ; about 0.09 pF, Miller capacitance that sets the unity-gain frequency, near 300 MHz at the typ lock point
+XR2 cz vbn vss rppd w=0.5u l=7.5u ; about 3.9 kohm, puts a left-half-plane zero near the second pole, longer lifts the crossing past 1 GHz
 
-* Buffer vctrl onto vbp with a full-size half cell whose loads are both diodes
-XM23 vbp vdd btail vss sg13_lv_nmos w=0.8u l=0.13u ; cell pair device, held on
-XM24 btail vbn vss vss sg13_lv_nmos w=4u l=0.13u ; cell tail
-XM25 vbp vbp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; cell diode load
-XM26 vbp vbp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; cell bias load, gate on its own output
+* Buffer vctrl onto vbp with two full-size half cells whose loads are both diodes,
+* drawn as fingers of the cell widths so that vbp matches the line
+XM23 vbp vdd btail vss sg13_lv_nmos w=1.6u l=0.13u ng=2 ; two cell pair devices, held on
+XM24 btail vbn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; two cell tails, twice the drive so that vbp settles within 5 ns at slow_cold
+XM25 vbp vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; two cell diode loads
+XM26 vbp vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; two cell bias loads, gates on their own output
 XM27 vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; pulls vbp to vdd in power-down
 
 * Hold vbn low in power-down
@@ -71,7 +72,7 @@ XM31 kick enb vdd vdd sg13_lv_pmos w=3u l=0.13u ; series switch, on while enable
 XM35 vbn flow kick vdd sg13_lv_pmos w=3u l=0.13u ; about 250 uA into vbn until rep falls
 XM58 kx flow vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; inverts flow
 XM59 kx flow vss vss sg13_lv_nmos w=0.3u l=0.13u ; inverts flow
-XM57 x kx pb vss sg13_lv_nmos w=0.5u l=0.13u ; ties x to the diode voltage while kicking and in power-down, so that x starts near its operating point
+XM57 x kx pb vss sg13_lv_nmos w=2u l=0.13u ; ties x to the diode voltage while kicking and in power-down, so that x starts near its operating point, wide against the Miller current while vbn rises
 
 * Source the tap-bias currents, a quarter of a cell tail each
 XM36 tbd vdd tbs vss sg13_lv_nmos w=0.22u l=0.13u ; about a quarter of the cell pair device, held on, so that XM47 sees the drain voltage of a cell tail
