@@ -10,8 +10,8 @@ XM2 enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; static control, minimum
 
 * Set the amplifier reference current
 XM3 rtop enb vdd vdd sg13_lv_pmos w=1u l=0.13u ; switch, small drop at 20 uA
-XR1 rtop vref vss rppd w=0.5u l=19.5u ; with XR3 about 32 kohm, 20 uA at typ
-XR3 vref nref vss rppd w=0.5u l=41.5u ; taps vref at about 0.95 V at typ, a fixed share of vdd above the diode
+XR1 rtop vref vss rppd w=0.5u l=17.5u ; with XR3 about 32 kohm, 20 uA at typ
+XR3 vref nref vss rppd w=0.5u l=43.5u ; taps vref at about 0.96 V at typ, a fixed share of vdd above the diode, which sets vbn and the line delay at the bottom of the window
 XM4 nref nref vss vss sg13_lv_nmos w=2u l=0.5u ; reference diode, long for mirror accuracy
 XM5 nref enb vss vss sg13_lv_nmos w=0.3u l=0.13u ; holds the mirrors off in power-down
 XM6 pbias nref vss vss sg13_lv_nmos w=4u l=0.5u ; twice the reference, 40 uA, to slew pbias down quickly at enable
@@ -34,7 +34,7 @@ XM14 ptail pbias vdd vdd sg13_lv_pmos w=4u l=0.13u ; equal to the reference diod
 XM15 x rep ptail vdd sg13_lv_pmos w=2u l=0.13u ; input pair, narrow for more slew per unit of gm and a light rep node
 XM16 pb vctrl ptail vdd sg13_lv_pmos w=2u l=0.13u ; matches XM15, 0.26 um2 of gate on vctrl
 XM17 pb vhi ptail vdd sg13_lv_pmos w=2u l=0.13u ; matches XM16, takes over once vctrl rises above vhi
-XM18 pb pb vss vss sg13_lv_nmos w=2u l=0.26u ; mirror diode, same density as before at twice the current
+XM18 pb pb vss vss sg13_lv_nmos w=2u l=0.26u ; mirror diode, 20 uA at balance
 XM50 x pb vss vss sg13_lv_nmos w=2u l=0.26u ; matches XM18
 XCW3 x vss cparasitic c=1f ; wiring to the output stage
 
