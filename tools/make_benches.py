@@ -20,10 +20,10 @@ RUNNING = {"xrun": "run", "xsync": "xseq.en_sync"}
 CLEAR = {"xres": "xseq.restart", "xcold": "xseq.cold", "xarm": "arm_ref", "xseen": "xseq.fb_seen",
          "xc1": "xseq.c1", "xc2": "xseq.c2", "xc3": "xseq.stall_a", "xs1": "xseq.s1", "xs2": "xseq.stall_b"}
 
-# vctrl at lock for each corner, from cold_lock on the loop fixture and from the function testbench
-# on the whole circuit (schematic)
-LOCK_VCTRL = {"typ": 0.4187, "slow_cold": 0.2, "fast_hot": 0.69}
-WHOLE_VCTRL = {"typ": 0.4187, "slow_cold": 0.2, "fast_hot": 0.69}
+# vctrl at lock for each corner, where phase_error on the loop fixture ends (schematic); the whole
+# circuit starts from the same point
+LOCK_VCTRL = {"typ": 0.4251, "slow_cold": 0.2, "fast_hot": 0.6971}
+WHOLE_VCTRL = {"typ": 0.4251, "slow_cold": 0.2, "fast_hot": 0.6971}
 
 # vctrl window in which the pump and the replica bias must work, as expressions of the supply
 VCTRL_WINDOW = ("0.2", "vdd - 0.2")
