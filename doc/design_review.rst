@@ -274,10 +274,10 @@ its cell scaled. No requirement was eased.
      - Both testbenches sweep vctrl from 0.2 V to vdd − 0.2 V in five steps
        and report the worst.
      - ``bias_stability`` and ``startup`` at every corner
-     - Done. The sweep shows that the replica loop has no unity-gain
-       crossing at both ends of the window and starts in 12.9 ns near the top
-       at typ, so both rows are listed in ``signoff/pending`` (findings M3
-       and M4).
+     - Met. With the two-stage replica (M3, M4) the worst phase margin
+       over the sweep is 63.0°, 66.7° and 50.7° at typ, slow_cold and
+       fast_hot, and the slowest start-up 3.80, 4.57 and 3.34 ns
+       (bias_stability and startup, schematic).
    * - W7
      - The pump matches charge with a 20 fF MIM against junctions, 0.2 ps of
        offset at typ but 6 ps at fast_hot.
@@ -516,10 +516,11 @@ crossed-corner runs outside CI. No requirement was eased.
      - Replica regulated to the lower of vctrl and a clamp level, the kick
        sensing the replica output, 0.4 pF on vbn.
      - ``bias_stability``, ``startup``
-     - Open. The fix held 59.7° to 66.3° in the upper window at every
-       corner and started near the top in 5.3 ns at typ, but its 0.4 pF on
-       vbn made the DLL overshoot by 16 ps in cold_lock, so it was not kept
-       (schematic).
+     - Done. The clamp-level replica with 0.4 pF on vbn made the DLL
+       overshoot by 16 ps and was not kept. A two-stage amplifier compensated
+       at its own node, crossing at 296 MHz at the typ lock point, keeps the
+       clamp and the kick on rep, and cold_lock at typ gives 76.96 cycles and
+       a loop gain of 0.161 with no overshoot (schematic).
    * - M4
      - A half cell cannot pull the replica output down to vctrl at 0.2 V at
        any corner, nor at 0.43 V at fast_hot, so vbn rails, the loop has no
@@ -528,7 +529,9 @@ crossed-corner runs outside CI. No requirement was eased.
      - A lower clamp, or a window that starts where the copy regulates,
        decided together with the line for slow_cold (W1).
      - ``bias_stability``, ``startup``
-     - Open.
+     - Done. A second pair holds vbn below a tap of the amplifier's
+       reference resistor, so the loop stays linear at the bottom of the
+       window and line_range_low at typ is 0.8571 T (schematic).
    * - M5
      - The trim units' middle nodes were held only by MIMs and off devices,
        and the trim testbench had no operating point at ss, 1.32 V, −40 °C

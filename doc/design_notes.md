@@ -181,3 +181,9 @@ The extracted block locks in ladder_taps at typ at vctrl 0.355 V, with a tap err
 With the extraction in the loop fixture the loop holds lock at typ with a static phase error of 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0 --out build/signoff/pe_ext`, 5.9 CPU minutes), once the testbench starts at the drawn line's lock point. Started at the schematic's lock point of 0.419 V, the loop first pulled vctrl to 0 and had not settled after 28 ns. cold_lock at typ does not yet give a figure (`signoff sim signoff/siadel.toml cold_lock --corner typ --out build/signoff/cl_ext`, 23.0 CPU minutes): from both starts the phase error falls steadily from −42 ps to −5.3 ps and −4.6 ps and vctrl climbs to 0.346 V, but the error reaches 10 ps only 10 edges before the end of the record. The extracted line's delay changes by only 14 ps between vctrl 0.05 V and 0.24 V, so the loop crosses that range slowly, and the records, sized for the schematic line, are too short. At fast_hot the extracted line locks at vctrl 0.624 V, but 60 of the 65 tap edges are missing: t0 switches and the drivers of stages 2 to 16 do not (`signoff sim signoff/line_ladder.toml ladder_taps --corner fast_hot`, extracted, 14.0 CPU minutes). The schematic block without any wiring fails the same way at fast_hot: it locks at vctrl 0.727 V and no tap switches at all (`signoff sim signoff/line_ladder.toml ladder_taps --corner fast_hot --schematic`, 11.2 CPU minutes), so the ladder drivers do not work on the line's swing at lock at fast_hot whatever the wiring, and the layout is not the cause. At slow_cold the extracted line gives no fourth fb edge within 5 ns even at the fast end of the vctrl window (`signoff sim signoff/line_ladder.toml ladder_taps --corner slow_cold`, extracted, 3.3 CPU minutes), as the schematic line, whose line_range_low is 2.38 T at slow_cold, already fails to reach T there.
 
 The extraction was then kept out of the macro's testbenches. With it in the loop fixture and the loop started at the schematic's fast_hot lock point of 0.69 V, phase_error at fast_hot had not settled after 28 ns (`signoff sim signoff/siadel.toml phase_error --corner fast_hot --samples 0`, extracted line and ladder, schematic pump), and the fast_hot and slow_cold lock points of the drawn line, the longer cold_lock records that it needs and the silent drivers at fast_hot are all still open. The same drivers switch at fast_hot in a testbench of one driver alone, on a swing from vdd down to 0.62 V or 0.69 V with 40 ps edges and the extracted 2.8 fF and 2.5 fF on its mirror and switching nodes (a scratch driver testbench, schematic), and the whole circuit with the schematic line converts at fast_hot, so what silences them in the tap testbench is not yet understood.
+
+## Two-stage replica bias
+
+The replica amplifier is now two stages: a PMOS pair into an NMOS mirror, and a common-source stage that drives vbn, compensated by a Miller capacitor with a series resistor from the first stage's output to vbn, so nothing is added on vbn itself. rep is regulated to the lower of vctrl and a clamp level, a second pair holds vbn below a tap of the reference resistor at the bottom of the window, and the kick senses rep near vdd. bias_stability now holds 63.0°, 66.7° and 50.7° at worst at typ, slow_cold and fast_hot, and startup takes at most 3.80, 4.57 and 3.34 ns (bias_stability and startup, schematic). cold_lock at typ gives 76.96 cycles and a loop gain of 0.161, line_range_low 0.8571 T at typ, and the static phase error is 0.88 ps at typ and 2.61 ps at fast_hot at lock points of 0.4251 V and 0.6971 V (cold_lock, line_range and phase_error, schematic). The replica draws about 1.32 mW at typ, against 0.95 mW before (an operating-point testbench of the replica, schematic).
+
+Failures met on the way. A 32 µm single-finger PMOS carried 32 µA where four 8 µm fingers carry about 150 µA, which starved the second stage, so wide devices are drawn as fingers. A third input device beside the pair, meant to limit rep, reached vctrl only in triode and needed vbn above the supply, so the bottom clamp became a separate pair against the resistor tap. With the tap at 0.88 V vbn fell far enough to worsen line_range_low, so the tap was raised twice. The first start-up took 11 to 12.6 ns, because the first stage's output floated in power-down and the Miller capacitor dragged it with vbn, so it is now tied to the mirror diode while kicking. The first two-stage version had 0.12 pF of Miller capacitance at 20 µA and crossed at only 120 to 185 MHz near the typ lock point, which put a pole inside the DLL's loop: cold_lock gave a loop gain of 0.239 and crept past zero. A 40 µA first stage, a 180 µA second stage and a zero resistor near the second pole raised the crossing to 296 MHz at 0.4187 V, and the loop gain came back to 0.16. Halving the Miller capacitor alone left 27° at 0.6 V, and a zero resistor above about 3 kΩ pushed the crossing past 1 GHz with 26°. Start-up at slow_cold was held up by a slow pbias reference, a slow clamp pair and a vbp buffer that settled with a time constant of 1.5 ns, mended by a 40 µA reference branch, a 40 µA clamp and a vbp buffer of two half cells drawn as fingers, which adds about 0.18 mW. A narrower input pair for slew leaves rep 21 mV below vctrl at the fast_hot lock point.
