@@ -8,13 +8,17 @@ from siadel import measure  # noqa: E402
 
 STARTS = ["vss", "vdd"]
 
+# The outside flag for line edge n rises 1.4 to 1.8 periods after it: one period to the ref edge it is
+# paired with, the converter, and the detector's three cells, drivers, segment and arbiters.
+FLAG_DELAY = 2 * measure.PERIOD
+
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     cycles, gains, windows = {}, {}, {}
     for start in STARTS:
         print(f"cold_lock: start from vctrl at {start}")
-        wave = measure.load(os.path.join(folder, f"cold_lock_{start}.txt"), ["line_in", "line_out", "run", "enable", "wide"])
+        wave = measure.load(os.path.join(folder, f"cold_lock_{start}.txt"), ["line_in", "line_out", "run", "enable", "outside"])
         time = wave["time"]
         level = 0.5 * wave["enable"].max()
         enable = measure.crossings(time, wave["enable"], level)[0]
@@ -31,8 +35,8 @@ def main():
         print(f"cycles_{start} = {cycles[start]:.4g}")
         print(f"loop_gain_{start} = {gains[start]:.4g}")
 
-        # find the error at which the pump pulses stop being wide as the loop settles
-        inside = measure.window_decisions(edges, time[after], wave["wide"][after])
+        # find the error at which the detector stops flagging pairs outside as the loop settles
+        inside = measure.window_decisions(edges, time[after], wave["outside"][after], delay=FLAG_DELAY)
         windows[start], last = measure.near_window(errors, inside)
         for index in range(max(0, last - 3), min(len(inside), last + 4)):
             mark = "inside" if inside[index] else "outside"

@@ -13,10 +13,7 @@ Ven en 0 pwl(0 0 1n 0 1.03n {vdd})
 Xdut clk en div near vdd 0 loop_fixture
 .ic v(xdut.xcore.vctrl)={start * vdd}
 
-* Loosen reltol for this long run. The lock cycles and the loop gain come out the
-* same as at 1e-4 at typ, in about half the CPU time.
-.options reltol=1e-3
-.save v(xdut.xcore.xline.s0p) v(xdut.xcore.xline.s0n) v(xdut.xcore.o16p) v(xdut.xcore.o16n) v(xdut.xcore.wide)
+.save v(xdut.xcore.xline.s0p) v(xdut.xcore.xline.s0n) v(xdut.xcore.o16p) v(xdut.xcore.o16n) v(xdut.xcore.outside)
 + v(xdut.xcore.vctrl) v(xdut.xcore.run) v(en)
 .control
 set wr_singlescale
@@ -29,8 +26,8 @@ let line_out = v(xdut.xcore.o16p) - v(xdut.xcore.o16n)
 let vctrl = v(xdut.xcore.vctrl)
 let run = v(xdut.xcore.run)
 let enable = v(en)
-let wide = v(xdut.xcore.wide)
-wrdata cold_lock_vss.txt line_in line_out vctrl run enable wide
+let outside = v(xdut.xcore.outside)
+wrdata cold_lock_vss.txt line_in line_out vctrl run enable outside
 
 * Start from vdd
 alterparam start=1
@@ -41,8 +38,8 @@ let line_out = v(xdut.xcore.o16p) - v(xdut.xcore.o16n)
 let vctrl = v(xdut.xcore.vctrl)
 let run = v(xdut.xcore.run)
 let enable = v(en)
-let wide = v(xdut.xcore.wide)
-wrdata cold_lock_vdd.txt line_in line_out vctrl run enable wide
+let outside = v(xdut.xcore.outside)
+wrdata cold_lock_vdd.txt line_in line_out vctrl run enable outside
 rusage
 .endc
 .end

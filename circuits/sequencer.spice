@@ -38,7 +38,7 @@ Xsi q qb vdd vss sq_inv
 Xt4 qb s ckb ck vdd vss sq_tg
 .ends sq_dff
 
-.subckt sequencer ck enable ref fb tap12 wide bias_en run hold arm_ref vrst near clk_div vdd vss
+.subckt sequencer ck enable ref fb tap12 outside bias_en run hold arm_ref vrst near clk_div vdd vss
 
 * buffer ref and fb so both converters see one equal load
 Xrb1 ref ref_b vdd vss sq_inv
@@ -93,7 +93,7 @@ XCP vdd por_rc cap_cmim w=6u l=6u ; about 60 fF couples a fast supply ramp
 XMB por_rc vdd vss vss sg13_lv_nmos w=0.15u l=4u ; bleeds the pulse off in tens of ns
 Xp1 por_rc por_n vdd vss sq_inv
 
-* near window, far is set by any wide pump pulse and cleared after each sample
+* near window, far is set by any pair outside it and cleared after each sample
 Xnd far hold near_d vdd vss sq_nor2
 Xnear near_d clk_div enable near near_n vdd vss sq_dff
 Xw1 clk_div w1 vdd vss sq_inv
@@ -104,7 +104,7 @@ Xw5 w4 w5 vdd vss sq_inv
 Xwp clk_div w5 clear_n vdd vss sq_nand2
 Xwr clear_n enable far_rst vdd vss sq_nand2
 Xf1 far_n far_rst far vdd vss sq_nor2
-Xf2 far wide far_n vdd vss sq_nor2
+Xf2 far outside far_n vdd vss sq_nor2
 .ends sequencer
 
 * and of two inputs

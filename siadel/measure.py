@@ -170,27 +170,29 @@ def wrap_covered(codes, wrap_bins=(60, 61, 62, 63, 0)):
     return len(hits)
 
 
-def window_decisions(edge_times, wide_time, wide_level, period=PERIOD):
-    """For each line input edge, whether its pump pulse stayed inside the near window.
+def window_decisions(edge_times, flag_time, flag_level, period=PERIOD, delay=None):
+    """For each line input edge, whether its edge pair stayed inside the near window.
 
-    Line edge n is compared with the ref edge about one period later, so its decision is inside when the
-    pump's wide flag does not rise, and is not already high, within half a period of that ref edge. Edges
-    whose half-period window runs past the record are dropped.
+    Line edge n is compared with the ref edge about one period later, and the detector raises its outside
+    flag some time after that pair. The decision is inside when the flag does not rise, and is not already
+    high, within one period that starts `delay` after the line edge (half a period unless given). Edges
+    whose period runs past the record are dropped.
     """
+    delay = 0.5 * period if delay is None else delay
     edge_times = np.asarray(edge_times)
-    wide_time, wide_level = np.asarray(wide_time), np.asarray(wide_level)
-    if len(wide_time) < 2 or len(wide_level) != len(wide_time):
-        raise MeasureError("no record of the wide flag")
-    high = float(np.max(wide_level))
+    flag_time, flag_level = np.asarray(flag_time), np.asarray(flag_level)
+    if len(flag_time) < 2 or len(flag_level) != len(flag_time):
+        raise MeasureError("no record of the outside flag")
+    high = float(np.max(flag_level))
     if high <= 0:
-        raise MeasureError("the wide flag never rises, so no pulse was ever outside the window")
+        raise MeasureError("the outside flag never rises, so no pair was ever outside the window")
     level = 0.5 * high
-    flags = crossings(wide_time, wide_level, level)
-    starts = edge_times + 0.5 * period
-    if len(starts) == 0 or starts[0] < wide_time[0]:
-        raise MeasureError("the wide flag's record does not cover the first edges")
-    starts = starts[starts + period <= wide_time[-1]]
-    already = np.interp(starts, wide_time, wide_level) > level
+    flags = crossings(flag_time, flag_level, level)
+    starts = edge_times + delay
+    if len(starts) == 0 or starts[0] < flag_time[0]:
+        raise MeasureError("the outside flag's record does not cover the first edges")
+    starts = starts[starts + period <= flag_time[-1]]
+    already = np.interp(starts, flag_time, flag_level) > level
     rose = np.array([np.any((flags > start) & (flags <= start + period)) for start in starts], dtype=bool)
     return ~(already | rose)
 
@@ -215,6 +217,31 @@ def near_window(errors, inside, after=8):
         raise MeasureError(f"the decision turns inside between errors of {before * 1e12:.3g} and {first * 1e12:.3g} ps, "
                            "which do not approach zero from one side")
     return 0.5 * (abs(before) + abs(first)), last
+
+
+def offset_window(ref_times, fb_times, flag_time, flag_level, period=PERIOD, delay=None):
+    """Edges of the near window from a sweep of fb against ref, as (early, late) offsets of fb.
+
+    Each ref edge is paired with the nearest fb edge, and its decision is read as window_decisions reads
+    it. The window must hold one run of inside decisions with outside ones on both sides, and each edge is
+    the midpoint of the offsets on either side of it.
+    """
+    ref_times, fb_times = np.asarray(ref_times), np.asarray(fb_times)
+    if len(ref_times) < 3 or len(fb_times) < 3:
+        raise MeasureError("too few ref or fb edges in the sweep")
+    nearest = np.abs(fb_times[None, :] - ref_times[:, None]).argmin(axis=1)
+    offsets = fb_times[nearest] - ref_times
+    inside = window_decisions(ref_times, flag_time, flag_level, period, delay)
+    offsets = offsets[:len(inside)]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("fb does not move steadily later against ref")
+    index = np.nonzero(inside)[0]
+    if len(index) == 0:
+        raise MeasureError("no pair of the sweep is inside the window")
+    first, last = index[0], index[-1]
+    if first == 0 or last == len(inside) - 1 or len(index) != last - first + 1:
+        raise MeasureError("the inside decisions are not one run with outside ones on both sides")
+    return 0.5 * (offsets[first - 1] + offsets[first]), 0.5 * (offsets[last] + offsets[last + 1])
 
 
 def farthest(values, target):

@@ -202,6 +202,52 @@ def test_near_window_fails_without_a_crossing_or_a_record():
         measure.near_window(errors[:14], measure.window_decisions(edges, time, wide)[:14])
 
 
+def test_window_decisions_read_a_late_flag():
+    edges, errors, time, wide = settling_loop(1, 10e-12, count=40)
+    late = np.interp(time - 1.2 * T, time, wide, left=0.0)
+    direct = measure.window_decisions(edges, time, wide)
+    delayed = measure.window_decisions(edges, time, late, delay=1.7 * T)
+    count = min(len(direct), len(delayed))
+    assert np.array_equal(direct[:count], delayed[:count])
+    assert not np.array_equal(direct[:count], measure.window_decisions(edges, time, late)[:count])
+
+
+def swept_flag(early, late, step=1e-12, count=40, lag=1.1 * T):
+    """ref edges, fb edges moving one step later a cycle, and a flag for every pair outside the window."""
+    refs = 1e-9 + T * np.arange(count)
+    offsets = -20e-12 + step * np.arange(count)
+    time = np.linspace(0.0, refs[-1] + 3 * T, 40001)
+    flag = np.zeros_like(time)
+    for ref, offset in zip(refs, offsets):
+        if not early < offset < late:
+            flag[(time > ref + lag) & (time < ref + lag + T / 2)] = 1.2
+    return refs, refs + offsets, time, flag
+
+
+def test_offset_window_known_edges_and_an_offset_window():
+    refs, fbs, time, flag = swept_flag(-10.2e-12, 10.2e-12)
+    early, late = measure.offset_window(refs, fbs, time, flag, delay=T)
+    assert early == pytest.approx(-10.5e-12, abs=0.01e-12)
+    assert late == pytest.approx(10.5e-12, abs=0.01e-12)
+    refs, fbs, time, flag = swept_flag(-4.2e-12, 15.2e-12)
+    early, late = measure.offset_window(refs, fbs, time, flag, delay=T)
+    assert early == pytest.approx(-4.5e-12, abs=0.01e-12)
+    assert late == pytest.approx(15.5e-12, abs=0.01e-12)
+
+
+def test_offset_window_fails_on_a_flag_always_low_or_high_or_an_open_side():
+    refs, fbs, time, flag = swept_flag(-10.2e-12, 10.2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_window(refs, fbs, time, np.zeros_like(flag), delay=T)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_window(refs, fbs, time, np.full_like(flag, 1.2), delay=T)
+    refs, fbs, time, flag = swept_flag(-30e-12, 10.2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_window(refs, fbs, time, flag, delay=T)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_window(refs, fbs[::-1], time, flag, delay=T)
+
+
 def test_farthest_in_both_orders():
     assert measure.farthest([9.0, 14.0], 10.0) == 14.0
     assert measure.farthest([14.0, 9.0], 10.0) == 14.0

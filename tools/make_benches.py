@@ -255,7 +255,8 @@ def loop_fixture():
         f"Xline clk run vbn vbp ck ref fb {cells} vdd vss delay_line",
         f"Xbias vctrl bias_en vbn vbp {banks} vdd vss replica_bias",
         "Xpump ref fb arm_ref run hold vrst near vbn vctrl wide vdd vss pfd_cp",
-        "Xseq ck enable ref fb t12 wide bias_en run hold arm_ref vrst near clk_div vdd vss sequencer",
+        "Xnear ref fb vbn vbp outside vdd vss near_window",
+        "Xseq ck enable ref fb t12 outside bias_en run hold arm_ref vrst near clk_div vdd vss sequencer",
         "",
         "* load each cell output as its ladder driver does",
     ]

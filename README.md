@@ -67,9 +67,9 @@ Every figure in the table comes from the whole sign-off of CI (`make test`) on a
 
 The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ they gave codes 63 and 32 (0.50 LSB), at fast_hot codes 61 and 31 (1.00 LSB, where the bins are least even), and at slow_cold the line does not settle. Linearity over all codes is left to the model.
 
-The trim testbench counts the trim word of one tap buffer from 0 to 31, one code every two periods, and times each code in its second period, so every step is taken on the same devices. trim runs it at the lock point that it finds on the line at each corner, and trim_mismatch at the lock-point table's vctrl over five mismatch seeds. cold_lock prints the near window as the error at which the pump's wide flag stops firing while the loop settles.
+The trim testbench counts the trim word of one tap buffer from 0 to 31, one code every two periods, and times each code in its second period, so every step is taken on the same devices. trim runs it at the lock point that it finds on the line at each corner, and trim_mismatch at the lock-point table's vctrl over five mismatch seeds. cold_lock prints the near window as the error at which the near-window detector stops flagging pairs outside while the loop settles, and near_window sweeps fb against ref, one picosecond a cycle, on the detector alone at the lock point's bias and prints both window edges and the detector's current.
 
-The first cut does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). The macro draws more than 18 mW at typ, mostly in its tap buffers, after three rounds on the buffer. The replica bias loses its loop gain at both ends of the vctrl window, and near the top of it the start-up kick holds vbn and oscillates. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, which sets the static phase error of three seeds far beyond 3 ps, and one buffer's trim steps move with the seed. The near flag of the present pump changes at 66 to 93 ps of error, not 10 ps. The drawn line and ladder carry more wiring than the line tolerates, and the extracted block does not lock.
+The first cut does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). The macro draws more than 18 mW at typ, mostly in its tap buffers, after three rounds on the buffer. The replica bias loses its loop gain at both ends of the vctrl window, and near the top of it the start-up kick holds vbn and oscillates. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, which sets the static phase error of three seeds far beyond 3 ps, and one buffer's trim steps move with the seed. The near-window detector holds a window of 10.0 ps on its own at typ and fast_hot, but in the loop at fast_hot its driver copies fail near the lock point, and it draws about 1.8 mW. The drawn line and ladder carry more wiring than the line tolerates, and the extracted block does not lock.
 
 ### Power by block at typ
 
@@ -83,6 +83,7 @@ The whole circuit drew 21.9 mW at trim code 16 and 22.8 mW at code 31, over whol
 | 64 tap buffers | 12.1 mW (188.8 µW each) | trim, `trim.power_uw` at code 16 |
 | Capture array and event tree | 1.42 mW | capture_tb |
 | PFD, pump and sequencer | not measured alone | |
+| Near-window detector | 1.80 mW | near_window, `near_window.power_uw` |
 | Sum of the measured blocks | 20.4 mW | |
 
 ### Run time
@@ -104,7 +105,7 @@ Each testbench runs ngspice on one thread. The table gives the elapsed time that
 | siadel trim_mismatch | not run, 2.6 for 5 seeds | not run | not run |
 | line_ladder ladder_taps | 3.2 | not run | not run |
 
-The whole CI run on a clean clone of that commit with an empty HOME took 33 minutes of wall time on 8 cores and 208 minutes of CPU time (user time of `.ci/run`), of which the ngspice runs in the table account for 202 minutes, within the 240-minute aim. A later clean-clone run of commit 7971cb1, which changed only how the near window's script reads the wide flag and a comment, gave the same figures and verdicts in 28 minutes and 175 CPU minutes, with the machine otherwise idle. The longest runs are cold_lock (a 58 ns and a 70 ns record a corner, at reltol 1e-3), the function testbench (two events, 8 ns of the whole circuit), the five mismatch seeds of phase_error and the power-down testbenches. The drawn line and ladder's own sign-off took under 5 minutes, most of it the extracted tap testbench, which stops early when the line cannot reach T.
+The whole CI run on a clean clone of that commit with an empty HOME took 33 minutes of wall time on 8 cores and 208 minutes of CPU time (user time of `.ci/run`), of which the ngspice runs in the table account for 202 minutes, within the 240-minute aim. A later clean-clone run of commit 7971cb1, which changed only how the near window's script reads the wide flag and a comment, gave the same figures and verdicts in 28 minutes and 175 CPU minutes, with the machine otherwise idle. The longest runs are cold_lock (a 58 ns and a 70 ns record a corner, at reltol 1e-4, since at 1e-3 both records stopped at 32.42 ns with a time step too small once the near-window detector was added), the function testbench (two events, 8 ns of the whole circuit), the five mismatch seeds of phase_error and the power-down testbenches. The drawn line and ladder's own sign-off took under 5 minutes, most of it the extracted tap testbench, which stops early when the line cannot reach T.
 
 ## Ports
 
@@ -125,6 +126,8 @@ Code c means that the event fell between the edges of taps c and c+1, up to a co
 Enable turns the bias on at once, without the clock, and a one-flop synchroniser and a divide-by-8 counter then wait about nine reference cycles before the clock gate opens. The PFD's fb input is armed when the gate opens, with the line flushed, and its ref input on the first gated ref edge, which is not compared. Line edge n is then always compared with ref edge n+1, for any line delay between 0 and 2T.
 
 A stall restarts the wake-up with vctrl reset to vss, the fast end of the line. A stall is no fb edge within three clock edges of the gate opening, or the stage-4 tap still high at a ref edge, which means a line longer than 2T. The same reset is applied at supply-up.
+
+The near flag is set at the end of a window of 8 cycles in which no compared pair of edges lay more than a quarter stage apart, 10 ps at lock. The near-window detector takes ref and fb where the PFD does. Each passes an input inverter, a splitter and three copies of the line cell on vbn and vbp. The first cell only gives the second the edges of a cell output, and the second and third drive the two ends of a segment of sixteen equal rppd units through copies of the ladder driver, so the driven ends lie one locked stage apart at every corner. The nodes five and eleven units in lie three eighths of a stage apart. Their shapes are mirror images, and the buffer of the later node, which steepens after its midpoint, takes back about an eighth of a stage, so the two buffered edges reach the arbiters a quarter stage apart. One arbiter races fb's early edge against ref's late edge and the other ref's early edge against fb's late edge, and the detector's outside output, which sets the far latch, rises once both edges of a race are in and the late edge won. It rises 0.6 to 0.8 ns after the ref edge of its pair, so it marks the pair one cycle after the pump has acted on it.
 
 Once the near flag is set, each pump pulse is cut at the end of a six-inverter delay. An unpaired fb edge, left when the clock stops before enable falls, can then move the held delay by the loop gain times that width at most.
 
