@@ -79,9 +79,9 @@ XML2 vss c2n vss vss sg13_lv_nmos w=0.8u l=0.13u ; gate of a next cell's input p
 Xdrive1 c1n c1p n0 vdd vss ip_driver
 Xdrive2 c2n c2p n16 vdd vss ip_driver
 XCW7 n0 vss cparasitic c=1.5f ; as a ladder tap
-XCW8 n16 vss cparasitic c=1.5f ; as a ladder tap
+XCW16 n16 vss cparasitic c=1.5f ; as a ladder tap
 XCE0 n0 vss cap_cmim w=3.2u l=3.2u ; about 15 fF, slows the driven edges to a ramp longer than a stage
-XCE8 n16 vss cap_cmim w=3.2u l=3.2u ; matches XCE0
+XCE16 n16 vss cap_cmim w=3.2u l=3.2u ; matches XCE0
 Xseg n0 n5 n11 n16 vss nw_segment
 
 * square up the two inner nodes
