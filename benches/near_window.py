@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 from siadel import measure  # noqa: E402
 
-# The outside flag rises 0.9 to 1.4 periods after the ref edge of its pair at typ and fast_hot
+# The outside flag rises 0.9 to 1.1 periods after the ref edge of its pair at typ and fast_hot
 FLAG_DELAY = 0.75 * measure.PERIOD
 
 # Average the current after the bias has settled and before the sweep ends

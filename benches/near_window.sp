@@ -1,7 +1,7 @@
 Near window detector on ref and fb edges swept across the window, line bias at the lock point
 .include $ROOT/circuits/siadel.spice
 .include $ROOT/benches/lock_point.spice
-.param period=640p edge=30p step=1p first=-16p
+.param period=640p edge=30p step=1p first=-16p narrow=0
 Vdd vdd 0 {vdd}
 
 * bias the cells as the line is biased at lock
@@ -18,9 +18,10 @@ Xtb5 tb5 bn5 bp5 vdd 0 tap_bias
 Xtb6 tb6 bn6 bp6 vdd 0 tap_bias
 Xtb7 tb7 bn7 bp7 vdd 0 tap_bias
 
-* ref and fb as the converters give them, fb moving by one step a cycle
+* ref and fb as the converters give them, fb moving by one step a cycle and
+* narrower by narrow, as the loop's fb is
 Vref refs 0 pulse(0 {vdd} 3n {edge} {edge} {period/2-edge} {period})
-Vfb fbs 0 pulse(0 {vdd} {3n + first} {edge} {edge} {period/2-edge} {period + step})
+Vfb fbs 0 pulse(0 {vdd} {3n + first} {edge} {edge} {period/2-edge-narrow} {period + step})
 Rref refs refr 50
 Rfb fbs fbr 50
 Xr1 refr refb vdd 0 nw_inv
