@@ -264,9 +264,11 @@ its cell scaled. No requirement was eased.
      - A near window taken from the line's own delay, 10 ± 3 ps at every
        corner, judged where the loop runs long enough.
      - own row ``lock_flag`` at every corner
-     - Open. cold_lock now prints the window of the present pump, the
-       error at which its wide flag stops firing: 93.4 ps at typ (schematic).
-       The window from the line's own delay is not built yet.
+     - Met at typ, open at fast_hot after three recorded attempts. A
+       detector of two quarter-width cell copies and a 28-unit rppd segment a
+       path, drawing 0.48 mW, gives 7.82 to 8.21 ps at typ and 14.0 to
+       14.55 ps at fast_hot in cold_lock (schematic), where the pump's wide
+       flag had given 93.4 and 65.7 ps. slow_cold does not lock (W1).
    * - W6
      - bias_stability and startup took vctrl from the supply value, which
        goes stale, while acquisition sweeps the whole window.

@@ -187,3 +187,9 @@ The extraction was then kept out of the macro's testbenches. With it in the loop
 The replica amplifier is now two stages: a PMOS pair into an NMOS mirror, and a common-source stage that drives vbn, compensated by a Miller capacitor with a series resistor from the first stage's output to vbn, so nothing is added on vbn itself. rep is regulated to the lower of vctrl and a clamp level, a second pair holds vbn below a tap of the reference resistor at the bottom of the window, and the kick senses rep near vdd. bias_stability now holds 63.0°, 66.7° and 50.7° at worst at typ, slow_cold and fast_hot, and startup takes at most 3.80, 4.57 and 3.34 ns (bias_stability and startup, schematic). cold_lock at typ gives 76.96 cycles and a loop gain of 0.161, line_range_low 0.8571 T at typ, and the static phase error is 0.88 ps at typ and 2.61 ps at fast_hot at lock points of 0.4251 V and 0.6971 V (cold_lock, line_range and phase_error, schematic). The replica draws about 1.32 mW at typ, against 0.95 mW before (an operating-point testbench of the replica, schematic).
 
 Failures met on the way. A 32 µm single-finger PMOS carried 32 µA where four 8 µm fingers carry about 150 µA, which starved the second stage, so wide devices are drawn as fingers. A third input device beside the pair, meant to limit rep, reached vctrl only in triode and needed vbn above the supply, so the bottom clamp became a separate pair against the resistor tap. With the tap at 0.88 V vbn fell far enough to worsen line_range_low, so the tap was raised twice. The first start-up took 11 to 12.6 ns, because the first stage's output floated in power-down and the Miller capacitor dragged it with vbn, so it is now tied to the mirror diode while kicking. The first two-stage version had 0.12 pF of Miller capacitance at 20 µA and crossed at only 120 to 185 MHz near the typ lock point, which put a pole inside the DLL's loop: cold_lock gave a loop gain of 0.239 and crept past zero. A 40 µA first stage, a 180 µA second stage and a zero resistor near the second pole raised the crossing to 296 MHz at 0.4187 V, and the loop gain came back to 0.16. Halving the Miller capacitor alone left 27° at 0.6 V, and a zero resistor above about 3 kΩ pushed the crossing past 1 GHz with 26°. Start-up at slow_cold was held up by a slow pbias reference, a slow clamp pair and a vbp buffer that settled with a time constant of 1.5 ns, mended by a 40 µA reference branch, a 40 µA clamp and a vbp buffer of two half cells drawn as fingers, which adds about 0.18 mW. A narrower input pair for slew leaves rep 21 mV below vctrl at the fast_hot lock point.
+
+## Near window from the line's own delay, second and third attempts
+
+A detector of its own now takes ref and fb where the PFD does, so the PFD's paths and the static phase error are left alone. In the second attempt each path had a splitter and three full copies of the line cell, whose last two drove the ends of a 16-unit rppd segment through copies of the ladder driver, and the nodes five and eleven units in were raced by two arbiters. On its own it held ±10.0 ps at typ and fast_hot, but in cold_lock the window was 11.7 to 12.3 ps at typ and 30.3 to 33.5 ps at fast_hot, and it drew 1.80 mW (near_window and cold_lock, schematic). fb reached the detector 4.6 ps (typ) to 15 ps (fast_hot) narrower than ref, the ladder-driver copies' delay depended on the previous pulse, and near the fast_hot lock point their driven nodes stopped reaching the rail. On the way, a first cell fed rail to rail gave its driver sharper edges than the second (fixed by a third cell in front), a cross-coupled arbiter flipped when its first input fell (fixed by flagging only once both edges are in), ladder-sized units left the inner nodes' spacing dependent on the threshold, and nodes 3/8 and 5/8 of an 8-unit segment gave ±6.5 ps because the later node steepens after its midpoint. With the detector, cold_lock at reltol 1e-3 stopped at 32.42 ns with a time step too small in every run, so cold_lock runs at 1e-4.
+
+The third attempt uses two quarter-width cell copies a path, segment ends driven by a PMOS on the cell output whose node is cleared by an NMOS after every edge, so nothing carries over from one pulse to the next, and a 28-unit segment with taps nine and nineteen units in. It draws 0.48 mW at typ. On its own it gives ±8.5 ps at typ and ±11.5 ps at fast_hot, where it widens with vctrl (±10.0 ps at 0.66 V, −14.5 and +13.5 ps at 0.72 V), and in cold_lock 7.82 and 8.21 ps at typ and 14.0 and 14.55 ps at fast_hot against 7 to 13 ps (near_window and cold_lock, schematic). cold_lock gives 74.96 cycles and a loop gain of 0.151 at typ and 79.87 and 0.112 at fast_hot, and the static phase error at typ 1.38 ps. The two tap nodes still differ in shape, and their slopes through the tap inverters differ with the corner, so the squared window is about 1.35 times wider at fast_hot alone and 1.8 times in the loop. A ramp whose current comes from vbp, so that its slope tracks the stage and both tap nodes keep one shape, is the next thing to try. On the way, a one-shot of long stages never fired at typ, an inverter on a cell output never switched at fast_hot because the cell's low level follows vctrl, a quarter-size ladder-driver mirror reached only 0.23 V at fast_hot, an 8 kΩ segment tied its ends together, a weak splitter drive compressed the window to 15 ps, and tap inverters of fan-out four lost 4 ps of window and skewed the paths by 2 ps.
