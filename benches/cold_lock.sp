@@ -19,8 +19,9 @@ Xdut clk en div near vdd 0 loop_fixture
 set wr_singlescale
 set wr_vecnames
 
-* Start from vss, which locks sooner than a start from vdd
-tran 5p 58n
+* Start from vss, which locks sooner than a start from vdd. Each record leaves about
+* 18 cycles after the slowest lock, at fast_hot, so that the run stays within 25 minutes
+tran 5p 54n
 let line_in = v(xdut.xcore.xline.s0p) - v(xdut.xcore.xline.s0n)
 let line_out = v(xdut.xcore.o16p) - v(xdut.xcore.o16n)
 let vctrl = v(xdut.xcore.vctrl)
@@ -32,7 +33,7 @@ wrdata cold_lock_vss.txt line_in line_out vctrl run enable outside
 * Start from vdd
 alterparam start=1
 reset
-tran 5p 70n
+tran 5p 64n
 let line_in = v(xdut.xcore.xline.s0p) - v(xdut.xcore.xline.s0n)
 let line_out = v(xdut.xcore.o16p) - v(xdut.xcore.o16n)
 let vctrl = v(xdut.xcore.vctrl)
