@@ -193,3 +193,7 @@ Failures met on the way. A 32 µm single-finger PMOS carried 32 µA where four 8
 A detector of its own now takes ref and fb where the PFD does, so the PFD's paths and the static phase error are left alone. In the second attempt each path had a splitter and three full copies of the line cell, whose last two drove the ends of a 16-unit rppd segment through copies of the ladder driver, and the nodes five and eleven units in were raced by two arbiters. On its own it held ±10.0 ps at typ and fast_hot, but in cold_lock the window was 11.7 to 12.3 ps at typ and 30.3 to 33.5 ps at fast_hot, and it drew 1.80 mW (near_window and cold_lock, schematic). fb reached the detector 4.6 ps (typ) to 15 ps (fast_hot) narrower than ref, the ladder-driver copies' delay depended on the previous pulse, and near the fast_hot lock point their driven nodes stopped reaching the rail. On the way, a first cell fed rail to rail gave its driver sharper edges than the second (fixed by a third cell in front), a cross-coupled arbiter flipped when its first input fell (fixed by flagging only once both edges are in), ladder-sized units left the inner nodes' spacing dependent on the threshold, and nodes 3/8 and 5/8 of an 8-unit segment gave ±6.5 ps because the later node steepens after its midpoint. With the detector, cold_lock at reltol 1e-3 stopped at 32.42 ns with a time step too small in every run, so cold_lock runs at 1e-4.
 
 The third attempt uses two quarter-width cell copies a path, segment ends driven by a PMOS on the cell output whose node is cleared by an NMOS after every edge, so nothing carries over from one pulse to the next, and a 28-unit segment with taps nine and nineteen units in. It draws 0.48 mW at typ. On its own it gives ±8.5 ps at typ and ±11.5 ps at fast_hot, where it widens with vctrl (±10.0 ps at 0.66 V, −14.5 and +13.5 ps at 0.72 V), and in cold_lock 7.82 and 8.21 ps at typ and 14.0 and 14.55 ps at fast_hot against 7 to 13 ps (near_window and cold_lock, schematic). cold_lock gives 74.96 cycles and a loop gain of 0.151 at typ and 79.87 and 0.112 at fast_hot, and the static phase error at typ 1.38 ps. The two tap nodes still differ in shape, and their slopes through the tap inverters differ with the corner, so the squared window is about 1.35 times wider at fast_hot alone and 1.8 times in the loop. A ramp whose current comes from vbp, so that its slope tracks the stage and both tap nodes keep one shape, is the next thing to try. On the way, a one-shot of long stages never fired at typ, an inverter on a cell output never switched at fast_hot because the cell's low level follows vctrl, a quarter-size ladder-driver mirror reached only 0.23 V at fast_hot, an 8 kΩ segment tied its ends together, a weak splitter drive compressed the window to 15 ps, and tap inverters of fan-out four lost 4 ps of window and skewed the paths by 2 ps.
+
+## Crossed corners with the two-stage replica
+
+The two-stage replica bias was run at the six crossings outside CI (bias_stability and startup on a scratch configuration, schematic). It holds 46.9° to 78.3° and starts within 3.6 to 4.8 ns at four of them, but at ff, 1.32 V, −40 °C its worst phase margin is 36.4°, and at ss, 1.08 V, 85 °C its slowest start-up is 5.05 ns. Both stay listed until the amplifier is compensated for the fast cold crossing and the slow hot start is understood.
