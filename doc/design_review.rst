@@ -230,9 +230,10 @@ its cell scaled. No requirement was eased.
        block at typ whose sum agrees with the function testbench within 10%.
      - ``function`` power at typ at codes 16 and 31, ``trim`` power of one
        buffer, the README's block table
-     - Open after three recorded rounds. The best buffer draws 188.8 µW at
-       code 16 with steps of 0.79 to 0.93 ps at typ, and the macro 21.8 mW
-       (trim and function, schematic, whole sign-off; design notes).
+     - Open after three recorded rounds. The buffer draws 185.8 µW at code
+       16 with steps of 0.73 to 0.81 ps at typ, and the macro 22.9 mW with
+       the near-window detector and the two-stage replica (trim and
+       function, schematic; design notes).
    * - W3
      - The whole sign-off took 442 CPU minutes and the function testbench was
        ended by its time-out on a clean clone.
@@ -242,10 +243,13 @@ its cell scaled. No requirement was eased.
        load the cells with ladder-driver input copies and run their cases one
        after the other. The power-down testbenches run without the logic.
      - CPU time of each testbench in the README, wall time of the whole CI
-     - Met. phase_error, relock and the power-down testbenches start
-       running at the lock point, cold_lock and relock run at reltol 1e-3,
-       and trim counts one buffer through its codes. The whole CI takes
-       208 CPU minutes and 33 minutes of wall time on 8 cores, and no run takes more than 25 minutes (README).
+     - Open, just over. phase_error, relock and the power-down testbenches
+       start running at the lock point, the loop fixture carries ladder-driver
+       input copies, and trim counts one buffer through its codes. With the
+       near-window detector, the two-stage replica and the extracted tap
+       testbench of the drawn block, the whole CI of 6ca86c8 took 240.8 CPU
+       minutes and 48 minutes of wall time on 8 cores, and no run took more
+       than 23.1 minutes (README).
    * - W4
      - Twelve events 21.4 bins apart fell near three codes only, never in the
        wrap bins.
@@ -254,8 +258,8 @@ its cell scaled. No requirement was eased.
        60 to 63 or 0, each code printed. The testbench fails when no code
        falls in the wrap bins.
      - ``function`` at every corner
-     - Met at typ: codes 63 and 32, 0.50 LSB, and at fast_hot codes 61 and
-       31, 1.00 LSB (function, schematic, whole sign-off of 9855c9c).
+     - Met at typ and fast_hot: codes 62 and 31, 0.50 LSB at both
+       (function, schematic, whole sign-off of 6ca86c8).
    * - W5
      - The lock flag rose 28 cycles after the error settled within 10 ps, so
        the near window is wider than 10 ps and tracks neither the line nor
@@ -286,15 +290,22 @@ its cell scaled. No requirement was eased.
      - moderate
      - Charge matching that tracks the corner, shown on the extracted line.
      - ``phase_error`` at every corner and its mismatch row over 5 seeds
-     - Open, not changed yet. The mismatch row is added.
+     - Open after three recorded attempts (a current-steering pump, a sink
+       sized for the source's overdrive, a replica-trimmed sink; design
+       notes). The pump alone balances at +1.75 ps at typ and −1.64 ps at
+       fast_hot, and the static phase error is 0.88 ps at typ and 2.61 ps at
+       fast_hot (phase_error, schematic). The mismatch row stays open with
+       M1.
    * - W8
      - The whole circuit's operating point did not converge at slow_cold.
      - moderate
      - The function testbench sets the sequencer flops to their running
        state and vctrl to the lock point at the operating point.
      - ``function`` at slow_cold
-     - Done. The operating point converges at slow_cold (a 0.3 ns run of
-       the function testbench); the conversion itself waits for W1.
+     - Done for the function testbench, whose operating point converges at
+       slow_cold; the conversion itself waits for W1. With the two-stage
+       replica the loop fixture of cold_lock has no operating point at
+       slow_cold (whole sign-off), which is listed with the slow_cold rows.
    * - W9
      - relock powered down after 50 cycles from vdd/2 without checking that
        the loop had locked.
@@ -302,8 +313,8 @@ its cell scaled. No requirement was eased.
      - The loop starts at its lock point, and the run fails when the error
        over the last 8 cycles before power-down exceeds 10 ps.
      - ``relock``
-     - Done. Met at fast_hot: 13.8 cycles, with 4.3 ps and 2.6 ps of error
-       over the last 8 cycles before power-down (relock, schematic).
+     - Done. Met at fast_hot: 10.79 cycles (relock, schematic, whole
+       sign-off of 6ca86c8).
    * - W10
      - The README said the vctrl reset stops at an NMOS threshold, while the
        pump pulls vctrl to vss, and lock/ duplicated the locked limits.

@@ -30,61 +30,62 @@ make test
 
 ## Results
 
-Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit 9855c9c, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, lock_flag, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`.
+Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit 6ca86c8, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, lock_flag, near_window_alone, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`.
 
 | Row | Limit | Unit | typ | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | function_typ | ≤ 1 | LSB | 0.5 | not run | not run | schematic | met |
-| function | ≤ 1 | LSB | 0.5 | no value | 1 | schematic | pending |
-| power | ≤ 18 | mW | 21.89 | not run | not run | schematic | pending |
-| cold_lock | ≤ 200 | cycles | 74.96 | no value | 79.87 | schematic | pending |
-| loop_gain | ≥ 0.05 and ≤ 0.2 | per cycle | 0.1482 | no value | 0.1154 | schematic | pending |
-| relock | ≤ 32 | cycles | not run | not run | 11.79 | schematic | met |
-| static_phase_error | ≤ 3 | ps | 1.363 | no value | 2.195 | schematic | pending |
-| bias_stability | ≥ 45 | deg | no value | no value | no value | schematic | pending |
-| bias_startup | ≤ 5 | ns | 12.87 | 12.97 | 12.99 | schematic | pending |
-| trim_step_min | ≥ 0.6 | ps | 0.79 | no value | 0.66 | schematic | pending |
-| trim_step_max | ≤ 1 | ps | 0.93 | no value | 0.92 | schematic | pending |
-| trim_range | ≥ 18 | ps | 26.15 | no value | 23.64 | schematic | pending |
+| function | ≤ 1 | LSB | 0.5 | no value | 0.5 | schematic | pending |
+| power | ≤ 18 | mW | 22.89 | not run | not run | schematic | pending |
+| cold_lock | ≤ 200 | cycles | 76.96 | no value | 81.87 | schematic | pending |
+| loop_gain | ≥ 0.05 and ≤ 0.2 | per cycle | 0.1608 | no value | 0.08961 | schematic | pending |
+| relock | ≤ 32 | cycles | not run | not run | 10.79 | schematic | met |
+| static_phase_error | ≤ 3 | ps | 1.07 | no value | 2.537 | schematic | pending |
+| bias_stability | ≥ 45 | deg | 62.98 | 66.75 | 50.71 | schematic | met |
+| bias_startup | ≤ 5 | ns | 3.799 | 4.571 | 3.341 | schematic | met |
+| trim_step_min | ≥ 0.6 | ps | 0.74 | no value | 0.71 | schematic | pending |
+| trim_step_max | ≤ 1 | ps | 0.81 | no value | 0.82 | schematic | pending |
+| trim_range | ≥ 18 | ps | 24.1 | no value | 22.61 | schematic | pending |
 | dnl_after_trim | ≤ 0.5 | LSB | no value | not run | not run | schematic | pending |
 | dnl_before_trim | printed | LSB | no value | not run | not run | schematic | stretch |
 | precision | ≤ 5 | ps | no value | not run | not run | schematic | pending |
 | inl_after_trim | ≤ 0.6 | LSB | no value | not run | not run | schematic | stretch |
 | model_agreement | ≤ 1 | ps | no value | no value | no value | schematic | pending |
-| powerdown_current | ≤ 20 | uA | not run | not run | 6.632 | schematic | stretch |
+| powerdown_current | ≤ 20 | uA | not run | not run | 6.868 | schematic | stretch |
 | logic_bench | ≤ 0 | count | no value | not run | not run | schematic | pending |
 | logic_reset | ≤ 0 | count | no value | not run | not run | schematic | pending |
 | logic_slack | ≥ 0 | ns | no value | not run | not run | schematic | pending |
 | logic_route | ≤ 0 | count | no value | not run | not run | schematic | pending |
-| line_range_low | ≤ 0.9 | T | 0.8607 | 2.376 | 0.5736 | schematic | pending |
-| line_range_high | ≥ 1.3 | T | 9.903 | 31.15 | 4.282 | schematic | met |
-| lock_flag | ≥ 7 and ≤ 13 | ps | 93.41 | no value | 65.71 | schematic | pending |
-| powerdown_current_low | ≤ 20 | uA | not run | not run | 6.563 | schematic | stretch |
+| line_range_low | ≤ 0.9 | T | 0.8571 | 2.291 | 0.573 | schematic | pending |
+| line_range_high | ≥ 1.3 | T | 5.387 | 11.05 | 2.753 | schematic | met |
+| near_window_alone | ≥ 7 and ≤ 13 | ps | 8.531 | no value | 11 | schematic | pending |
+| lock_flag | ≥ 7 and ≤ 13 | ps | 7.447 | no value | 13.46 | schematic | pending |
+| powerdown_current_low | ≤ 20 | uA | not run | not run | 6.803 | schematic | stretch |
 | static_phase_error_mismatch | ≤ 3 | ps | no value in 3 of 5 seeds | not run | not run | schematic | pending |
-| trim_step_min_mismatch | ≥ 0.6 | ps | 0.401 to 0.67 (5 seeds) | not run | not run | schematic | pending |
-| trim_step_max_mismatch | ≤ 1 | ps | 0.76 to 0.953 (5 seeds) | not run | not run | schematic | met |
-| tap_error | ≤ 3 | ps | no value | not run | not run | extracted | pending |
+| trim_step_min_mismatch | ≥ 0.6 | ps | 0.6 to 0.74 (5 seeds) | not run | not run | schematic | met |
+| trim_step_max_mismatch | ≤ 1 | ps | 0.674 to 0.828 (5 seeds) | not run | not run | schematic | met |
+| tap_error | ≤ 3 | ps | 2.131 | not run | not run | extracted | met |
 
-The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ they gave codes 63 and 32 (0.50 LSB), at fast_hot codes 61 and 31 (1.00 LSB, where the bins are least even), and at slow_cold the line does not settle. Linearity over all codes is left to the model.
+The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ and at fast_hot they gave codes 62 and 31 (0.50 LSB), and at slow_cold the line does not settle. Linearity over all codes is left to the model.
 
-The trim testbench counts the trim word of one tap buffer from 0 to 31, one code every two periods, and times each code in its second period, so every step is taken on the same devices. trim runs it at the lock point that it finds on the line at each corner, and trim_mismatch at the lock-point table's vctrl over five mismatch seeds. cold_lock prints the near window as the error at which the near-window detector stops flagging pairs outside while the loop settles, and near_window sweeps fb against ref, one picosecond a cycle, on the detector alone at the lock point's bias and prints both window edges and the detector's current.
+The trim testbench counts the trim word of one tap buffer from 0 to 31, one code every two periods, and times each code in its second period on a 2 ps time step, so every step is taken on the same devices. trim runs it at the lock point that it finds on a line whose cells are loaded as in the loop, and trim_mismatch at the lock-point table's vctrl over five mismatch seeds. cold_lock prints the near window as the error at which the near-window detector stops flagging pairs outside while the loop settles, and near_window sweeps fb against ref, one picosecond a cycle, on the detector alone at the lock point's bias and prints both window edges and the detector's current.
 
-The first cut does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). The macro draws more than 18 mW at typ, mostly in its tap buffers, after three rounds on the buffer. The replica bias loses its loop gain at both ends of the vctrl window, and near the top of it the start-up kick holds vbn and oscillates. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, which sets the static phase error of three seeds far beyond 3 ps, and one buffer's trim steps move with the seed. The near-window detector holds a window of 10.0 ps on its own at typ and fast_hot, but in the loop at fast_hot its driver copies fail near the lock point, and it draws about 1.8 mW. The drawn line and ladder carry more wiring than the line tolerates, and the extracted block does not lock.
+The first cut does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). The macro draws about 22.9 mW at typ, mostly in its tap buffers, after three rounds on the buffer. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, which sets the static phase error of three seeds far beyond 3 ps. The near-window detector meets its window at typ but is 14 ps wide at fast_hot in the loop. The drawn line and ladder lock when extracted at typ, with a tap error of 2.13 ps, but the macro's testbenches still simulate the schematic line (section Layout).
 
 ### Power by block at typ
 
-The whole circuit drew 21.9 mW at trim code 16 and 22.8 mW at code 31, over whole clock periods with two events converted (function testbench at typ, schematic, in the whole sign-off of CI). The blocks, each from its own testbench at typ on the schematic, add up to the whole within 10%:
+The whole circuit drew 22.9 mW at trim code 16 and 23.8 mW at code 31, over whole clock periods with two events converted (function testbench at typ, schematic, in the whole sign-off of CI). The blocks, each from its own testbench at typ on the schematic, add up to the whole within 10%:
 
 | Block | Power | Run |
 |---|---|---|
 | Delay line | 3.79 mW | line_tune at lock |
-| Replica bias | 0.81 mW | line_tune at lock |
+| Replica bias | 1.32 mW | an operating-point testbench of the replica at vctrl 0.4187 V, outside CI |
 | Interpolator | 2.28 mW | line_tune at lock |
-| 64 tap buffers | 12.1 mW (188.8 µW each) | trim, `trim.power_uw` at code 16 |
+| 64 tap buffers | 11.9 mW (185.8 µW each) | trim, `trim.power_uw` at code 16 |
 | Capture array and event tree | 1.42 mW | capture_tb |
-| PFD, pump and sequencer | not measured alone | |
 | Near-window detector | 0.48 mW | near_window, `near_window.power_uw` |
-| Sum of the measured blocks | 20.4 mW | |
+| PFD, pump and sequencer | not measured alone | |
+| Sum of the measured blocks | 21.2 mW | |
 
 ### Run time
 
@@ -92,20 +93,21 @@ Each testbench runs ngspice on one thread. The table gives the elapsed time that
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| siadel bias_stability | 0.4 | 0.4 | 0.3 |
-| siadel cold_lock | 19.6 | 18.6 | 20.5 |
-| siadel function | 13.6 | 9.0 | 16.8 |
-| siadel line_range | 3.8 | 3.9 | 3.7 |
-| siadel phase_error | 4.4, 25.6 for 5 seeds | 4.3 | 5.4 |
+| siadel bias_stability | 0.4 | 0.5 | 0.3 |
+| siadel cold_lock | 22.4 | 10.7 | 23.1 |
+| siadel function | 13.1 | 9.6 | 15.5 |
+| siadel line_range | 2.7 | 2.7 | 2.3 |
+| siadel near_window | 1.5 | 1.8 | 1.7 |
+| siadel phase_error | 6.2, 24.8 for 5 seeds | 5.0 | 5.3 |
 | siadel powerdown | not run | not run | 6.9 |
-| siadel powerdown_low | not run | not run | 6.8 |
-| siadel relock | not run | not run | 8.8 |
-| siadel startup | 4.8 | 4.9 | 4.6 |
-| siadel trim | 2.9 | 2.7 | 3.3 |
-| siadel trim_mismatch | not run, 2.6 for 5 seeds | not run | not run |
-| line_ladder ladder_taps | 3.2 | not run | not run |
+| siadel powerdown_low | not run | not run | 6.1 |
+| siadel relock | not run | not run | 11.5 |
+| siadel startup | 3.3 | 3.2 | 3.1 |
+| siadel trim | 6.3 | 6.3 | 6.1 |
+| siadel trim_mismatch | not run, 6.5 for 5 seeds | not run | not run |
+| line_ladder ladder_taps | 15.3 | not run | not run |
 
-The whole CI run on a clean clone of that commit with an empty HOME took 33 minutes of wall time on 8 cores and 208 minutes of CPU time (user time of `.ci/run`), of which the ngspice runs in the table account for 202 minutes, within the 240-minute aim. A later clean-clone run of commit 7971cb1, which changed only how the near window's script reads the wide flag and a comment, gave the same figures and verdicts in 28 minutes and 175 CPU minutes, with the machine otherwise idle. The longest runs are cold_lock (a 58 ns and a 70 ns record a corner, at reltol 1e-4, since at 1e-3 both records stopped at 32.42 ns with a time step too small once the near-window detector was added), the function testbench (two events, 8 ns of the whole circuit), the five mismatch seeds of phase_error and the power-down testbenches. The drawn line and ladder's own sign-off took under 5 minutes, most of it the extracted tap testbench, which stops early when the line cannot reach T.
+The whole CI run on a clean clone of that commit with an empty HOME took 48 minutes of wall time on 8 cores and 240.8 minutes of CPU time (user time of `.ci/run`), of which the ngspice runs in the table account for 224 minutes. That is just over the 240-minute aim, so the next change must cut time: the extracted tap testbench of the drawn block (15.3 minutes), the trim testbench at three corners (6.3 minutes each, rerun by its planted fault) and the mismatch seeds are the candidates. The longest single runs are cold_lock (a 54 ns and a 64 ns record a corner, at reltol 1e-4, since at 1e-3 the records stopped with a time step too small once the near-window detector was first added), which took 22.4 and 23.1 minutes, and the function testbench (two events, 8 ns of the whole circuit). The drawn line and ladder's own sign-off passed, with its extracted tap testbench locking at typ.
 
 ## Ports
 
@@ -172,7 +174,7 @@ The block is clean in DRC and matches its schematic. Its extracted wiring is giv
 | Driven taps | 7.04 to 7.62 fF |
 | Interpolated taps | 1.75 to 2.37 fF |
 
-The block is 155.2 µm by 70.5 µm. Extracted, it locks in its own tap testbench at typ (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`): fb follows ref by one period at vctrl 0.355 V, the largest tap error is 1.93 ps and the bins lie between 8.43 and 10.60 ps. The line is 0.994 T long at vctrl 0.35 V. The shortest bin, 8.4 ps, is the one before the fold at t32, where the outputs of stage 8 drop into the lower half.
+The block is 155.2 µm by 70.5 µm. Extracted, it locks in its own tap testbench at typ (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`): fb follows ref by one period at vctrl 0.355 V, the largest tap error is 1.93 ps and the bins lie between 8.43 and 10.60 ps, and 2.13 ps in the whole sign-off of CI. The line is 0.994 T long at vctrl 0.35 V. The shortest bin, 8.4 ps, is the one before the fold at t32, where the outputs of stage 8 drop into the lower half.
 
 With the extraction in the loop fixture, in runs outside CI, the static phase error at typ is 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0` with the block's extracted netlist named in the configuration). cold_lock at typ gives no figure, because the loop, though converging from both starts, settles within 10 ps too near the end of its records, which cannot grow within the 25-minute limit of a run. At fast_hot phase_error started at the schematic's lock point had not settled after 28 ns, and the block's own tap testbench finds the ladder drivers silent at lock at fast_hot, in the schematic block as well (design notes, Third layout of the line and ladder). So `signoff/siadel.toml` does not yet name the extraction, and the integration is listed in `signoff/pending`.
 
