@@ -8,8 +8,8 @@ from siadel import measure  # noqa: E402
 
 STARTS = ["vss", "vdd"]
 
-# The outside flag for line edge n rises 1.4 to 1.8 periods after it: one period to the ref edge it is
-# paired with, the converter, and the detector's three cells, drivers, segment and arbiters.
+# The outside flag for line edge n rises about two periods after it: one period to the ref edge it is
+# paired with, then 0.6 to 0.8 ns through the converter and the near-window detector.
 FLAG_DELAY = 2 * measure.PERIOD
 
 

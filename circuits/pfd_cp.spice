@@ -72,7 +72,8 @@ Xgup up kill_up_n upe_n vdd vss pc_nand2
 Xgdn dn kill_dn_n dne_n vdd vss pc_nand2
 Xidn dne_n dne vdd vss pc_inv
 
-* wide flag for the near window
+* Former wide flag, no longer read. The gates stay as a load on up and dn,
+* because the pulse widths and the static phase error were set with them.
 Xwup up up_w wup_n vdd vss pc_nand2
 Xwdn dn dn_w wdn_n vdd vss pc_nand2
 Xwide wup_n wdn_n wide vdd vss pc_nand2

@@ -63,24 +63,6 @@ Xline clk run vbn vbp ck ref fb
 + o9p o9n o10p o10n o11p o11n o12p o12n o13p o13n o14p o14n o15p o15n o16p o16n
 + vdd 0 delay_line
 
-* Load each cell output as its ladder driver does, so the line locks where the loop does
-Xload1 o1p o1n vdd 0 dl_driver_load
-Xload2 o2p o2n vdd 0 dl_driver_load
-Xload3 o3p o3n vdd 0 dl_driver_load
-Xload4 o4p o4n vdd 0 dl_driver_load
-Xload5 o5p o5n vdd 0 dl_driver_load
-Xload6 o6p o6n vdd 0 dl_driver_load
-Xload7 o7p o7n vdd 0 dl_driver_load
-Xload8 o8p o8n vdd 0 dl_driver_load
-Xload9 o9p o9n vdd 0 dl_driver_load
-Xload10 o10p o10n vdd 0 dl_driver_load
-Xload11 o11p o11n vdd 0 dl_driver_load
-Xload12 o12p o12n vdd 0 dl_driver_load
-Xload13 o13p o13n vdd 0 dl_driver_load
-Xload14 o14p o14n vdd 0 dl_driver_load
-Xload15 o15p o15n vdd 0 dl_driver_load
-Xload16 o16p o16n vdd 0 dl_driver_load
-
 """
 
 TRIM_TAP_CLOCK = r"""* Tap clock, same timing as the line clock
@@ -257,6 +239,11 @@ rusage
 """
 
 
+def driver_loads(ground, skip=()):
+    """Copies of the ladder driver's input stage on the line's cell outputs, but for the stages in skip."""
+    return [f"Xload{stage} o{stage}p o{stage}n vdd {ground} dl_driver_load" for stage in range(1, 17) if stage not in skip]
+
+
 def loop_fixture():
     """The loop of siadel_core with its cell outputs loaded by copies of the ladder driver's input stage.
 
@@ -278,7 +265,7 @@ def loop_fixture():
         "",
         "* load each cell output as its ladder driver does",
     ]
-    text += [f"Xload{stage} o{stage}p o{stage}n vdd vss dl_driver_load" for stage in range(1, 17) if stage != 4]
+    text += driver_loads("vss", skip=(4,))
     text += [
         "Xdriver4 o4p o4n t12 vdd vss ip_driver",
         "XCT12 t12 vss cparasitic c=20f ; ladder node, four units and a tap buffer",
@@ -574,7 +561,9 @@ def trim_deck(mismatch):
     text += [f"Xtbl{group} tb{group} bnl{group} bpl{group} vdd 0 tap_bias" for group in range(1, TAPS // GROUP)]
     text += [""]
     if not mismatch:
-        text += [TRIM_LINE_CLOCK.rstrip("\n"), ""]
+        text += [TRIM_LINE_CLOCK.rstrip("\n"), "",
+                 "* Load each cell output as its ladder driver does, so the line locks where the loop does"]
+        text += driver_loads("0") + [""]
     text += [TRIM_TAP_CLOCK.rstrip("\n"), "", TRIM_BUFFER.rstrip("\n"), ""]
     text += [".control", "save i(vsup) v(tap) v(q)" if mismatch else "save i(vsup) v(fb) v(ref) v(tap) v(q)",
              "", "let vddv = @vdd[dc]", ""]
