@@ -199,3 +199,7 @@ The third attempt uses two quarter-width cell copies a path, segment ends driven
 The two-stage replica bias was run at the six crossings outside CI (bias_stability and startup on a scratch configuration, schematic). It holds 46.9° to 78.3° and starts within 3.6 to 4.8 ns at four of them, but at ff, 1.32 V, −40 °C its worst phase margin is 36.4°, and at ss, 1.08 V, 85 °C its slowest start-up is 5.05 ns. Both stay listed until the amplifier is compensated for the fast cold crossing and the slow hot start is understood.
 
 With the two-stage replica, cold_lock at slow_cold no longer reaches its transient: the loop fixture's operating point fails after gmin and source stepping, with a time step too small (cold_lock in the whole sign-off, schematic). The function testbench's operating point at slow_cold still converges, and the line cannot reach T at slow_cold in any case, so the row stays listed with that reason until the line is mended.
+
+## Whole CI just over its CPU aim
+
+The clean-clone CI of 6ca86c8 took 240.8 CPU minutes against the 240-minute aim (README, Run time). Three changes added to it: the drawn block's extracted tap testbench now locks and runs its full record (15.3 minutes, where the earlier layout stopped early), the trim testbench's line now carries the ladder-driver loads and times its codes on a 2 ps step (6.3 minutes a corner, rerun by its planted fault), and cold_lock holds the near-window detector at reltol 1e-4 (22.4 and 23.1 minutes after its records were cut to 54 and 64 ns). The next cut is the tap testbench's record and the trim testbench's lock search, which can start from the lock-point table.
