@@ -39,7 +39,7 @@ Every figure in the table comes from the whole sign-off of CI (`make test`) on a
 | power | ≤ 18 | mW | 22.89 | not run | not run | schematic | pending |
 | cold_lock | ≤ 200 | cycles | 76.96 | no value | 81.87 | schematic | pending |
 | loop_gain | ≥ 0.05 and ≤ 0.2 | per cycle | 0.1608 | no value | 0.08961 | schematic | pending |
-| relock | ≤ 32 | cycles | not run | not run | 10.79 | schematic | met |
+| relock | ≤ 32 | cycles | not run | not run | 10.79 | schematic | met (schematic line; fails with the drawn line) |
 | static_phase_error | ≤ 3 | ps | 1.07 | no value | 2.537 | schematic | pending |
 | bias_stability | ≥ 45 | deg | 62.98 | 66.75 | 50.71 | schematic | met |
 | bias_startup | ≤ 5 | ns | 3.799 | 4.571 | 3.341 | schematic | met |
@@ -118,7 +118,7 @@ The whole CI run on a clean clone of that commit with an empty HOME took 48 minu
 | enable | input | 1 | Asynchronous. High runs the macro. Low stops the line, holds the loop-filter charge and resets the logic |
 | trim | input | 320 | Static. Word k is trim[5k+4:5k] and sets tap buffer k. Code 0 adds no capacitance. Change it only while enable is low |
 | code | output | 6 | Bin of the last event, registered on the event's falling edge |
-| lock | output | 1 | High after four consecutive windows of 8 cycles with the phase error within ±10 ps |
+| lock | output | 1 | High after four consecutive windows of 8 cycles with every compared pair inside the near window, about ±7.5 ps at typ and ±13.5 ps at fast_hot (lock_flag, schematic) |
 | vdd, vss | supply | | 1.08 V to 1.32 V, −40 °C to 85 °C |
 
 Code c means that the event fell between the edges of taps c and c+1, up to a constant offset that the PLL absorbs.
@@ -176,7 +176,7 @@ The block is clean in DRC and matches its schematic. Its extracted wiring is giv
 
 The block is 155.2 µm by 70.5 µm. Extracted, it locks in its own tap testbench at typ (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`): fb follows ref by one period at vctrl 0.355 V, the largest tap error is 1.93 ps and the bins lie between 8.43 and 10.60 ps, and 2.13 ps in the whole sign-off of CI. The line is 0.994 T long at vctrl 0.35 V. The shortest bin, 8.4 ps, is the one before the fold at t32, where the outputs of stage 8 drop into the lower half.
 
-With the extraction in the loop fixture, in runs outside CI, the static phase error at typ is 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0` with the block's extracted netlist named in the configuration). cold_lock at typ gives no figure, because the loop, though converging from both starts, settles within 10 ps too near the end of its records, which cannot grow within the 25-minute limit of a run. At fast_hot phase_error started at the schematic's lock point had not settled after 28 ns, and the block's own tap testbench finds the ladder drivers silent at lock at fast_hot, in the schematic block as well (design notes, Third layout of the line and ladder). So `signoff/siadel.toml` does not yet name the extraction, and the integration is listed in `signoff/pending`.
+With the extraction in the loop fixture, in runs outside CI, the static phase error at typ is 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0` with the block's extracted netlist named in the configuration). cold_lock at typ gives no figure, because the loop, though converging from both starts, settles within 10 ps too near the end of its records, which cannot grow within the 25-minute limit of a run. With the drawn line at fast_hot, a wake-up near its lock point stalls and restarts the acquisition from vss, so relock and static_phase_error fail with the drawn line there, and the block's own tap testbench finds the ladder drivers silent at lock at fast_hot, in the schematic block as well (design notes, Third layout of the line and ladder). So `signoff/siadel.toml` does not yet name the extraction, and the integration is listed in `signoff/pending`.
 
 ## Files
 
