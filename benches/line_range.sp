@@ -122,6 +122,17 @@ meas tran tout when dp16=0 rise=1 td=4n
 let low = (tout - tin) / 640e-12
 set lowval = "$&low"
 
+* Time the edge low in the window, where the pump and the replica still work
+alterparam vc = 0.15
+reset
+tran 2p 6n
+let dp1 = v(xline.s0p) - v(xline.s0n)
+let dp16 = v(o16p) - v(o16n)
+meas tran tin when dp1=0 rise=1 td=4n
+meas tran tout when dp16=0 rise=1 td=4n
+let reach = (tout - tin) / 640e-12
+set reachval = "$&reach"
+
 * Time the edge at the high limit, where the cells are slow
 op
 let vtop = v(vdd) - 0.35
@@ -135,8 +146,9 @@ meas tran tin when dp1=0 rise=1 td=4n
 meas tran tout when dp16=0 rise=1 td=4n
 let delay_high_t = (tout - tin) / 640e-12
 let delay_low_t = $lowval
+let delay_reach_t = $reachval
 echo "vctrl_high_v = $vtopval"
-print delay_low_t delay_high_t
+print delay_low_t delay_reach_t delay_high_t
 rusage
 .endc
 .end
