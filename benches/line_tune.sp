@@ -119,8 +119,10 @@ XTL63 t63 vddt 0 tap_load
 .save v(t32) v(t33) v(t34) v(t35) v(t36) v(t37) v(t38) v(t39) v(t40) v(t41) v(t42) v(t43) v(t44) v(t45) v(t46) v(t47) v(t48) v(t49) v(t50) v(t51) v(t52) v(t53) v(t54) v(t55) v(t56) v(t57) v(t58) v(t59) v(t60) v(t61) v(t62) v(t63)
 
 .control
-* Bracket the lock between a fast and a slow vctrl. A run whose last cell
-* gives no fifth edge counts as slow.
+* Bracket the lock between a fast and a slow vctrl. Time the first edge
+* through the flushed line, because a line several periods long can lose
+* edges of a running clock and pair the wrong ones. A run whose last cell
+* gives no edge counts as slow.
 op
 let guess = v(vddl) - 0.3
 set vslow = "$&guess"
@@ -141,10 +143,16 @@ while iter < 12
   tran 2p 4.5n
   let dp1 = v(xline.s0p) - v(xline.s0n)
   let dp16 = v(o16p) - v(o16n)
-  meas tran tin when dp1=0 rise=5
-  meas tran tout when dp16=0 rise=5
+  meas tran tin when dp1=0 rise=1
+  meas tran tout when dp16=0 rise=1
+  meas tran swing16 max dp16
   let line = tout - tin
   if tout < 0
+    let line = 1
+  end
+
+  * Count a line whose last cell barely moves as slow, since its ripple crosses zero
+  if swing16 < 0.1
     let line = 1
   end
   set dnow = "$&line"
@@ -189,6 +197,9 @@ while iter < 12
       break
     end
   end
+
+  * Drop this run's vectors, because a failed measure would keep its value
+  destroy all
 end
 
 * Report the fastest line seen when there is no lock
@@ -209,8 +220,8 @@ if $done = 1
   tran 2p 4.5n
   let dp1 = v(xline.s0p) - v(xline.s0n)
   let dp16 = v(o16p) - v(o16n)
-  meas tran tin when dp1=0 rise=5
-  meas tran tout when dp16=0 rise=5
+  meas tran tin when dp1=0 rise=1
+  meas tran tout when dp16=0 rise=1
   let line = tout - tin
   set dminus = "$&line"
   alterparam vc = $vplus
@@ -218,8 +229,8 @@ if $done = 1
   tran 2p 4.5n
   let dp1 = v(xline.s0p) - v(xline.s0n)
   let dp16 = v(o16p) - v(o16n)
-  meas tran tin when dp1=0 rise=5
-  meas tran tout when dp16=0 rise=5
+  meas tran tin when dp1=0 rise=1
+  meas tran tout when dp16=0 rise=1
   let line = tout - tin
   set dplus = "$&line"
   alterparam vc = $vlock

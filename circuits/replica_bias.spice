@@ -74,9 +74,9 @@ XM58 kx flow vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; inverts flow
 XM59 kx flow vss vss sg13_lv_nmos w=0.3u l=0.13u ; inverts flow
 XM57 x kx pb vss sg13_lv_nmos w=2u l=0.13u ; ties x to the diode voltage while kicking and in power-down, so that x starts near its operating point, wide against the Miller current while vbn rises
 
-* Source the tap-bias currents, a quarter of a cell tail each
-XM36 tbd vdd tbs vss sg13_lv_nmos w=0.22u l=0.13u ; about a quarter of the cell pair device, held on, so that XM47 sees the drain voltage of a cell tail
-XM47 tbs vbn vss vss sg13_lv_nmos w=1.1u l=0.13u ; a quarter of the cell tail, 10% wide for the narrow-width loss of XM36
+* Source the tap-bias currents, a fifth of a cell tail each
+XM36 tbd vdd tbs vss sg13_lv_nmos w=0.32u l=0.13u ; a fifth of the cell pair device, held on, so that XM47 sees the drain voltage of a cell tail
+XM47 tbs vbn vss vss sg13_lv_nmos w=3.1u l=0.13u ; a fifth of the cell tail, which holds the tap-bias current that the trim steps were set with at typ and fast_hot
 XM37 tbd tbd vdd vdd sg13_lv_pmos w=2u l=0.26u ; mirror diode
 XM38 tbd en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds the mirror off in power-down
 XM39 tb0 tbd vdd vdd sg13_lv_pmos w=2u l=0.26u ; equal to the diode
