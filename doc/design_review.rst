@@ -580,6 +580,13 @@ crossed-corner runs outside CI. No requirement was eased.
      - ``ladder_taps`` at every corner; the loop testbenches on the
        extraction
      - Open. The macro's testbenches simulate the schematic line meanwhile.
+   * - M9
+     - With typical transistors at 1.08 V and −40 °C the line was 1.14 T at
+       its fastest, so the loop could never lock there.
+     - serious
+     - A wider cell: loads 1.5, pair 2 and tail 4 times the first cut.
+     - ``line_range_low_cold``
+     - See the README.
    * - M6
      - The trim testbench took each code on another copy of the buffer, so
        under mismatch its steps mixed the copies' offsets (−5.4 to 7.9 ps).

@@ -203,3 +203,29 @@ With the two-stage replica, cold_lock at slow_cold no longer reaches its transie
 ## Whole CI just over its CPU aim
 
 The clean-clone CI of 6ca86c8 took 240.8 CPU minutes against the 240-minute aim (README, Run time). Three changes added to it: the drawn block's extracted tap testbench now locks and runs its full record (15.3 minutes, where the earlier layout stopped early), the trim testbench's line now carries the ladder-driver loads and times its codes on a 2 ps step (6.3 minutes a corner, rerun by its planted fault), and cold_lock holds the near-window detector at reltol 1e-4 (22.4 and 23.1 minutes after its records were cut to 54 and 64 ns). The next cut is the tap testbench's record and the trim testbench's lock search, which can start from the lock-point table.
+
+## Line too slow at typical transistors, 1.08 V and −40 °C
+
+With typical transistors at 1.08 V and −40 °C the first-cut line was 1.14 T at vctrl 0 and 1.136 T at 0.15 V (line_range at that crossing, schematic), so the loop drove vctrl to vss and could never lock there. The replica's bottom clamp held vbn at 0.90 V, and rep stayed at 0.74 V with vctrl at 0, because the 0.8 µm pair and 4 µm tail could not pull the output down. No testbench had run this crossing, which lies inside the specified supply and temperature ranges. The own row line_range_low_cold now times the line at vctrl 0.15 V there.
+
+Eleven sizings of the cell were timed at that crossing on the line with its replica, splitter, converters, ladder-driver inputs and tap-buffer inputs (a study copy of line_range at vctrl 0, 0.15, 0.35 and 0.5 V, schematic). The replica's half-cell copy and vbp buffer were scaled with the cell. Sizes are multiples of the first cut, and the power is the whole study fixture's (line, replica, interpolator and tap inputs) at typ and vctrl 0.35 V, where it was run.
+
+| Loads | Pair | Tail | Line at 0.15 V, tt, 1.08 V, −40 °C | Fixture at typ, 0.35 V |
+|---|---|---|---|---|
+| 1 | 1 | 1 | 1.136 T | 7.30 mW |
+| 1 | 1.5 | 3 | 0.935 T | not run |
+| 1.5 | 1.5 | 3 | 0.919 T | not run |
+| 1 | 2 | 4 | 0.897 T | 7.45 mW |
+| 1.5 | 1.5 | 6 | 0.892 T | not run |
+| 1.25 | 2 | 5 | 0.847 T | not run |
+| 1.5 | 2 | 4 | 0.841 T | 10.53 mW |
+| 1.5 | 2 | 6 | 0.825 T | not run |
+| 2 | 2 | 6 | 0.826 T | 13.70 mW |
+| 2 | 2.5 | 8 | 0.773 T | not run |
+| 2 | 3 | 12 | 0.742 T | 13.16 mW |
+
+The fixture's figure at a fixed vctrl overstates the cost, since a faster cell locks at a lower current. The cell of loads 1.5, pair 2 and tail 4 times the first cut was kept (loads 2.25 µm, pair 1.6 µm, tail 16 µm in four fingers). It locks at vctrl 0.4418 V at typ with a line gain of 2.39 ps/mV, and the line draws 4.88 mW there against 3.79 mW for the first cut, the bias 1.45 mW against 1.31 mW (line_tune, schematic). At tt, 1.08 V, −40 °C the line now locks at 0.2846 V with bins of 9.40 to 11.50 ps (line_tune at that crossing, schematic). At slow_cold the new cell reaches 1.105 T at 0.15 V, better than the first cut's 1.47 T at its fastest but still short of T.
+
+The rest of the circuit followed the cell. With vbn about 0.14 V lower at the typ lock point, the tap-bias source (a quarter of a tail) gave a third of its former current, so it is now a fifth of the new tail, which keeps 35.5 µA at typ against 36.8 µA before and 30.4 µA against 28.0 µA at fast_hot (an operating-point testbench of the replica, schematic). The pump's vbn leg was set to 8.4 µm from the new line gain, for a loop gain near the former 0.16 at typ and 0.09 at fast_hot. The near-window detector's copies are again a quarter of the cell, which narrowed its window from 8.53 to 7.53 ps at typ and from 11.0 to 10.0 ps at fast_hot (near_window, schematic).
+
+On the way, the line tune testbench read a line of 530 ps at vctrl 0.666 V at typ. The wider line no longer passes a running clock above about 0.6 V at typ, and the ripple on its dead last cell crossed zero. It now times the first edge through the flushed line and counts a last cell that swings less than 0.1 V as slow.
