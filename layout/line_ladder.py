@@ -35,6 +35,7 @@ GATE_MARGIN = 0.29
 PAD = 0.36
 WIDEST = 1.5
 FINGERS = {"n": 4, "p": 2}
+CELL_FINGERS = {"xm1": 1, "xm2": 1, "xm3": 4, "xm4": 1, "xm5": 1, "xm6": 1, "xm7": 1}
 CLEAR = 0.41
 GAP = 0.4
 FAST_TRACK = 1.0
@@ -137,7 +138,7 @@ def flatten(subckts, name, nets, prefix, devices):
         path = prefix + inst
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             devices[path] = {"kind": model[-4], "w": microns(params["w"]), "l": microns(params["l"]),
-                             "d": mapped[0], "g": mapped[1], "s": mapped[2]}
+                             "d": mapped[0], "g": mapped[1], "s": mapped[2], "parent": name, "inst": inst}
         elif model == "rppd":
             devices[path] = {"kind": "r", "a": mapped[0], "b": mapped[1]}
         else:
@@ -250,11 +251,17 @@ def main():
     devices = flatten(subckts, TOP, ports, "", {})
     print(f"line_ladder: {len(devices)} devices from {SCHEMATIC}")
 
-    # Draw the widest devices with several fingers, which keeps the rows low
+    # Draw the widest devices with several fingers, which keeps the rows low.
+    # The cell's pair and loads stay single fingers, so that their gates and
+    # diode ties face the output channel.
     for dev in devices.values():
-        if dev["kind"] != "r" and dev["w"] > WIDEST:
+        if dev["kind"] == "r":
+            continue
+        if dev["parent"] == "delay_cell":
+            dev["fingers"] = CELL_FINGERS[dev["inst"]]
+        elif dev["w"] > WIDEST:
             dev["fingers"] = FINGERS[dev["kind"]]
-            dev["w"] /= dev["fingers"]
+        dev["w"] /= dev.get("fingers", 1)
 
     layout = db.Layout()
     layout.technology_name = "sg13g2"
@@ -1095,9 +1102,6 @@ def draw_ladder(canvas, unit, heads, pitch, tier, bands):
             far = bottom_y if y == top_y else top_y
             canvas.box("m5", min(x, x + offset) - WIRE / 2, y - END, max(x, x + offset) + WIRE / 2, y + END)
             canvas.box("m5", x + offset - WIRE / 2, min(y, far) - END, x + offset + WIRE / 2, max(y, far) + END)
-
-
-main()
 
 
 main()
