@@ -35,7 +35,6 @@ GATE_MARGIN = 0.29
 PAD = 0.36
 WIDEST = 1.5
 FINGERS = {"n": 4, "p": 2}
-CELL_FINGERS = {"xm1": 1, "xm2": 1, "xm3": 4, "xm4": 1, "xm5": 1, "xm6": 1, "xm7": 1}
 CLEAR = 0.41
 GAP = 0.4
 FAST_TRACK = 1.0
@@ -138,7 +137,8 @@ def flatten(subckts, name, nets, prefix, devices):
         path = prefix + inst
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             devices[path] = {"kind": model[-4], "w": microns(params["w"]), "l": microns(params["l"]),
-                             "d": mapped[0], "g": mapped[1], "s": mapped[2], "parent": name, "inst": inst}
+                             "d": mapped[0], "g": mapped[1], "s": mapped[2], "ng": int(params.get("ng", 1)),
+                             "parent": name}
         elif model == "rppd":
             devices[path] = {"kind": "r", "a": mapped[0], "b": mapped[1]}
         else:
@@ -252,14 +252,15 @@ def main():
     print(f"line_ladder: {len(devices)} devices from {SCHEMATIC}")
 
     # Draw the widest devices with several fingers, which keeps the rows low.
-    # The cell's pair and loads stay single fingers, so that their gates and
-    # diode ties face the output channel.
+    # A device keeps the fingers that its schematic gives it, and the cell's
+    # pair and loads stay single fingers, so that their gates and diode ties
+    # face the output channel.
     for dev in devices.values():
         if dev["kind"] == "r":
             continue
-        if dev["parent"] == "delay_cell":
-            dev["fingers"] = CELL_FINGERS[dev["inst"]]
-        elif dev["w"] > WIDEST:
+        if dev["ng"] > 1:
+            dev["fingers"] = dev["ng"]
+        elif dev["w"] > WIDEST and dev["parent"] != "delay_cell":
             dev["fingers"] = FINGERS[dev["kind"]]
         dev["w"] /= dev.get("fingers", 1)
 
