@@ -708,11 +708,22 @@ def main():
         canvas.square("via1", tie["x"], y1, HALF)
         canvas.vertical("m2", tie["x"], y0, y1)
     for column in columns:
-        ys = [p["row"].y(p["local"]) for p in column["pins"]]
-        canvas.box("m2", column["x"] - WIRE / 2, min(ys) - END, column["x"] + WIRE / 2, max(ys) + END)
+        ys = sorted((p["row"].y(p["local"]) for p in column["pins"]), key=abs)
+        x = column["x"]
         for p in column["pins"]:
             draw_pin_pad(canvas, p)
             canvas.square("via1", p["x"], p["row"].y(p["local"]), HALF)
+        if not any(key.endswith("_a") for key in column["crosses"]):
+            canvas.box("m2", x - WIRE / 2, min(ys) - END, x + WIRE / 2, max(ys) + END)
+            continue
+
+        # Cross the output channel on metal 3, which keeps the column away
+        # from the outputs' metal 2 stubs beside it
+        canvas.box("m2", x - 0.19, ys[0] - 0.2, x + 0.19, ys[0] + 0.2)
+        for y in ys[:2]:
+            canvas.square("via2", x, y, HALF)
+        canvas.box("m3", x - WIRE / 2, min(ys[:2]) - END, x + WIRE / 2, max(ys[:2]) + END)
+        canvas.box("m2", x - WIRE / 2, min(ys[1:]) - END, x + WIRE / 2, max(ys[1:]) + END)
     for start, target in drops:
         y0, y1 = start["row"].y(start["local"]), target["row"].y(target["local"])
         draw_pin_pad(canvas, start)
