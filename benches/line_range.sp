@@ -139,7 +139,7 @@ let vtop = v(vdd) - 0.35
 set vtopval = "$&vtop"
 alterparam vc = $vtopval
 reset
-tran 10p 60n
+tran 10p 25n
 let dp1 = v(xline.s0p) - v(xline.s0n)
 let dp16 = v(o16p) - v(o16n)
 meas tran tin when dp1=0 rise=1 td=4n
