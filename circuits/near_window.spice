@@ -23,23 +23,23 @@ XMN1 y a vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum, light load on the arbit
 XMN2 y b vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends nw_nor2
 
-* Quarter-width copy of the line cell. Its outputs carry more than a quarter
-* of a line output's load, so a stage of the copy is longer than the line's
-* 40 ps, and the segment taps are placed for that.
+* Quarter-width copy of the line cell. Its loads are heavier than a quarter
+* of the line's, so a stage is about 53 ps at lock at typ and fast_hot against
+* the line's 40 ps, and the segment taps are placed for that.
 .subckt nw_cell inp inn outp outn vbn vbp vdd vss
-XM1 outn inp tail vss sg13_lv_nmos w=0.4u l=0.13u ; quarter of the line cell
-XM2 outp inn tail vss sg13_lv_nmos w=0.4u l=0.13u ; matches XM1
-XM3 tail vbn vss vss sg13_lv_nmos w=4u l=0.13u ; quarter of the line cell
-XM4 outn outn vdd vdd sg13_lv_pmos w=0.5625u l=0.13u ; quarter of the line cell
-XM5 outn vbp vdd vdd sg13_lv_pmos w=0.5625u l=0.13u ; quarter of the line cell
-XM6 outp outp vdd vdd sg13_lv_pmos w=0.5625u l=0.13u ; matches XM4
-XM7 outp vbp vdd vdd sg13_lv_pmos w=0.5625u l=0.13u ; matches XM5
+XM1 outn inp tail vss sg13_lv_nmos w=0.2u l=0.13u ; quarter of the line cell
+XM2 outp inn tail vss sg13_lv_nmos w=0.2u l=0.13u ; matches XM1
+XM3 tail vbn vss vss sg13_lv_nmos w=1u l=0.13u ; quarter of the line cell, about 32 uA at lock
+XM4 outn outn vdd vdd sg13_lv_pmos w=0.375u l=0.13u ; quarter of the line cell
+XM5 outn vbp vdd vdd sg13_lv_pmos w=0.375u l=0.13u ; quarter of the line cell
+XM6 outp outp vdd vdd sg13_lv_pmos w=0.375u l=0.13u ; matches XM4
+XM7 outp vbp vdd vdd sg13_lv_pmos w=0.375u l=0.13u ; matches XM5
 .ends nw_cell
 
 * Load the second cell's outputs as a next quarter cell would
 .subckt nw_cell_load outp outn vdd vss
-XMN1 vss outp vss vss sg13_lv_nmos w=0.4u l=0.13u ; input pair gate of a next quarter cell
-XMN2 vss outn vss vss sg13_lv_nmos w=0.4u l=0.13u ; input pair gate of a next quarter cell
+XMN1 vss outp vss vss sg13_lv_nmos w=0.2u l=0.13u ; input pair gate of a next quarter cell
+XMN2 vss outn vss vss sg13_lv_nmos w=0.2u l=0.13u ; input pair gate of a next quarter cell
 XCW1 outp vss cparasitic c=0.4f ; a quarter of a line cell output's wiring
 XCW2 outn vss cparasitic c=0.4f ; a quarter of a line cell output's wiring
 .ends nw_cell_load

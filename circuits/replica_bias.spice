@@ -20,13 +20,13 @@ XM8 pbias en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds the PMOS side off in po
 
 * Set the clamp level of the regulation target
 XM9 vhi nref vss vss sg13_lv_nmos w=0.5u l=0.5u ; a quarter of the reference, 5 uA
-XM10 vhi vhi vdd vdd sg13_lv_pmos w=1.125u l=0.13u ; equal to a replica load, so the replica carries about 10 uA at rep = vhi
+XM10 vhi vhi vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; equal to a replica load, so the replica carries about 10 uA at rep = vhi
 
 * Copy one side of a delay cell at half scale
-XM19 rep vdd rtail vss sg13_lv_nmos w=0.8u l=0.13u ; half of the cell pair device, held on
-XM20 rtail vbr vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; half of the cell tail
-XM21 rep rep vdd vdd sg13_lv_pmos w=1.125u l=0.13u ; half of the cell diode load
-XM22 rep vctrl vdd vdd sg13_lv_pmos w=1.125u l=0.13u ; half of the cell bias load
+XM19 rep vdd rtail vss sg13_lv_nmos w=0.4u l=0.13u ; half of the cell pair device, held on
+XM20 rtail vbr vss vss sg13_lv_nmos w=2u l=0.13u ; half of the cell tail
+XM21 rep rep vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; half of the cell diode load
+XM22 rep vctrl vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; half of the cell bias load
 XCW1 rep vss cparasitic c=1f ; wiring to the amplifier and the kick sensor
 
 * Compare rep with the lower of vctrl and vhi
@@ -56,10 +56,10 @@ XR2 cz vbn vss rppd w=0.5u l=7.5u ; about 3.9 kohm, puts a left-half-plane zero 
 
 * Buffer vctrl onto vbp with two full-size half cells whose loads are both diodes,
 * drawn as fingers of the cell widths so that vbp matches the line
-XM23 vbp vdd btail vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ; two cell pair devices, held on
-XM24 btail vbn vss vss sg13_lv_nmos w=32u l=0.13u ng=8 ; two cell tails, twice the drive so that vbp settles within 5 ns at slow_cold
-XM25 vbp vbp vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2 ; two cell diode loads
-XM26 vbp vbp vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2 ; two cell bias loads, gates on their own output
+XM23 vbp vdd btail vss sg13_lv_nmos w=1.6u l=0.13u ng=2 ; two cell pair devices, held on
+XM24 btail vbn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; two cell tails, twice the drive so that vbp settles within 5 ns at slow_cold
+XM25 vbp vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; two cell diode loads
+XM26 vbp vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; two cell bias loads, gates on their own output
 XM27 vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; pulls vbp to vdd in power-down
 
 * Hold vbn low in power-down
@@ -74,9 +74,9 @@ XM58 kx flow vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; inverts flow
 XM59 kx flow vss vss sg13_lv_nmos w=0.3u l=0.13u ; inverts flow
 XM57 x kx pb vss sg13_lv_nmos w=2u l=0.13u ; ties x to the diode voltage while kicking and in power-down, so that x starts near its operating point, wide against the Miller current while vbn rises
 
-* Source the tap-bias currents, a fifth of a cell tail each
-XM36 tbd vdd tbs vss sg13_lv_nmos w=0.32u l=0.13u ; a fifth of the cell pair device, held on, so that XM47 sees the drain voltage of a cell tail
-XM47 tbs vbn vss vss sg13_lv_nmos w=3.1u l=0.13u ; a fifth of the cell tail, which holds the tap-bias current that the trim steps were set with at typ and fast_hot
+* Source the tap-bias currents, a quarter of a cell tail each
+XM36 tbd vdd tbs vss sg13_lv_nmos w=0.22u l=0.13u ; about a quarter of the cell pair device, held on, so that XM47 sees the drain voltage of a cell tail
+XM47 tbs vbn vss vss sg13_lv_nmos w=1.1u l=0.13u ; a quarter of the cell tail, 10% wide for the narrow-width loss of XM36
 XM37 tbd tbd vdd vdd sg13_lv_pmos w=2u l=0.26u ; mirror diode
 XM38 tbd en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds the mirror off in power-down
 XM39 tb0 tbd vdd vdd sg13_lv_pmos w=2u l=0.26u ; equal to the diode

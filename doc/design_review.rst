@@ -584,9 +584,10 @@ crossed-corner runs outside CI. No requirement was eased.
      - With typical transistors at 1.08 V and −40 °C the line was 1.14 T at
        its fastest, so the loop could never lock there.
      - serious
-     - A wider cell: loads 1.5, pair 2 and tail 4 times the first cut.
+     - A faster cell, with the replica, splitter and converter bias and the
+       drawn tap runs reworked for it.
      - ``line_range_low_cold``
-     - See the README.
+     - Open, one attempt recorded.
    * - M6
      - The trim testbench took each code on another copy of the buffer, so
        under mismatch its steps mixed the copies' offsets (−5.4 to 7.9 ps).

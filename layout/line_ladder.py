@@ -137,8 +137,7 @@ def flatten(subckts, name, nets, prefix, devices):
         path = prefix + inst
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             devices[path] = {"kind": model[-4], "w": microns(params["w"]), "l": microns(params["l"]),
-                             "d": mapped[0], "g": mapped[1], "s": mapped[2], "ng": int(params.get("ng", 1)),
-                             "parent": name}
+                             "d": mapped[0], "g": mapped[1], "s": mapped[2]}
         elif model == "rppd":
             devices[path] = {"kind": "r", "a": mapped[0], "b": mapped[1]}
         else:
@@ -251,18 +250,11 @@ def main():
     devices = flatten(subckts, TOP, ports, "", {})
     print(f"line_ladder: {len(devices)} devices from {SCHEMATIC}")
 
-    # Draw the widest devices with several fingers, which keeps the rows low.
-    # A device keeps the fingers that its schematic gives it, and the cell's
-    # pair and loads stay single fingers, so that their gates and diode ties
-    # face the output channel.
+    # Draw the widest devices with several fingers, which keeps the rows low
     for dev in devices.values():
-        if dev["kind"] == "r":
-            continue
-        if dev["ng"] > 1:
-            dev["fingers"] = dev["ng"]
-        elif dev["w"] > WIDEST and dev["parent"] != "delay_cell":
+        if dev["kind"] != "r" and dev["w"] > WIDEST:
             dev["fingers"] = FINGERS[dev["kind"]]
-        dev["w"] /= dev.get("fingers", 1)
+            dev["w"] /= dev["fingers"]
 
     layout = db.Layout()
     layout.technology_name = "sg13g2"
@@ -708,22 +700,11 @@ def main():
         canvas.square("via1", tie["x"], y1, HALF)
         canvas.vertical("m2", tie["x"], y0, y1)
     for column in columns:
-        ys = sorted((p["row"].y(p["local"]) for p in column["pins"]), key=abs)
-        x = column["x"]
+        ys = [p["row"].y(p["local"]) for p in column["pins"]]
+        canvas.box("m2", column["x"] - WIRE / 2, min(ys) - END, column["x"] + WIRE / 2, max(ys) + END)
         for p in column["pins"]:
             draw_pin_pad(canvas, p)
             canvas.square("via1", p["x"], p["row"].y(p["local"]), HALF)
-        if not any(key.endswith("_a") for key in column["crosses"]):
-            canvas.box("m2", x - WIRE / 2, min(ys) - END, x + WIRE / 2, max(ys) + END)
-            continue
-
-        # Cross the output channel on metal 3, which keeps the column away
-        # from the outputs' metal 2 stubs beside it
-        canvas.box("m2", x - 0.19, ys[0] - 0.2, x + 0.19, ys[0] + 0.2)
-        for y in ys[:2]:
-            canvas.square("via2", x, y, HALF)
-        canvas.box("m3", x - WIRE / 2, min(ys[:2]) - END, x + WIRE / 2, max(ys[:2]) + END)
-        canvas.box("m2", x - WIRE / 2, min(ys[1:]) - END, x + WIRE / 2, max(ys[1:]) + END)
     for start, target in drops:
         y0, y1 = start["row"].y(start["local"]), target["row"].y(target["local"])
         draw_pin_pad(canvas, start)

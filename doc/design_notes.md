@@ -206,9 +206,9 @@ The clean-clone CI of 6ca86c8 took 240.8 CPU minutes against the 240-minute aim 
 
 ## Line too slow at typical transistors, 1.08 V and −40 °C
 
-With typical transistors at 1.08 V and −40 °C the first-cut line was 1.14 T at vctrl 0 and 1.136 T at 0.15 V (line_range at that crossing, schematic), so the loop drove vctrl to vss and could never lock there. The replica's bottom clamp held vbn at 0.90 V, and rep stayed at 0.74 V with vctrl at 0, because the 0.8 µm pair and 4 µm tail could not pull the output down. No testbench had run this crossing, which lies inside the specified supply and temperature ranges. The own row line_range_low_cold now times the line at vctrl 0.15 V there.
+With typical transistors at 1.08 V and −40 °C the first-cut line is 1.14 T at vctrl 0 and 1.136 T at 0.15 V (line_range at that crossing, schematic), so the loop drives vctrl to vss and never locks there. The replica's bottom clamp holds vbn at 0.90 V, and rep stays at 0.74 V with vctrl at 0, because the 0.8 µm pair and 4 µm tail cannot pull the output down. No testbench had run this crossing, which lies inside the specified supply and temperature ranges. The own row line_range_low_cold now times the line at vctrl 0.15 V there.
 
-Eleven sizings of the cell were timed at that crossing on the line with its replica, splitter, converters, ladder-driver inputs and tap-buffer inputs (a study copy of line_range at vctrl 0, 0.15, 0.35 and 0.5 V, schematic). The replica's half-cell copy and vbp buffer were scaled with the cell. Sizes are multiples of the first cut, and the power is the whole study fixture's (line, replica, interpolator and tap inputs) at typ and vctrl 0.35 V, where it was run.
+Eleven sizings of the cell were timed at that crossing on the line with its replica, splitter, converters, ladder-driver inputs and tap-buffer inputs (a study copy of line_range at vctrl 0, 0.15, 0.35 and 0.5 V, schematic). The replica's half-cell copy and vbp buffer were scaled with the cell. Sizes are multiples of the first cut, and the power is the whole study fixture's (line, replica, interpolator and tap inputs) at typ and vctrl 0.35 V, where it was run. A figure at a fixed vctrl overstates the cost, since a faster cell locks at a lower current.
 
 | Loads | Pair | Tail | Line at 0.15 V, tt, 1.08 V, −40 °C | Fixture at typ, 0.35 V |
 |---|---|---|---|---|
@@ -224,8 +224,10 @@ Eleven sizings of the cell were timed at that crossing on the line with its repl
 | 2 | 2.5 | 8 | 0.773 T | not run |
 | 2 | 3 | 12 | 0.742 T | 13.16 mW |
 
-The fixture's figure at a fixed vctrl overstates the cost, since a faster cell locks at a lower current. The cell of loads 1.5, pair 2 and tail 4 times the first cut was kept (loads 2.25 µm, pair 1.6 µm, tail 16 µm in four fingers). It locks at vctrl 0.4418 V at typ with a line gain of 2.39 ps/mV, and the line draws 4.88 mW there against 3.79 mW for the first cut, the bias 1.45 mW against 1.31 mW (line_tune, schematic). At tt, 1.08 V, −40 °C the line now locks at 0.2846 V with bins of 9.40 to 11.50 ps (line_tune at that crossing, schematic). At slow_cold the new cell reaches 1.105 T at 0.15 V, better than the first cut's 1.47 T at its fastest but still short of T.
+The first attempt carried the cell of loads 1.5, pair 2 and tail 4 times the first cut (loads 2.25 µm, pair 1.6 µm, tail 16 µm in four fingers) through the circuit, and was not kept. At the crossing it locked at vctrl 0.2846 V with bins of 9.40 to 11.50 ps (line_tune at that crossing, schematic), and at slow_cold it reached 1.105 T at 0.15 V against the first cut's 1.47 T at its fastest. At typ it locked at 0.4418 V with 2.39 ps/mV, and the line drew 4.88 mW against 3.79 mW, the bias 1.45 against 1.31 mW (line_tune, schematic). With the tap-bias source cut to a fifth of the tail, the pump's vbn leg set to 8.4 µm for the former loop gain, the near-window copies scaled and the lock points moved, the whole circuit converted at typ and fast_hot with 0.50 LSB and drew 24.0 mW at typ against 22.9 mW (function, schematic), the trim steps held (0.76 to 0.83 ps at typ, 0.67 to 0.77 ps at fast_hot, 0.63 to 0.81 ps over five seeds), static phase error was 2.26 and 1.83 ps and the near window alone 7.53 and 10.0 ps (trim, trim_mismatch, phase_error and near_window, schematic). Two rows that held before were lost, though.
 
-The rest of the circuit followed the cell. With vbn about 0.14 V lower at the typ lock point, the tap-bias source (a quarter of a tail) gave a third of its former current, so it is now a fifth of the new tail, which keeps 35.5 µA at typ against 36.8 µA before and 30.4 µA against 28.0 µA at fast_hot (an operating-point testbench of the replica, schematic). The pump's vbn leg was set to 8.4 µm from the new line gain, for a loop gain near the former 0.16 at typ and 0.09 at fast_hot. The near-window detector's copies are again a quarter of the cell, which narrowed its window from 8.53 to 7.53 ps at typ and from 11.0 to 10.0 ps at fast_hot (near_window, schematic).
+The replica loop drives four times the gate area on vbn, and the copy's gain from vbn to rep rose. bias_stability fell to 42.6°, −75.3° and 35.7° at typ, slow_cold and fast_hot, and startup took 5.00, 12.8 and 5.22 ns (bias_stability and startup, schematic), so the amplifier needs a new compensation and a stronger second stage before the cell can return.
 
-On the way, the line tune testbench read a line of 530 ps at vctrl 0.666 V at typ. The wider line no longer passes a running clock above about 0.6 V at typ, and the ripple on its dead last cell crossed zero. It now times the first edge through the flushed line and counts a last cell that swings less than 0.1 V as slow.
+The drawn block, redrawn for the cell with the tail in four fingers and the driver's columns taken across a taller output channel on metal 3, stayed clean in DRC and LVS at 155.2 µm by 77.8 µm, but its tap error at typ rose from 2.13 to 5.39 ps (ladder_taps, extracted, 11.1 CPU minutes). The four-bin segments varied from 36.9 to 43.9 ps in a pattern of about eight stages, half a period, while the cells' own crossings stayed even within 0.5 ps. The ladder drivers follow the cells' low level, which moves with vbn. In the line tune testbench the new cell shows the same pattern (segments 38.6 to 41.4 ps, against 39.3 to 40.4 ps for the first cut), and an ideal 10 pF on vbn removes it while 10 pF on vbp does not (line_tune with scratch changes, schematic). The ripple comes mostly from the two splitters and two converters, whose tails sit outside the uniform line and kick vbn at each clock edge. Feeding those four tails through a shared 11 kΩ rppd and 0.15 pF MIM cut the extracted tap error to 3.33 ps (3.42 ps with a filter for each), and an ideal 10 pF on vbn to 2.76 ps (ladder_taps on edited copies of the extraction). The rest comes from the driven taps' metal 5 runs, which cross the other half of the block, where the edges that meet in one column lie (18 − 2k) stages apart. With those couplings grounded, the shared filter gave 2.43 ps. A shared filter on the splitters and converters, shielded metal 5 tap runs and a recompensated replica are the next attempt.
+
+On the way, the line tune testbench read a line of 530 ps at vctrl 0.666 V at typ. The wider line no longer passes a running clock above about 0.6 V at typ, and the ripple on its dead last cell crossed zero. The testbench now times the first edge through the flushed line and counts a last cell that swings less than 0.1 V as slow.
