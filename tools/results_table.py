@@ -56,7 +56,9 @@ def results(run, rows, pending, netlist):
             if corner not in corners:
                 cells.append("not run")
                 continue
-            folders = [run / "spec" / bench / corner]
+            # Take a row held at a crossing from the run folder named after it
+            suffix = "".join(f"_{key}_{value:g}" for key, value in sorted(row.get("at", {}).items()))
+            folders = [run / "spec" / bench / f"{corner}{suffix}"]
             if row.get("samples"):
                 folders = sorted((run / "spec" / bench).glob(f"{corner}_sample_*"))
             values = [value for folder in folders if (value := figure(folder, figure_name)) is not None]
@@ -82,6 +84,14 @@ def run_times(run):
             if samples:
                 text += f", {sum(samples):.1f} for {len(samples)} seeds"
             total += (single or 0.0) + sum(samples)
+
+            # Add the runs at crossings, named after their settings
+            for folder in sorted((run / "spec" / bench).glob(f"{corner}_*")):
+                minutes = cpu_minutes(folder)
+                if "_sample_" in folder.name or minutes is None:
+                    continue
+                text += f", {minutes:.1f} at {folder.name[len(corner) + 1:].replace('_', ' ')}"
+                total += minutes
             cells.append(text)
         print(f"| {run.name} {bench} | {' | '.join(cells)} |")
     return total

@@ -30,7 +30,7 @@ make test
 
 ## Results
 
-Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit 6ca86c8, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, lock_flag, near_window_alone, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`.
+Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit c381b37, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, line_range_low_cold, lock_flag, near_window_alone, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`.
 
 | Row | Limit | Unit | typ | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,6 +58,7 @@ Every figure in the table comes from the whole sign-off of CI (`make test`) on a
 | logic_route | ≤ 0 | count | no value | not run | not run | schematic | pending |
 | line_range_low | ≤ 0.9 | T | 0.8571 | 2.291 | 0.573 | schematic | pending |
 | line_range_high | ≥ 1.3 | T | 5.387 | 11.05 | 2.753 | schematic | met |
+| line_range_low_cold | ≤ 0.9 | T | 1.136 | not run | not run | schematic | pending |
 | near_window_alone | ≥ 7 and ≤ 13 | ps | 8.531 | no value | 11 | schematic | pending |
 | lock_flag | ≥ 7 and ≤ 13 | ps | 7.447 | no value | 13.46 | schematic | pending |
 | powerdown_current_low | ≤ 20 | uA | not run | not run | 6.803 | schematic | stretch |
@@ -93,21 +94,21 @@ Each testbench runs ngspice on one thread. The table gives the elapsed time that
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| siadel bias_stability | 0.4 | 0.5 | 0.3 |
-| siadel cold_lock | 22.4 | 10.7 | 23.1 |
-| siadel function | 13.1 | 9.6 | 15.5 |
-| siadel line_range | 2.7 | 2.7 | 2.3 |
-| siadel near_window | 1.5 | 1.8 | 1.7 |
-| siadel phase_error | 6.2, 24.8 for 5 seeds | 5.0 | 5.3 |
-| siadel powerdown | not run | not run | 6.9 |
-| siadel powerdown_low | not run | not run | 6.1 |
-| siadel relock | not run | not run | 11.5 |
-| siadel startup | 3.3 | 3.2 | 3.1 |
-| siadel trim | 6.3 | 6.3 | 6.1 |
-| siadel trim_mismatch | not run, 6.5 for 5 seeds | not run | not run |
-| line_ladder ladder_taps | 15.3 | not run | not run |
+| siadel bias_stability | 0.2 | 0.2 | 0.2 |
+| siadel cold_lock | 17.7 | 8.5 | 18.5 |
+| siadel function | 10.3 | 8.1 | 12.6 |
+| siadel line_range | 2.0, 2.1 at temp -40 vdd 1.08 | 2.2 | 1.7 |
+| siadel near_window | 1.0 | 1.2 | 1.2 |
+| siadel phase_error | 4.8, 24.0 for 5 seeds | 4.0 | 3.6 |
+| siadel powerdown | not run | not run | 5.0 |
+| siadel powerdown_low | not run | not run | 5.4 |
+| siadel relock | not run | not run | 9.1 |
+| siadel startup | 2.0 | 1.9 | 2.2 |
+| siadel trim | 4.6 | 4.8 | 4.5 |
+| siadel trim_mismatch | not run, 6.2 for 5 seeds | not run | not run |
+| line_ladder ladder_taps | 12.2 | not run | not run |
 
-The whole CI run on a clean clone of that commit with an empty HOME took 48 minutes of wall time on 8 cores and 240.8 minutes of CPU time (user time of `.ci/run`), of which the ngspice runs in the table account for 224 minutes. That is just over the 240-minute aim, so the next change must cut time: the extracted tap testbench of the drawn block (15.3 minutes), the trim testbench at three corners (6.3 minutes each, rerun by its planted fault) and the mismatch seeds are the candidates. The longest single runs are cold_lock (a 54 ns and a 64 ns record a corner, at reltol 1e-4, since at 1e-3 the records stopped with a time step too small once the near-window detector was first added), which took 22.4 and 23.1 minutes, and the function testbench (two events, 8 ns of the whole circuit). The drawn line and ladder's own sign-off passed, with its extracted tap testbench locking at typ.
+The whole CI run on a clean clone of that commit with an empty HOME took 38 minutes of wall time on 8 cores and 179.9 minutes of CPU time (user time of `.ci/run`), within the 240-minute aim, and the ngspice runs in the table report 182 minutes between them. line_range_low_cold reruns line_range at typical transistors with the supply at 1.08 V and −40 °C, which the table shows beside the typ run. The longest single runs are cold_lock (a 54 ns and a 64 ns record a corner, at reltol 1e-4, since at 1e-3 the records stopped with a time step too small once the near-window detector was first added), which took 17.7 and 18.5 minutes, and the function testbench (two events, 8 ns of the whole circuit). The drawn line and ladder's own sign-off passed, with its extracted tap testbench locking at typ.
 
 ## Ports
 
