@@ -595,3 +595,125 @@ crossed-corner runs outside CI. No requirement was eased.
      - One buffer counts through every code, two periods a code.
      - ``trim``, ``trim_mismatch``
      - Done.
+
+Review after the corners work
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 22 16 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status now
+   * - X1
+     - At slow_cold the replica's half-cell copy cannot pull rep below about
+       0.45 V and the pump sink works only down to 0.25 to 0.3 V, so
+       line_range_low at a fixed 0.35 V timed the clamp, not the line.
+     - serious
+     - A faster cell carried through the replica copy, vbp buffer and pump,
+       and line_range timing the line 0.15 V above the lowest rep it finds.
+     - ``line_range`` and every loop row at slow_cold
+     - Open. See line_range_low and the slow_cold rows in the README and
+       ``signoff/pending``; the compliance search is not built.
+   * - X2
+     - The macro draws 22.9 mW at typ against 18 mW, most of it in the tap
+       buffers.
+     - serious
+     - The block budget of the plan, with a tap buffer whose trimmed node no
+       longer swings rail to rail.
+     - ``function`` power at typ, the README's block table
+     - Open. See the power row.
+   * - X3
+     - The fb and ref converters spread by 16 to 18 ps rms under mismatch.
+     - serious
+     - ref taken from s0 without the dummy splitter, and a converter stage
+       sized for matching.
+     - ``static_phase_error_mismatch`` over five seeds
+     - Open. See that row.
+   * - X4
+     - The ladder drivers are silent at lock at fast_hot, drawn and
+       schematic, because their bleeders are gated by vdd.
+     - serious
+     - Bleeders gated from vbn, in one driver and converter stage whose
+       mirror never turns off.
+     - ``ladder_taps`` at fast_hot; a missing-taps row of line_ladder at
+       every corner
+     - Open. The missing-taps row is not built; listed under layout in
+       ``signoff/pending``.
+   * - X5
+     - The function testbench's two events and median offset let a 2 LSB
+       error in one code, a stale code and a reversed code pass.
+     - serious
+     - Events and a judgement under which each of those fails, shown by tests
+       of the measurement.
+     - ``function`` at every corner, tests of the measurement
+     - Open. Listed as function_judgement in ``signoff/pending``.
+   * - X6
+     - loop_gain fits the decay of the error toward zero rather than toward
+       its settled value, and judges only the start from vss.
+     - serious
+     - Fit the error less its settled mean, judge the worse start, and test
+       with a settled offset of ±2.5 ps.
+     - ``cold_lock``, tests of the measurement
+     - Open. Listed as loop_gain_fit in ``signoff/pending``.
+   * - X7
+     - The line_ladder sign-off passes with 60 of 65 tap edges missing at
+       fast_hot, because its only row is at typ.
+     - moderate
+     - A row counting missing tap edges at every corner.
+     - ``ladder_taps`` at every corner
+     - Open, with X4.
+   * - X8
+     - static_phase_error is judged on the schematic line while its row names
+       the extracted line.
+     - moderate
+     - The pending row says so until the drawn core runs in the loop.
+     - reading, then ``phase_error`` on the extraction
+     - Done for the pending row. The loop still runs the schematic line.
+   * - X9
+     - near_window_alone judges the half width, so a window from −4.5 to
+       +15.5 ps passes.
+     - moderate
+     - Judge both window edges against 7 to 13 ps.
+     - ``near_window``
+     - Open.
+   * - X10
+     - phase_error starts at the lock point, so a dead pump passes while the
+       lock point is right.
+     - moderate
+     - Start 20 mV away, settle, and bound the drift over the averaging
+       window.
+     - ``phase_error``
+     - Open.
+   * - X11
+     - bias_stability and startup leave the pump mirror and the near-window
+       tails off vbn.
+     - minor
+     - Load vbn as the macro does.
+     - ``bias_stability``, ``startup``
+     - Open.
+   * - X12
+     - The trim-bit fault is never counted, because trim_step_min fails at
+       slow_cold without it.
+     - minor
+     - Aim it at a row that runs at typ alone.
+     - the fault's own run
+     - Open. Listed under the faults in ``signoff/pending``.
+   * - X13
+     - The whole CI took 240.8 CPU minutes, too much for a machine with two
+       cores.
+     - moderate
+     - 240 CPU minutes as a ceiling, with cuts in the longest runs.
+     - the README's run-time table and the wall time of the whole CI
+     - See the README, Run time.
+   * - X14
+     - The status column copied figures that went stale, and the README read
+       as a log of runs.
+     - minor
+     - Status points to the README's rows, and run-time notes move to doc/.
+     - reading
+     - Open for the older rows and the README.

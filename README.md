@@ -30,7 +30,7 @@ make test
 
 ## Results
 
-Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit c381b37, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, line_range_low_cold, lock_flag, near_window_alone, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`.
+Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit c381b37, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, line_range_low_cold, lock_flag, near_window_alone, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`. line_range_low_cold is run at typical transistors with the supply at 1.08 V and −40 °C, and its figure stands in the typ column.
 
 | Row | Limit | Unit | typ | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The function testbench starts the whole circuit in its running state at the corn
 
 The trim testbench counts the trim word of one tap buffer from 0 to 31, one code every two periods, and times each code in its second period on a 2 ps time step, so every step is taken on the same devices. trim runs it at the lock point that it finds on a line whose cells are loaded as in the loop, and trim_mismatch at the lock-point table's vctrl over five mismatch seeds. cold_lock prints the near window as the error at which the near-window detector stops flagging pairs outside while the loop settles, and near_window sweeps fb against ref, one picosecond a cycle, on the detector alone at the lock point's bias and prints both window edges and the detector's current.
 
-The first cut does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). With typical transistors at 1.08 V and −40 °C, inside the specified ranges, the line is 1.136 T at vctrl 0.15 V (line_range_low_cold), so the loop cannot lock there either, and the bins do not track T at that crossing. The macro draws about 22.9 mW at typ, mostly in its tap buffers, after three rounds on the buffer. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, which sets the static phase error of three seeds far beyond 3 ps. The near-window detector meets its window at typ but is 14 ps wide at fast_hot in the loop. The drawn line and ladder lock when extracted at typ, with a tap error of 2.13 ps, but the macro's testbenches still simulate the schematic line (section Layout).
+The first cut does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). With typical transistors at 1.08 V and −40 °C, inside the specified ranges, the line is 1.136 T at vctrl 0.15 V (line_range_low_cold, schematic), so the loop cannot lock there either, and the bins do not track T at that crossing. The macro draws about 22.9 mW at typ, mostly in its tap buffers, after three rounds on the buffer. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, which sets the static phase error of three seeds far beyond 3 ps. The near-window detector meets its window at typ but is 14 ps wide at fast_hot in the loop. The drawn line and ladder lock when extracted at typ, with a tap error of 2.13 ps, but the macro's testbenches still simulate the schematic line (section Layout).
 
 ### Power by block at typ
 
