@@ -224,7 +224,7 @@ Eleven sizings of the cell were timed at that crossing on the line with its repl
 | 2 | 2.5 | 8 | 0.773 T | not run |
 | 2 | 3 | 12 | 0.742 T | 13.16 mW |
 
-The first attempt carried the cell of loads 1.5, pair 2 and tail 4 times the first cut (loads 2.25 µm, pair 1.6 µm, tail 16 µm in four fingers) through the circuit, and was not kept. At the crossing it locked at vctrl 0.2846 V with bins of 9.40 to 11.50 ps (line_tune at that crossing, schematic), and at slow_cold it reached 1.105 T at 0.15 V against the first cut's 1.47 T at its fastest. At typ it locked at 0.4418 V with 2.39 ps/mV, and the line drew 4.88 mW against 3.79 mW, the bias 1.45 against 1.31 mW (line_tune, schematic). With the tap-bias source cut to a fifth of the tail, the pump's vbn leg set to 8.4 µm for the former loop gain, the near-window copies scaled and the lock points moved, the whole circuit converted at typ and fast_hot with 0.50 LSB and drew 24.0 mW at typ against 22.9 mW (function, schematic), the trim steps held (0.76 to 0.83 ps at typ, 0.67 to 0.77 ps at fast_hot, 0.63 to 0.81 ps over five seeds), static phase error was 2.26 and 1.83 ps and the near window alone 7.53 and 10.0 ps (trim, trim_mismatch, phase_error and near_window, schematic). Two rows that held before were lost, though.
+The first attempt carried the cell of loads 1.5, pair 2 and tail 4 times the first cut (loads 2.25 µm, pair 1.6 µm, tail 16 µm in four fingers) through the circuit, and was not kept. At the crossing it locked at vctrl 0.2846 V with bins of 9.40 to 11.50 ps (line_tune at that crossing, schematic), and at slow_cold it reached 1.105 T at 0.15 V against the first cut's 1.47 T at its fastest. At typ it locked at 0.4418 V with 2.39 ps/mV, and the line drew 4.88 mW against 3.79 mW, the bias 1.45 against 1.31 mW (line_tune, schematic). With the tap-bias source cut to a fifth of the tail, the pump's vbn leg set to 8.4 µm for the former loop gain, the near-window copies scaled and the lock points moved, the whole circuit converted at typ and fast_hot with 0.50 LSB and drew 24.0 mW at typ against 22.9 mW (function, schematic), the trim steps held (0.76 to 0.83 ps at typ, 0.67 to 0.77 ps at fast_hot, 0.63 to 0.81 ps over five seeds), static phase error was 2.26 and 1.83 ps and the near window alone 7.53 and 10.0 ps (trim, trim_mismatch, phase_error and near_window, schematic). On the way, the function testbench's first event gave code 58 at typ, outside the wrap bins, and code 1 at fast_hot once moved, because the wider cell shifted the taps against the event path by about 40 ps at typ and hardly at all at fast_hot, so the first event had to move 40 ps later at typ and 10 ps at fast_hot. Two rows that held before were lost, though.
 
 The replica loop drives four times the gate area on vbn, and the copy's gain from vbn to rep rose. bias_stability fell to 42.6°, −75.3° and 35.7° at typ, slow_cold and fast_hot, and startup took 5.00, 12.8 and 5.22 ns (bias_stability and startup, schematic), so the amplifier needs a new compensation and a stronger second stage before the cell can return. A retune for the wider cell (second stage of 357 µA at typ with a 0.15 µm mirror, Miller capacitor of 0.1 pF with a 2.6 kΩ zero resistor, a kick of three times the width and a kick sensor of 3 µm) held 58.8°, 58.9° and 52.3° and started in 4.30, 8.64 and 4.36 ns, with a crossing at 592 MHz at the typ lock point and 0.15 mW more in the replica (bias_stability and startup on the attempt's circuit, schematic). The 1 µm kick sensor had left the kick half on at the top of the window at slow_cold, which gave the −75.3°. The bottom of the window at slow_cold stayed slow: the wide copy pulls rep to within 30 mV of vctrl at 0.2 V, so vbn settles at 0.82 V where neither the amplifier nor the clamp is strong, and after the kick vbn climbs at the first stage's current over the Miller capacitor, about 0.04 V/ns. Every faster variant tried (a weak pull-down on x, a faster reference, a smaller Miller capacitor, a resized clamp) moved vbn at 0.2 V by 3 to 40 mV or lost margin at fast_hot, so a new bottom operating point or a faster reference start is needed.
 
