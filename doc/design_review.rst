@@ -587,7 +587,7 @@ crossed-corner runs outside CI. No requirement was eased.
      - A faster cell, with the replica, splitter and converter bias and the
        drawn tap runs reworked for it.
      - ``line_range_low_cold``
-     - Open, one attempt recorded.
+     - Open, two attempts recorded.
    * - M6
      - The trim testbench took each code on another copy of the buffer, so
        under mismatch its steps mixed the copies' offsets (−5.4 to 7.9 ps).
