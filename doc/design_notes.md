@@ -234,6 +234,6 @@ The second attempt kept that cell and mended those causes, and was not kept eith
 
 A whole sign-off of the attempt outside CI, with the narrow bypass gate and before the first stage was widened (`signoff run` on four cores, schematic), met line_range_low_cold at 0.855 T. Before the bypass gate and the replica's two changes, the loop locked at the crossing at vctrl 0.286 V with a static error of 4.2 ps after an overshoot to 19.5 ps (cold_lock at the crossing, schematic, whose fit gave no loop gain because of the overshoot). lock_flag was met at both corners (7.06 ps at typ, 11.82 ps at fast_hot), near_window_alone gave 8.53 and 11.0 ps, cold_lock 73.0 and 78.9 cycles with loop gains of 0.142 and 0.123, relock 11.8 cycles at fast_hot, static_phase_error 2.10 and 1.63 ps, trim steps 0.76 to 0.83 ps at typ and 0.67 to 0.77 ps at fast_hot (0.62 to 0.81 ps over five seeds), function 0.50 LSB at typ and fast_hot, and bias_stability 60.7, 63.6 and 58.5°. The macro drew 24.2 mW at typ against 22.9 mW for the first cut (function). Under mismatch none of the five seeds of static_phase_error_mismatch settled, against two of five before.
 
-bias_startup at slow_cold, which the first cut meets at 4.57 ns, rose to 7.10 ns in that sign-off (6.76 ns with the wide bypass gate and the wider first stage), at vctrl 0.2 V with enable rising on a steady supply. There the wide copy settles rep at 0.24 V, 40 mV above vctrl, so the amplifier is saturated and the clamp sets vbn at 0.774 V. After the kick ends at about 3.5 ns, vbn climbs at about 0.06 V/ns, because the first stage's error current is only about 6 µA on the 0.1 pF Miller capacitor. It passes the clamp level and returns by 9 ns, since the clamp mirror's node qa is coupled above the supply while x rises and starts falling only at 5.5 ns. Steering the clamp out of the pb mirror diode instead of through qa settled every point at slow_cold within 3.5 to 4.7 ns, but raised vbn at the bottom of the window at typ by 55 mV and slowed its start to 6.55 ns. Bleeders on qa (standing, switched by the kick or by vbr, cancelled by a sink or by a matched mirror), a sharper or shorter clamp, precharging qa in power-down, a raised vref, a smaller Miller capacitor and a first stage 3 to 5 times wider each left the point above 5 ns or cost the margin at fast_hot or the start at the top of the window (startup and bias_stability on scratch copies of the replica, schematic). Since a row that held was lost, the circuit stayed at the first cut. A clamp steered out of pb whose mirror keeps a small standing current, cancelled into x by a matched sink, is where the next attempt starts, with the rest of this attempt as it stands.
+bias_startup at slow_cold, which the first cut meets at 4.57 ns, rose to 7.10 ns in that sign-off (6.76 ns with the wide bypass gate and the wider first stage), at vctrl 0.2 V with enable rising on a steady supply. There the wide copy settles rep at 0.24 V, 40 mV above vctrl, so the amplifier is saturated and the clamp sets vbn at 0.774 V. After the kick ends at about 3.5 ns, vbn climbs at about 0.06 V/ns, because the first stage's error current is only about 6 µA on the 0.1 pF Miller capacitor. It passes the clamp level and returns by 9 ns, since the clamp mirror's node qa is coupled above the supply while x rises and starts falling only at 5.5 ns. Steering the clamp out of the pb mirror diode instead of through qa settled every point at slow_cold within 3.5 to 4.7 ns, but raised vbn at the bottom of the window at typ by 55 mV and slowed its start to 6.55 ns. Bleeders on qa (standing, switched by the kick or by vbr, cancelled by a sink or by a matched mirror), a sharper or shorter clamp, precharging qa in power-down, a raised vref, a smaller Miller capacitor and a first stage 3 to 5 times wider each left the point above 5 ns or cost the margin at fast_hot or the start at the top of the window (startup and bias_stability on scratch copies of the replica, schematic). Since a row that held was lost, the circuit stayed at the first cut. A later change on the same branch keeps the clamp mirror on with a standing bleed of about 3 µA from qa, cancelled by a matched sink out of x, and pulls qa to its working level during the kick. It brought the start to 4.88, 3.84 and 4.02 ns at slow_cold, typ and fast_hot and 4.25 ns at the crossing, with phase margins of at least 50.7°, but its mirror copies the bleed at 1.70 times instead of 1.5 at fast_hot, which moved vbn by up to 26 mV in mid-window there (startup and bias_stability, schematic). A longer mirror or a sink that tracks the mirror's drain voltage is where the next attempt starts, with the rest of this attempt as it stands.
 
 On the way, the line tune testbench read a line of 530 ps at vctrl 0.666 V at typ. The wider line no longer passes a running clock above about 0.6 V at typ, and the ripple on its dead last cell crossed zero. The testbench now times the first edge through the flushed line and counts a last cell that swings less than 0.1 V as slow.
