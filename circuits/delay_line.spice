@@ -86,9 +86,22 @@ XM21 g gb vss vss sg13_lv_nmos w=1u l=0.13u ; drives both splitters
 XM22 g gb vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the NMOS
 XCW3 g vss cparasitic c=3f ; route to both splitters
 
+* Filter the bias of the splitters and converters. Their tails sit outside the
+* uniform line and kick vbn at every clock edge, which shows as a tap error of
+* half a period's pattern.
+XRF vbn vbnf vss rppd w=0.5u l=20u ; about 11 kohm
+XCF vbnf vss cap_cmim w=10u l=10u ; about 0.15 pF, a time constant near 1.7 ns
+
+* Bypass the filter while the clock gate is shut, so the splitters reach their
+* threshold within the start-up time
+XM23 runb runl vss vss sg13_lv_nmos w=0.3u l=0.13u ; static control, minimum
+XM24 runb runl vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; static control, minimum
+XM25 vbn runb vbnf vss sg13_lv_nmos w=4u l=0.13u ; 0.5 um left the start at slow_cold near 5.3 ns
+XM26 vbn runl vbnf vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; twice the NMOS
+
 * Split into the line and its dummy
-Xsplit g s0p s0n vbn vbp vdd vss dl_splitter
-Xsplitd g d0p d0n vbn vbp vdd vss dl_splitter
+Xsplit g s0p s0n vbnf vbp vdd vss dl_splitter
+Xsplitd g d0p d0n vbnf vbp vdd vss dl_splitter
 XCW4 s0p vss cparasitic c=1.5f ; as a cell output
 XCW5 s0n vss cparasitic c=1.5f ; as a cell output
 XCW6 d0p vss cparasitic c=1.5f ; as a cell output
@@ -149,7 +162,7 @@ XCO16P o16p vss cparasitic c=1.5f ; to the next cell and the ladder driver
 XCO16N o16n vss cparasitic c=1.5f ; to the next cell and the ladder driver
 
 * Convert the last cell and the dummy splitter back to rail to rail
-Xconv o16p o16n fb vbn vbp vdd vss dl_converter
-Xconvd d0p d0n ref vbn vbp vdd vss dl_converter
+Xconv o16p o16n fb vbnf vbp vdd vss dl_converter
+Xconvd d0p d0n ref vbnf vbp vdd vss dl_converter
 
 .ends delay_line

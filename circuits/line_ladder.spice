@@ -119,9 +119,19 @@ XM20 gbn runl vss vss sg13_lv_nmos w=1u l=0.13u ; as delay_line
 XM21 g gb vss vss sg13_lv_nmos w=1u l=0.13u ; as delay_line
 XM22 g gb vpwr vpwr sg13_lv_pmos w=2u l=0.13u ; as delay_line
 
+* Filter the bias of the splitters and converters
+XRF vbn vbnf vss rppd w=0.5u l=20u ; as delay_line
+XCF vbnf vss cap_cmim w=10u l=10u ; as delay_line
+
+* Bypass the filter while the clock gate is shut
+XM23 runb runl vss vss sg13_lv_nmos w=0.3u l=0.13u ; as delay_line
+XM24 runb runl vpwr vpwr sg13_lv_pmos w=0.6u l=0.13u ; as delay_line
+XM25 vbn runb vbnf vss sg13_lv_nmos w=4u l=0.13u ; as delay_line
+XM26 vbn runl vbnf vpwr sg13_lv_pmos w=8u l=0.13u ng=2 ; as delay_line
+
 * Split into the line and its dummy, each loaded like a cell output
-Xsplit g s0p s0n vbn vbp vpwr vss ll_splitter
-Xsplitd g d0p d0n vbn vbp vpwr vss ll_splitter
+Xsplit g s0p s0n vbnf vbp vpwr vss ll_splitter
+Xsplitd g d0p d0n vbnf vbp vpwr vss ll_splitter
 Xload s0p s0n vpwr vss ll_driver_load
 Xloadd d0p d0n vpwr vss ll_driver_load
 
@@ -144,8 +154,8 @@ X15 o14p o14n o15p o15n vbn vbp vpwr vss delay_cell
 X16 o15p o15n o16p o16n vbn vbp vpwr vss delay_cell
 
 * Convert the last cell and the dummy splitter back to rail to rail
-Xconv o16p o16n fb vbn vbp vpwr vss ll_converter
-Xconvd d0p d0n ref vbn vbp vpwr vss ll_converter
+Xconv o16p o16n fb vbnf vbp vpwr vss ll_converter
+Xconvd d0p d0n ref vbnf vbp vpwr vss ll_converter
 
 * Drive every fourth tap
 XD1 o1p o1n t0 vpwr vss ll_driver
