@@ -20,30 +20,30 @@ XM8 pbias en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds the PMOS side off in po
 
 * Set the clamp level of the regulation target
 XM9 vhi nref vss vss sg13_lv_nmos w=0.5u l=0.5u ; a quarter of the reference, 5 uA
-XM10 vhi vhi vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; equal to a replica load, so the replica carries about 10 uA at rep = vhi
+XM10 vhi vhi vdd vdd sg13_lv_pmos w=1.125u l=0.13u ; equal to a replica load, so the replica carries about 10 uA at rep = vhi
 
 * Copy one side of a delay cell at half scale
-XM19 rep vdd rtail vss sg13_lv_nmos w=0.4u l=0.13u ; half of the cell pair device, held on
-XM20 rtail vbr vss vss sg13_lv_nmos w=2u l=0.13u ; half of the cell tail
-XM21 rep rep vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; half of the cell diode load
-XM22 rep vctrl vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; half of the cell bias load
+XM19 rep vdd rtail vss sg13_lv_nmos w=0.8u l=0.13u ; half of the cell pair device, held on
+XM20 rtail vbr vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; half of the cell tail
+XM21 rep rep vdd vdd sg13_lv_pmos w=1.125u l=0.13u ; half of the cell diode load
+XM22 rep vctrl vdd vdd sg13_lv_pmos w=1.125u l=0.13u ; half of the cell bias load
 XCW1 rep vss cparasitic c=1f ; wiring to the amplifier and the kick sensor
 
 * Compare rep with the lower of vctrl and vhi
-XM14 ptail pbias vdd vdd sg13_lv_pmos w=4u l=0.13u ; equal to the reference diode, 40 uA, for slew at the Miller capacitor
+XM14 ptail pbias vdd vdd sg13_lv_pmos w=6u l=0.13u ; 60 uA for slew at the Miller capacitor, and for current where the pair sits in triode at slow_cold
 XM15 x rep ptail vdd sg13_lv_pmos w=2u l=0.13u ; input pair, narrow for more slew per unit of gm and a light rep node
 XM16 pb vctrl ptail vdd sg13_lv_pmos w=2u l=0.13u ; matches XM15, 0.26 um2 of gate on vctrl
 XM17 pb vhi ptail vdd sg13_lv_pmos w=2u l=0.13u ; matches XM16, takes over once vctrl rises above vhi
-XM18 pb pb vss vss sg13_lv_nmos w=2u l=0.26u ; mirror diode, 20 uA at balance
-XM50 x pb vss vss sg13_lv_nmos w=2u l=0.26u ; matches XM18
+XM18 pb pb vss vss sg13_lv_nmos w=1.2u l=0.15u ; mirror diode, short to keep the second pole high
+XM50 x pb vss vss sg13_lv_nmos w=1.2u l=0.15u ; matches XM18
 XCW3 x vss cparasitic c=1f ; wiring to the output stage
 
 * Drive vbn from a common-source stage
-XM51 vbn x vss vss sg13_lv_nmos w=18u l=0.26u ng=6 ; nine times XM18 at nine times its current, so that x sits at the diode voltage
-XM49 vbn pbias vdd vdd sg13_lv_pmos w=18u l=0.13u ng=6 ; 4.5 times the reference diode, 180 uA, for a second pole near 1 GHz against the load of the line on vbn
+XM51 vbn x vss vss sg13_lv_nmos w=16.2u l=0.15u ng=9 ; 13.5 times XM18, so that x sits near the diode voltage
+XM49 vbn pbias vdd vdd sg13_lv_pmos w=27u l=0.13u ng=9 ; about 360 uA at typ, for a second pole well above the crossing against the line's tails on vbn
 
 * Hold vbn below vref at the bottom of the window, where the copy cannot reach vctrl
-XM52 atail nref vss vss sg13_lv_nmos w=4u l=0.5u ; twice the reference, 40 uA, mirrored 2:3 into x, more than the first stage can pull from it
+XM52 atail nref vss vss sg13_lv_nmos w=8u l=0.5u ; four times the reference, 80 uA, so that vbn stops at the clamp without overshoot
 XM53 qa vbr atail vss sg13_lv_nmos w=8u l=0.26u ; clamp pair, steers current into x once vbn nears vref
 XM54 vdd vref atail vss sg13_lv_nmos w=8u l=0.26u ; matches XM53
 XM55 qa qa vdd vdd sg13_lv_pmos w=4u l=0.26u ; clamp mirror diode
@@ -51,32 +51,32 @@ XM56 x qa vdd vdd sg13_lv_pmos w=6u l=0.26u ; 1.5 times XM55, 60 uA, so that the
 XCW4 qa vss cparasitic c=1f ; wiring of the clamp mirror
 
 * Compensate at the first-stage output
-XC1 x cz cap_cmim w=7.6u l=7.6u ; about 0.09 pF, Miller capacitance that sets the unity-gain frequency, near 300 MHz at the typ lock point
-XR2 cz vbn vss rppd w=0.5u l=7.5u ; about 3.9 kohm, puts a left-half-plane zero near the second pole, longer lifts the crossing past 1 GHz
+XC1 x cz cap_cmim w=8.2u l=8.2u ; about 0.1 pF, Miller capacitance that sets the unity-gain frequency, near 600 MHz at the typ lock point
+XR2 cz vbn vss rppd w=0.5u l=5u ; about 2.6 kohm, puts a left-half-plane zero near the second pole, longer lifts the crossing past 1 GHz
 
 * Buffer vctrl onto vbp with two full-size half cells whose loads are both diodes,
 * drawn as fingers of the cell widths so that vbp matches the line
-XM23 vbp vdd btail vss sg13_lv_nmos w=1.6u l=0.13u ng=2 ; two cell pair devices, held on
-XM24 btail vbn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; two cell tails, twice the drive so that vbp settles within 5 ns at slow_cold
-XM25 vbp vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; two cell diode loads
-XM26 vbp vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; two cell bias loads, gates on their own output
+XM23 vbp vdd btail vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ; two cell pair devices, held on
+XM24 btail vbn vss vss sg13_lv_nmos w=32u l=0.13u ng=8 ; two cell tails, twice the drive so that vbp settles within 5 ns at slow_cold
+XM25 vbp vbp vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2 ; two cell diode loads
+XM26 vbp vbp vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2 ; two cell bias loads, gates on their own output
 XM27 vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; pulls vbp to vdd in power-down
 
 * Hold vbn low in power-down
 XM28 vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; overrides the amplifier, which is off then
 
 * Kick vbn up while the replica carries no current
-XM29 flow rep vdd vdd sg13_lv_pmos w=1u l=0.13u ; turns on once rep falls about a threshold below vdd, narrow to keep the rep pole high
+XM29 flow rep vdd vdd sg13_lv_pmos w=3u l=0.13u ; turns on once rep falls about a threshold below vdd; 1 um left the kick half on at the top of the window at slow_cold
 XM30 flow vdd vss vss sg13_lv_nmos w=0.15u l=4u ; weak pull-down, so flow reaches vdd at the clamp level of rep
-XM31 kick enb vdd vdd sg13_lv_pmos w=3u l=0.13u ; series switch, on while enabled
-XM35 vbn flow kick vdd sg13_lv_pmos w=3u l=0.13u ; about 250 uA into vbn until rep falls
+XM31 kick enb vdd vdd sg13_lv_pmos w=9u l=0.13u ng=3 ; series switch, on while enabled
+XM35 vbn flow kick vdd sg13_lv_pmos w=9u l=0.13u ng=3 ; about 750 uA into vbn until rep falls, for four times the gate area of the line
 XM58 kx flow vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; inverts flow
 XM59 kx flow vss vss sg13_lv_nmos w=0.3u l=0.13u ; inverts flow
 XM57 x kx pb vss sg13_lv_nmos w=2u l=0.13u ; ties x to the diode voltage while kicking and in power-down, so that x starts near its operating point, wide against the Miller current while vbn rises
 
-* Source the tap-bias currents, a quarter of a cell tail each
-XM36 tbd vdd tbs vss sg13_lv_nmos w=0.22u l=0.13u ; about a quarter of the cell pair device, held on, so that XM47 sees the drain voltage of a cell tail
-XM47 tbs vbn vss vss sg13_lv_nmos w=1.1u l=0.13u ; a quarter of the cell tail, 10% wide for the narrow-width loss of XM36
+* Source the tap-bias currents, a fifth of a cell tail each
+XM36 tbd vdd tbs vss sg13_lv_nmos w=0.32u l=0.13u ; a fifth of the cell pair device, held on, so that XM47 sees the drain voltage of a cell tail
+XM47 tbs vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ; a fifth of the cell tail, which keeps the tap-bias current of the narrower first-cut cell
 XM37 tbd tbd vdd vdd sg13_lv_pmos w=2u l=0.26u ; mirror diode
 XM38 tbd en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds the mirror off in power-down
 XM39 tb0 tbd vdd vdd sg13_lv_pmos w=2u l=0.26u ; equal to the diode

@@ -1,6 +1,6 @@
 * Tap buffer and tap bias
 
-* Bias for a group of eight tap buffers. ib is a quarter of a line cell's
+* Bias for a group of eight tap buffers. ib is a fifth of a line cell's
 * tail current, sourced into XM1 from vdd.
 .subckt tap_bias ib bn bp vdd vss
 
