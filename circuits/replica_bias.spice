@@ -46,9 +46,22 @@ XM49 vbn pbias vdd vdd sg13_lv_pmos w=27u l=0.13u ng=9 ; about 360 uA at typ, fo
 XM52 atail nref vss vss sg13_lv_nmos w=8u l=0.5u ; four times the reference, 80 uA, so that vbn stops at the clamp without overshoot
 XM53 qa vbr atail vss sg13_lv_nmos w=8u l=0.26u ; clamp pair, steers current into x once vbn nears vref
 XM54 vdd vref atail vss sg13_lv_nmos w=8u l=0.26u ; matches XM53
-XM55 qa qa vdd vdd sg13_lv_pmos w=4u l=0.26u ; clamp mirror diode
-XM56 x qa vdd vdd sg13_lv_pmos w=6u l=0.26u ; 1.5 times XM55, 60 uA, so that the clamp outweighs the 40 uA first stage
+XM55 qa qa vdd vdd sg13_lv_pmos w=2.8u l=0.18u ; clamp mirror diode, short for a fast clamp
+XM56 x qa vdd vdd sg13_lv_pmos w=4.3u l=0.18u ; about 1.5 times XM55, so that the clamp outweighs the first stage
 XCW4 qa vss cparasitic c=1f ; wiring of the clamp mirror
+
+* Keep the clamp mirror on. Without a standing current qa is coupled above the
+* supply while x rises after the kick, and the clamp engages only after vbn has
+* overshot its level at the bottom of the window at slow_cold.
+XM60 qa nref vss vss sg13_lv_nmos w=1.2u l=0.5u ; 12 uA at typ
+
+* Cancel the mirrored bleed with a dummy mirror whose output drain sits near x,
+* so that the cancellation follows the short mirror's ratio at every corner
+XM66 qd qd vdd vdd sg13_lv_pmos w=2.8u l=0.18u ; equal to XM55
+XM67 qd nref vss vss sg13_lv_nmos w=1.2u l=0.5u ; equal to XM60
+XM61 nc qd vdd vdd sg13_lv_pmos w=4.3u l=0.18u ; equal to XM56
+XM68 nc nc vss vss sg13_lv_nmos w=1.2u l=0.15u ; diode near the voltage of x
+XM69 x nc vss vss sg13_lv_nmos w=1.2u l=0.15u ; equal to XM68, sinks the copy from x
 
 * Compensate at the first-stage output
 XC1 x cz cap_cmim w=8.2u l=8.2u ; about 0.1 pF, Miller capacitance that sets the unity-gain frequency, near 600 MHz at the typ lock point
