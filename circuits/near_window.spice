@@ -24,22 +24,22 @@ XMN2 y b vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends nw_nor2
 
 * Quarter-width copy of the line cell. Its loads are heavier than a quarter
-* of the line's, so a stage is about 53 ps at lock at typ and fast_hot against
-* the line's 40 ps, and the segment taps are placed for that.
+* of the line's, so a stage is slower than the line's 40 ps at lock, and the
+* segment taps are placed for that.
 .subckt nw_cell inp inn outp outn vbn vbp vdd vss
-XM1 outn inp tail vss sg13_lv_nmos w=0.2u l=0.13u ; quarter of the line cell
-XM2 outp inn tail vss sg13_lv_nmos w=0.2u l=0.13u ; matches XM1
-XM3 tail vbn vss vss sg13_lv_nmos w=1u l=0.13u ; quarter of the line cell, about 32 uA at lock
-XM4 outn outn vdd vdd sg13_lv_pmos w=0.375u l=0.13u ; quarter of the line cell
-XM5 outn vbp vdd vdd sg13_lv_pmos w=0.375u l=0.13u ; quarter of the line cell
-XM6 outp outp vdd vdd sg13_lv_pmos w=0.375u l=0.13u ; matches XM4
-XM7 outp vbp vdd vdd sg13_lv_pmos w=0.375u l=0.13u ; matches XM5
+XM1 outn inp tail vss sg13_lv_nmos w=0.4u l=0.13u ; quarter of the line cell
+XM2 outp inn tail vss sg13_lv_nmos w=0.4u l=0.13u ; matches XM1
+XM3 tail vbn vss vss sg13_lv_nmos w=4u l=0.13u ; quarter of the line cell, about 48 uA at lock
+XM4 outn outn vdd vdd sg13_lv_pmos w=0.5625u l=0.13u ; quarter of the line cell
+XM5 outn vbp vdd vdd sg13_lv_pmos w=0.5625u l=0.13u ; quarter of the line cell
+XM6 outp outp vdd vdd sg13_lv_pmos w=0.5625u l=0.13u ; matches XM4
+XM7 outp vbp vdd vdd sg13_lv_pmos w=0.5625u l=0.13u ; matches XM5
 .ends nw_cell
 
 * Load the second cell's outputs as a next quarter cell would
 .subckt nw_cell_load outp outn vdd vss
-XMN1 vss outp vss vss sg13_lv_nmos w=0.2u l=0.13u ; input pair gate of a next quarter cell
-XMN2 vss outn vss vss sg13_lv_nmos w=0.2u l=0.13u ; input pair gate of a next quarter cell
+XMN1 vss outp vss vss sg13_lv_nmos w=0.4u l=0.13u ; input pair gate of a next quarter cell
+XMN2 vss outn vss vss sg13_lv_nmos w=0.4u l=0.13u ; input pair gate of a next quarter cell
 XCW1 outp vss cparasitic c=0.4f ; a quarter of a line cell output's wiring
 XCW2 outn vss cparasitic c=0.4f ; a quarter of a line cell output's wiring
 .ends nw_cell_load
@@ -60,65 +60,73 @@ XMRN out y vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the end low until its own
 XCW2 y vss cparasitic c=0.3f ; wiring
 .ends nw_driver
 
-* Interpolate over twenty-eight equal units. Nodes nine and nineteen units in
+* Interpolate over thirty-two equal units. Nodes ten and twenty-two units in
 * lie a quarter stage apart once squared, and mirror each other about the
 * middle.
-.subckt nw_segment a n9 n19 b vss
-XR1 a n1 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR2 n1 n2 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR3 n2 n3 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR4 n3 n4 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR5 n4 n5 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR6 n5 n6 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR7 n6 n7 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR8 n7 n8 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR9 n8 n9 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR10 n9 n10 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR11 n10 n11 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR12 n11 n12 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR13 n12 n13 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR14 n13 n14 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR15 n14 n15 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR16 n15 n16 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR17 n16 n17 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR18 n17 n18 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR19 n18 n19 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR20 n19 n20 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR21 n20 n21 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR22 n21 n22 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR23 n22 n23 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR24 n23 n24 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR25 n24 n25 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR26 n25 n26 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR27 n26 n27 vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XR28 n27 b vss rppd w=0.5u l=2.05u ; unit of about 1.1 kohm, the segment must be far weaker than its drivers
-XCW1 n1 vss cparasitic c=0.2f ; strap
-XCW2 n2 vss cparasitic c=0.2f ; strap
-XCW3 n3 vss cparasitic c=0.2f ; strap
-XCW4 n4 vss cparasitic c=0.2f ; strap
-XCW5 n5 vss cparasitic c=0.2f ; strap
-XCW6 n6 vss cparasitic c=0.2f ; strap
-XCW7 n7 vss cparasitic c=0.2f ; strap
-XCW8 n8 vss cparasitic c=0.2f ; strap
-XCW9 n9 vss cparasitic c=0.2f ; strap
-XCW10 n10 vss cparasitic c=0.2f ; strap
-XCW11 n11 vss cparasitic c=0.2f ; strap
-XCW12 n12 vss cparasitic c=0.2f ; strap
-XCW13 n13 vss cparasitic c=0.2f ; strap
-XCW14 n14 vss cparasitic c=0.2f ; strap
-XCW15 n15 vss cparasitic c=0.2f ; strap
-XCW16 n16 vss cparasitic c=0.2f ; strap
-XCW17 n17 vss cparasitic c=0.2f ; strap
-XCW18 n18 vss cparasitic c=0.2f ; strap
-XCW19 n19 vss cparasitic c=0.2f ; strap
-XCW20 n20 vss cparasitic c=0.2f ; strap
-XCW21 n21 vss cparasitic c=0.2f ; strap
-XCW22 n22 vss cparasitic c=0.2f ; strap
-XCW23 n23 vss cparasitic c=0.2f ; strap
-XCW24 n24 vss cparasitic c=0.2f ; strap
-XCW25 n25 vss cparasitic c=0.2f ; strap
-XCW26 n26 vss cparasitic c=0.2f ; strap
-XCW27 n27 vss cparasitic c=0.2f ; strap
+.subckt nw_segment a n10 n22 b vss
+XR1 a n1 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR2 n1 n2 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR3 n2 n3 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR4 n3 n4 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR5 n4 n5 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR6 n5 n6 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR7 n6 n7 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR8 n7 n8 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR9 n8 n9 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR10 n9 n10 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR11 n10 n11 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR12 n11 n12 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR13 n12 n13 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR14 n13 n14 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR15 n14 n15 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR16 n15 n16 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR17 n16 n17 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR18 n17 n18 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR19 n18 n19 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR20 n19 n20 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR21 n20 n21 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR22 n21 n22 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR23 n22 n23 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR24 n23 n24 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR25 n24 n25 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR26 n25 n26 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR27 n26 n27 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR28 n27 n28 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR29 n28 n29 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR30 n29 n30 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR31 n30 n31 vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XR32 n31 b vss rppd w=0.5u l=1.79u ; unit of about 0.96 kohm, the segment must be far weaker than its drivers
+XCW1 n1 vss cparasitic c=0.174f ; strap
+XCW2 n2 vss cparasitic c=0.174f ; strap
+XCW3 n3 vss cparasitic c=0.174f ; strap
+XCW4 n4 vss cparasitic c=0.174f ; strap
+XCW5 n5 vss cparasitic c=0.174f ; strap
+XCW6 n6 vss cparasitic c=0.174f ; strap
+XCW7 n7 vss cparasitic c=0.174f ; strap
+XCW8 n8 vss cparasitic c=0.174f ; strap
+XCW9 n9 vss cparasitic c=0.174f ; strap
+XCW10 n10 vss cparasitic c=0.174f ; strap
+XCW11 n11 vss cparasitic c=0.174f ; strap
+XCW12 n12 vss cparasitic c=0.174f ; strap
+XCW13 n13 vss cparasitic c=0.174f ; strap
+XCW14 n14 vss cparasitic c=0.174f ; strap
+XCW15 n15 vss cparasitic c=0.174f ; strap
+XCW16 n16 vss cparasitic c=0.174f ; strap
+XCW17 n17 vss cparasitic c=0.174f ; strap
+XCW18 n18 vss cparasitic c=0.174f ; strap
+XCW19 n19 vss cparasitic c=0.174f ; strap
+XCW20 n20 vss cparasitic c=0.174f ; strap
+XCW21 n21 vss cparasitic c=0.174f ; strap
+XCW22 n22 vss cparasitic c=0.174f ; strap
+XCW23 n23 vss cparasitic c=0.174f ; strap
+XCW24 n24 vss cparasitic c=0.174f ; strap
+XCW25 n25 vss cparasitic c=0.174f ; strap
+XCW26 n26 vss cparasitic c=0.174f ; strap
+XCW27 n27 vss cparasitic c=0.174f ; strap
+XCW28 n28 vss cparasitic c=0.174f ; strap
+XCW29 n29 vss cparasitic c=0.174f ; strap
+XCW30 n30 vss cparasitic c=0.174f ; strap
+XCW31 n31 vss cparasitic c=0.174f ; strap
 .ends nw_segment
 
 * Tap buffer input stage
@@ -159,14 +167,14 @@ Xload1 c1p c1n vdd vss nw_cell_load
 
 * ramp both ends of the segment from the two cells
 Xdrive0 c0n c0p rst n0 vdd vss nw_driver
-Xdrive1 c1n c1p rst n28 vdd vss nw_driver
+Xdrive1 c1n c1p rst n32 vdd vss nw_driver
 XCE0 n0 vss cparasitic c=0.5f ; wiring to the segment end
-XCE28 n28 vss cparasitic c=0.5f ; matches XCE0
-Xseg n0 n9 n19 n28 vss nw_segment
+XCE32 n32 vss cparasitic c=0.5f ; matches XCE0
+Xseg n0 n10 n22 n32 vss nw_segment
 
 * square up the two inner nodes
-Xsq9 n9 early_n vdd vss nw_tap_inv
-Xsq19 n19 late_n vdd vss nw_tap_inv
+Xsq10 n10 early_n vdd vss nw_tap_inv
+Xsq22 n22 late_n vdd vss nw_tap_inv
 .ends nw_path
 
 * Arbiter of two rising edges. y falls if a rose first, z if b did, and the

@@ -78,11 +78,11 @@ Xwup up up_w wup_n vdd vss pc_nand2
 Xwdn dn dn_w wdn_n vdd vss pc_nand2
 Xwide wup_n wdn_n wide vdd vss pc_nand2
 
-* pump reference, the vbn leg is three quarters of a line tail so the pump tracks the line current
+* pump reference, the vbn leg is about half a line tail so the pump tracks the line current
 * floor source is a long weak PMOS, off while holding
 XMFL nfl hold vdd vdd sg13_lv_pmos w=0.15u l=2u ; a few uA of floor current
 XMFD nfl nfl vss vss sg13_lv_nmos w=0.5u l=1u
-XMRA pref vbn vss vss sg13_lv_nmos w=3u l=0.13u ; same length as the 4u line tail, about 110 uA at lock
+XMRA pref vbn vss vss sg13_lv_nmos w=8.4u l=0.13u ; same length as the line tail, sized for about 110 uA at lock and the loop gain near 0.15
 XMRF pref nfl vss vss sg13_lv_nmos w=0.5u l=1u
 XMRD pref pref vdd vdd sg13_lv_pmos w=16u l=0.4u ; long for output resistance, wide for 0.3 V of headroom
 XCR pref vss cparasitic c=5f

@@ -10,7 +10,7 @@ GROUP = 8
 # holds on a loaded machine. The first event's delay after a clock edge puts its code in the wrap
 # bins 60 to 63 and 0: it gave codes 63 at typ and 61 at fast_hot with the tap buffers at code 16
 # (function, schematic, whole sign-off of 9855c9c).
-FIRST_EVENT = {"typ": "0.74n + 0.56n", "slow_cold": "0.74n + 0.56n", "fast_hot": "0.74n + 0.515n"}
+FIRST_EVENT = {"typ": "0.74n + 0.6n", "slow_cold": "0.74n + 0.6n", "fast_hot": "0.74n + 0.525n"}
 EVENTS = 2
 SPACING = "{4n + period/4}"
 
@@ -22,8 +22,8 @@ CLEAR = {"xres": "xseq.restart", "xcold": "xseq.cold", "xarm": "arm_ref", "xseen
 
 # vctrl at lock for each corner, where phase_error on the loop fixture ends (schematic); the whole
 # circuit starts from the same point
-LOCK_VCTRL = {"typ": 0.4251, "slow_cold": 0.2, "fast_hot": 0.6971}
-WHOLE_VCTRL = {"typ": 0.4251, "slow_cold": 0.2, "fast_hot": 0.6971}
+LOCK_VCTRL = {"typ": 0.4439, "slow_cold": 0.2, "fast_hot": 0.6934}
+WHOLE_VCTRL = {"typ": 0.4439, "slow_cold": 0.2, "fast_hot": 0.6934}
 
 # vctrl window in which the pump and the replica bias must work, as expressions of the supply
 VCTRL_WINDOW = ("0.2", "vdd - 0.2")
