@@ -22,8 +22,8 @@ CLEAR = {"xres": "xseq.restart", "xcold": "xseq.cold", "xarm": "arm_ref", "xseen
 
 # vctrl at lock for each corner, where phase_error on the loop fixture ends (schematic); the whole
 # circuit starts from the same point
-LOCK_VCTRL = {"typ": 0.4439, "slow_cold": 0.2, "fast_hot": 0.6934}
-WHOLE_VCTRL = {"typ": 0.4439, "slow_cold": 0.2, "fast_hot": 0.6934}
+LOCK_VCTRL = {"typ": 0.4428, "slow_cold": 0.2, "fast_hot": 0.6956}
+WHOLE_VCTRL = {"typ": 0.4428, "slow_cold": 0.2, "fast_hot": 0.6956}
 
 # vctrl window in which the pump and the replica bias must work, as expressions of the supply
 VCTRL_WINDOW = ("0.2", "vdd - 0.2")
