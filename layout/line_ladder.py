@@ -34,6 +34,7 @@ GATE_COLUMN = 0.45
 GATE_MARGIN = 0.29
 PAD = 0.36
 WIDEST = 1.5
+TALLEST = 2.0
 FINGERS = {"n": 4, "p": 2}
 CLEAR = 0.41
 GAP = 0.4
@@ -47,11 +48,16 @@ RUN_OFFSET = 2.0
 MIDDLE_SPREAD = 0.35
 SUPPLY = ("vpwr", "vss")
 EXITS = ("gb",)
+FILTER_W = "0.5u"
+FILTER_L = "20u"
+FILTER_C = "10u"
+BYPASS_X = -30.0
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "tm1": (126, 0),
     "m1pin": (8, 2), "m3pin": (30, 2), "m4pin": (50, 2),
 }
 
@@ -137,9 +143,12 @@ def flatten(subckts, name, nets, prefix, devices):
         path = prefix + inst
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             devices[path] = {"kind": model[-4], "w": microns(params["w"]), "l": microns(params["l"]),
-                             "d": mapped[0], "g": mapped[1], "s": mapped[2]}
+                             "d": mapped[0], "g": mapped[1], "s": mapped[2], "ng": int(params.get("ng", 1)),
+                             "parent": name}
         elif model == "rppd":
             devices[path] = {"kind": "r", "a": mapped[0], "b": mapped[1]}
+        elif model == "cap_cmim":
+            devices[path] = {"kind": "c", "a": mapped[0], "b": mapped[1]}
         else:
             flatten(subckts, model, mapped, path + ".", devices)
     return devices
@@ -250,11 +259,20 @@ def main():
     devices = flatten(subckts, TOP, ports, "", {})
     print(f"line_ladder: {len(devices)} devices from {SCHEMATIC}")
 
-    # Draw the widest devices with several fingers, which keeps the rows low
+    # Draw the widest devices with several fingers, which keeps the rows low.
+    # A device keeps the fingers that its schematic gives it, and the cell's
+    # pair and loads stay single fingers, so that their gates and diode ties
+    # face the output channel.
     for dev in devices.values():
-        if dev["kind"] != "r" and dev["w"] > WIDEST:
+        if dev["kind"] in "rc":
+            continue
+        if dev["ng"] > 1:
+            dev["fingers"] = dev["ng"]
+        elif dev["w"] > WIDEST and dev["parent"] != "delay_cell":
             dev["fingers"] = FINGERS[dev["kind"]]
-            dev["w"] /= dev["fingers"]
+        while dev["parent"] != "delay_cell" and dev["w"] / dev.get("fingers", 1) > TALLEST:
+            dev["fingers"] *= 2
+        dev["w"] /= dev.get("fingers", 1)
 
     layout = db.Layout()
     layout.technology_name = "sg13g2"
@@ -355,9 +373,10 @@ def main():
     def by_kind(names, kind):
         return [n for n in names if devices[n]["kind"] == kind]
 
-    top_level = [n for n in devices if "." not in n and devices[n]["kind"] != "r"]
-    gate = [n for n in top_level if int(n[2:]) >= 21]
-    receiver = [n for n in top_level if n not in gate]
+    top_level = [n for n in devices if "." not in n and devices[n]["kind"] in "np"]
+    gate = [n for n in top_level if int(n[2:]) in (21, 22)]
+    bypass = [n for n in top_level if int(n[2:]) >= 23]
+    receiver = [n for n in top_level if n not in gate + bypass]
     split_own = sorted(n for n in devices if n.startswith("xsplit.xm"))
     splitd_own = sorted(n for n in devices if n.startswith("xsplitd.xm"))
 
@@ -401,8 +420,24 @@ def main():
     put_run(rows[("top", 1)], receiver_n, receiver_right - receiver_width)
     put_run(rows[("top", "rx")], receiver_p, receiver_right - receiver_width)
 
+    # The filter's bypass gate and its inverter sit left of the lower tiles,
+    # between the lower half's inner rails
+    roles = {}
+    for name in bypass:
+        dev = devices[name]
+        role = ("inv" if "runb" in (dev["d"], dev["s"]) else "pass") + dev["kind"]
+        roles[role] = name
+    for role, row in (("passn", rows[("bottom", 1)]), ("passp", rows[("bottom", 2)])):
+        dev = devices[roles[role]]
+        put(row, roles[role], BYPASS_X, False, dev["d"], dev["s"], "rail")["pass"] = True
+    inverter_x = BYPASS_X + footprint(roles["passn"]).width + 1.0
+    for role, row in (("invn", rows[("bottom", 1)]), ("invp", rows[("bottom", 2)])):
+        put(row, roles[role], inverter_x, False, devices[roles[role]]["d"], row.rail, "chan")
+    bypass_items = {role: item for row in rows.values() for item in row.items for role, name in roles.items()
+                    if item["name"] == name}
+
     placed = [item["name"] for row in rows.values() for item in row.items]
-    missing = [n for n in devices if devices[n]["kind"] != "r" and n not in placed]
+    missing = [n for n in devices if devices[n]["kind"] in "np" and n not in placed]
     if missing or len(placed) != len(set(placed)):
         fail(f"line_ladder: devices not placed once: {missing[:8]}")
     print(f"line_ladder: stage pitch {PITCH} um, {len(placed)} transistors placed")
@@ -588,6 +623,8 @@ def main():
     boundary = receiver_right + 0.8
     for index, net in enumerate(EXITS):
         pins["top_rx"].append({"net": net, "x": boundary + 0.6 * index, "virtual": True})
+    runl_x = boundary + 0.6 * len(EXITS)
+    pins["top_rx"].append({"net": "runl", "x": runl_x, "virtual": True})
 
     # Route the channels
     tracks = {}
@@ -700,11 +737,22 @@ def main():
         canvas.square("via1", tie["x"], y1, HALF)
         canvas.vertical("m2", tie["x"], y0, y1)
     for column in columns:
-        ys = [p["row"].y(p["local"]) for p in column["pins"]]
-        canvas.box("m2", column["x"] - WIRE / 2, min(ys) - END, column["x"] + WIRE / 2, max(ys) + END)
+        ys = sorted((p["row"].y(p["local"]) for p in column["pins"]), key=abs)
+        x = column["x"]
         for p in column["pins"]:
             draw_pin_pad(canvas, p)
             canvas.square("via1", p["x"], p["row"].y(p["local"]), HALF)
+        if not any(key.endswith("_a") for key in column["crosses"]):
+            canvas.box("m2", x - WIRE / 2, min(ys) - END, x + WIRE / 2, max(ys) + END)
+            continue
+
+        # Cross the output channel on metal 3, which keeps the column away
+        # from the outputs' metal 2 stubs beside it
+        canvas.box("m2", x - 0.19, ys[0] - 0.2, x + 0.19, ys[0] + 0.2)
+        for y in ys[:2]:
+            canvas.square("via2", x, y, HALF)
+        canvas.box("m3", x - WIRE / 2, min(ys[:2]) - END, x + WIRE / 2, max(ys[:2]) + END)
+        canvas.box("m2", x - WIRE / 2, min(ys[1:]) - END, x + WIRE / 2, max(ys[1:]) + END)
     for start, target in drops:
         y0, y1 = start["row"].y(start["local"]), target["row"].y(target["local"])
         draw_pin_pad(canvas, start)
@@ -770,7 +818,7 @@ def main():
     lines = {}
     for row in rows.values():
         for item in row.items:
-            if item["gate_side"] != "rail" or item["gate"] not in ("vbn", "vbp", "vpwr"):
+            if item["gate_side"] != "rail" or item["gate"] not in ("vbn", "vbnf", "vbp", "vpwr"):
                 continue
             net = item["gate"]
             if net == "vpwr":
@@ -793,7 +841,7 @@ def main():
         if net == "vpwr":
             canvas.square("via3", strap_x["vpwr"], ly, HALF)
             canvas.box("m3", strap_x["vpwr"] - 0.19, ly - 0.2, strap_x["vpwr"] + 0.19, ly + 0.2)
-        elif net not in [lab[3] for lab in labels]:
+        elif net in ports and net not in [lab[3] for lab in labels]:
             labels.append(("m3pin", min(xs), ly, net))
 
     # Driver outputs to the ladder: the lower ones jog one way along the band,
@@ -818,6 +866,107 @@ def main():
         canvas.horizontal("m3", jog_y, x, junction)
         canvas.vertical("m3", junction, jog_y, target)
         canvas.stack(junction, target, "m3")
+
+    # Bias filter and its bypass gate
+    passn, passp = bypass_items["passn"], bypass_items["passp"]
+    invn, invp = bypass_items["invn"], bypass_items["invp"]
+    row_n, row_p = passn["row"], passp["row"]
+    y_runb = row_n.y(DEVICE_Y + passn["fp"].act_top + 0.9)
+    y_vbn = y_runb - 0.8
+    y_vbnf = y_vbn - 0.8
+    y_runl = row_p.y(DEVICE_Y + passp["fp"].act_top + 1.5)
+    y_filter = (y_vbnf + y_runl) / 2 - 0.3
+    feed_y = -LINE_OFFSET - 0.05
+
+    # Resistor across the gap, vbn end on the right
+    head_right = invn["gcol"] + 1.2
+    resistor = canvas.pcell("rppd", {"w": FILTER_W, "l": FILTER_L, "b": "0"})
+    length = microns(FILTER_L)
+    body = microns(FILTER_W)
+    top.insert(db.DCellInstArray(resistor.cell_index(),
+                                 db.DTrans(1, False, db.DVector(head_right - 0.28, y_filter - body / 2))))
+    head_left = head_right - length - 0.56
+
+    # vbn: from the line's left end on metal 3, down the resistor's end
+    (vbn_line, vbn_xs), = [((net, ly), xs) for (net, ly), xs in lines.items() if net == "vbn"]
+    (vbnf_line, vbnf_xs), = [((net, ly), xs) for (net, ly), xs in lines.items() if net == "vbnf"]
+    if min(vbn_xs) - max(vbnf_xs) < 1.0:
+        fail("line_ladder: the vbn and vbnf lines overlap")
+    x_vbn = min(vbn_xs)
+    canvas.vertical("m3", x_vbn, feed_y, vbn_line[1])
+    canvas.horizontal("m3", feed_y, head_right, x_vbn)
+    canvas.square("via2", head_right, feed_y, HALF)
+    canvas.vertical("m2", head_right, feed_y, y_filter)
+    canvas.square("via2", head_right, y_vbn, HALF)
+    canvas.square("via1", head_right, y_filter, HALF)
+    canvas.horizontal("m3", y_vbn, min(passn["inner"][0], passp["inner"][0]), head_right)
+    for item in (passn, passp):
+        x, local = item["inner"]
+        canvas.vertical("m2", x, item["row"].y(local), y_vbn)
+        canvas.square("via2", x, y_vbn, HALF)
+
+    # vbnf: the line runs on to the resistor's other end
+    canvas.horizontal("m3", vbnf_line[1], head_left, min(vbnf_xs))
+    canvas.square("via2", head_left, vbnf_line[1], HALF)
+    canvas.vertical("m2", head_left, vbnf_line[1], y_filter)
+    canvas.square("via2", head_left, y_vbnf, HALF)
+    canvas.square("via1", head_left, y_filter, HALF)
+    canvas.horizontal("m3", y_vbnf, head_left, max(passn["outer"][0], passp["outer"][0]))
+    for item in (passn, passp):
+        x, local = item["outer"]
+        canvas.square("via1", x, item["row"].y(local), HALF)
+        canvas.vertical("m2", x, item["row"].y(local), y_vbnf)
+        canvas.square("via2", x, y_vbnf, HALF)
+
+    # Capacitor below the lower rows: its plate on vss through the strap,
+    # its top plate up to the vbnf track
+    cap = canvas.pcell("cmim", {"w": FILTER_C, "l": FILTER_C})
+    size = microns(FILTER_C)
+    cap_x = strap_x["vss"] + 1.4
+    cap_top = rows[("bottom", 4)].base - 2.6
+    canvas.place(cap, cap_x, cap_top - size)
+    canvas.box("m4", strap_x["vss"] - 0.3, cap_top - size - 0.3, cap_x - 0.2, cap_top + 0.3)
+    y = cap_top - size + 0.1
+    while y < cap_top - 0.05:
+        canvas.square("via4", cap_x - 0.3, y, HALF)
+        y += 0.5
+    tap_x = cap_x + size / 2
+    tap_y = cap_top + 1.6
+    canvas.box("tm1", tap_x - 0.82, cap_top - 0.5, tap_x + 0.82, tap_y + 0.63)
+    canvas.square("topvia1", tap_x, tap_y, 0.21)
+    canvas.square("m5", tap_x, tap_y, 0.31)
+    canvas.square("via4", tap_x, tap_y, HALF)
+    canvas.vertical("m4", tap_x, tap_y, y_vbnf)
+    canvas.square("via3", tap_x, y_vbnf, HALF)
+
+    # runb: inverter drains to the NMOS pass gate
+    drains = [pin(item, "left") for item in (invn, invp)]
+    for entry in drains:
+        draw_pin_pad(canvas, entry)
+        canvas.square("via1", entry["x"], entry["row"].y(entry["local"]), HALF)
+    canvas.vertical("m2", drains[0]["x"], *(e["row"].y(e["local"]) for e in drains))
+    gate_y = row_n.y(DEVICE_Y + RAIL_GATE)
+    canvas.square("via1", passn["gcol"], gate_y, HALF)
+    canvas.vertical("m2", passn["gcol"], gate_y, y_runb)
+    canvas.horizontal("m3", y_runb, passn["gcol"], drains[0]["x"])
+    canvas.square("via2", passn["gcol"], y_runb, HALF)
+    canvas.square("via2", drains[0]["x"], y_runb, HALF)
+
+    # runl: from the receiver's track past the straps to the inverter and PMOS pass gate
+    gates = [pin(item, "gate") for item in (invn, invp)]
+    for entry in gates:
+        canvas.square("via1", entry["x"], entry["row"].y(entry["local"]), HALF)
+    canvas.vertical("m2", gates[0]["x"], *(e["row"].y(e["local"]) for e in gates))
+    gate_y = row_p.y(DEVICE_Y + RAIL_GATE)
+    canvas.square("via1", passp["gcol"], gate_y, HALF)
+    canvas.vertical("m2", passp["gcol"], gate_y, y_runl)
+    (_, y_track, _), = [e for e in exits["runl"] if e[0] == "top_rx"]
+    canvas.vertical("m4", runl_x, y_track, y_runl)
+    canvas.square("via3", runl_x, y_track, HALF)
+    canvas.square("via3", runl_x, y_runl, HALF)
+    canvas.horizontal("m3", y_runl, runl_x, gates[0]["x"])
+    for x in (passp["gcol"], gates[0]["x"]):
+        canvas.square("via2", x, y_runl, HALF)
 
     # Draw the ladder
     draw_ladder(canvas, unit_cell, heads, PITCH, (TIER_UNITS - 1) * UNIT_PITCH + 0.9, bands)
@@ -957,7 +1106,9 @@ def draw_stub(canvas, entry, ty, fast, land=True):
 def draw_device(canvas, row, item):
     fp, o, gcol = item["fp"], item["o"], item["gcol"]
     canvas.place(fp.pcell, o, row.y(DEVICE_Y), row.sign < 0)
-    if fp.fingers > 1:
+    if item.get("pass"):
+        draw_pass(canvas, row, item)
+    elif fp.fingers > 1:
         draw_fingers(canvas, row, item)
     else:
         g = fp.gate
@@ -1004,6 +1155,34 @@ def draw_fingers(canvas, row, item):
         else:
             row.box(canvas, "m1", x + strip.left, top - 0.01, x + strip.right, top + 0.36)
     row.box(canvas, "m1", x + fp.all_strips[0].left, top + 0.2, x + fp.all_strips[-1].right, top + 0.36)
+
+
+# Join a pass device's fingers: the gate as a tail's, the outer and middle
+# strips above the active on metal 1, the others across it on metal 2
+def draw_pass(canvas, row, item):
+    x, fp, gcol = item["o"], item["fp"], item["gcol"]
+    bottom = DEVICE_Y + fp.polys[0].bottom
+    row.box(canvas, "poly", min(x + fp.polys[0].left, gcol - 0.15), bottom - 0.3,
+            max(x + fp.polys[-1].right, gcol + 0.15), bottom + 0.01)
+    canvas.square("cont", gcol, row.y(DEVICE_Y + RAIL_GATE), 0.08)
+    row.box(canvas, "m1", gcol - 0.13, DEVICE_Y + RAIL_GATE - 0.19, gcol + 0.13, DEVICE_Y + RAIL_GATE + 0.17)
+    top = DEVICE_Y + fp.act_top
+    middle = DEVICE_Y + fp.act_top / 2
+    strips = fp.all_strips
+    for index, strip in enumerate(strips):
+        xc = x + strip.center().x
+        if index % 2:
+            row.box(canvas, "m1", xc - HALF - 0.01, middle - HALF - 0.05, xc + HALF + 0.01, middle + HALF + 0.05)
+            canvas.square("via1", xc, row.y(middle), HALF)
+        else:
+            row.box(canvas, "m1", x + strip.left, top - 0.01, x + strip.right, top + 0.36)
+    row.box(canvas, "m1", x + strips[0].left, top + 0.2, x + strips[-1].right, top + 0.36)
+    odd = [x + strip.center().x for strip in strips[1::2]]
+    row.box(canvas, "m2", odd[0] - HALF - 0.05, middle - WIRE / 2, odd[-1] + HALF + 0.05, middle + WIRE / 2)
+    outer = x + strips[0].center().x
+    row.box(canvas, "m1", outer - HALF - 0.01, top - 0.02, outer + HALF + 0.01, top + 0.28 + END)
+    item["outer"] = (outer, top + 0.28)
+    item["inner"] = (odd[-1], middle)
 
 
 # Ladder: sixteen graded segments, each folded into two tiers of ten units
