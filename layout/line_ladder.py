@@ -52,6 +52,10 @@ FILTER_W = "0.5u"
 FILTER_L = "20u"
 FILTER_C = "10u"
 BYPASS_X = -30.0
+SHIELD_OFFSET = 0.5
+SHIELD_BUS = 0.8
+STRIP = 0.6
+TAB_STEP = 2.0
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -201,6 +205,12 @@ class Canvas:
 
     def place(self, pcell, x, y, mirror=False):
         self.cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(0, mirror, db.DVector(x, y))))
+
+    def region(self, layer):
+        return db.Region(self.cell.begin_shapes_rec(self.index[layer]))
+
+    def insert_region(self, layer, region):
+        self.cell.shapes(self.index[layer]).insert(region)
 
     def shapes_of(self, pcell, layer):
         out = []
@@ -971,6 +981,9 @@ def main():
     # Draw the ladder
     draw_ladder(canvas, unit_cell, heads, PITCH, (TIER_UNITS - 1) * UNIT_PITCH + 0.9, bands)
 
+    # Shield the tap runs where they cross the other half
+    draw_shields(canvas, bands, PITCH, strap_x["vss"], cap_x + size / 2)
+
     # Label the ports
     labelled = set()
     for layer, x, y, net in labels:
@@ -1274,6 +1287,64 @@ def draw_ladder(canvas, unit, heads, pitch, tier, bands):
             far = bottom_y if y == top_y else top_y
             canvas.box("m5", min(x, x + offset) - WIRE / 2, y - END, max(x, x + offset) + WIRE / 2, y + END)
             canvas.box("m5", x + offset - WIRE / 2, min(y, far) - END, x + offset + WIRE / 2, max(y, far) + END)
+
+
+# Shield every tap run with vss lines on metal 5 at both sides and a
+# metal 4 strip below, hung from the shields by short tabs. The strips and
+# shields give way wherever other wiring on their layer passes, and the
+# shields reach the vss strap and the capacitor plate through one bus above
+# and one below the runs.
+def draw_shields(canvas, bands, pitch, vss_x, plate_x):
+    top_y, bottom_y = bands["top"]["bridge"], bands["bottom"]["bridge"]
+    runs = [0.0, 8 * pitch] + [c * pitch + side * RUN_OFFSET for c in range(1, 8) for side in (-1, 1)]
+    low, high = bottom_y - SHIELD_BUS, top_y + SHIELD_BUS
+    dbu = canvas.layout.dbu
+
+    def region_of(boxes):
+        region = db.Region()
+        for box in boxes:
+            region.insert(db.DBox(*box).to_itype(dbu))
+        return region
+
+    # Shields on metal 5
+    keep_m5 = canvas.region("m5").sized(int(0.25 / dbu))
+    lines = region_of((x + side * SHIELD_OFFSET - WIRE / 2, low, x + side * SHIELD_OFFSET + WIRE / 2, high)
+                      for x in runs for side in (-1, 1))
+    shields = (lines - keep_m5).merged()
+    shields = db.Region([piece for piece in shields.each() if piece.area() * dbu ** 2 >= 1.0])
+    buses = region_of([(vss_x - 0.3, high - 0.2, max(runs) + SHIELD_OFFSET + WIRE / 2, high + 0.2),
+                       (plate_x, low - 0.2, max(runs) + SHIELD_OFFSET + WIRE / 2, low + 0.2)])
+    shields = shields.interacting(buses)
+    canvas.insert_region("m5", shields + buses)
+    canvas.square("via4", vss_x, high, HALF)
+
+    # Strips on metal 4, each with a tab to a shield
+    keep_m4 = canvas.region("m4").sized(int(0.3 / dbu))
+    shield_m5 = canvas.region("m5")
+    for x in runs:
+        strip = region_of([(x - STRIP / 2, bottom_y, x + STRIP / 2, top_y)]) - keep_m4
+        strip = strip.sized(-int(0.1 / dbu)).sized(int(0.1 / dbu))
+        for piece in strip.each_merged():
+            if piece.area() * dbu ** 2 < 0.5:
+                continue
+            box = piece.bbox().to_dtype(dbu)
+            hung = []
+            y = box.bottom + 0.5
+            while y < box.top - 0.5:
+                for side in (-1, 1):
+                    xs = x + side * SHIELD_OFFSET
+                    tab = region_of([(min(x, xs - 0.15), y - 0.15, max(x, xs + 0.15), y + 0.15)])
+                    via = region_of([(xs - HALF, y - HALF - 0.05, xs + HALF, y + HALF + 0.05)])
+                    if (tab & keep_m4).is_empty() and (via - shield_m5).is_empty():
+                        hung.append((tab, xs, y))
+                        break
+                y += TAB_STEP
+            if not hung:
+                continue
+            canvas.insert_region("m4", db.Region(piece))
+            for tab, xs, y in hung:
+                canvas.insert_region("m4", tab)
+                canvas.square("via4", xs, y, HALF)
 
 
 main()
