@@ -272,7 +272,8 @@ def main():
     # Draw the widest devices with several fingers, which keeps the rows low.
     # A device keeps the fingers that its schematic gives it, and the cell's
     # pair and loads stay single fingers, so that their gates and diode ties
-    # face the output channel.
+    # face the output channel. Fingers outside the cell are split again until
+    # they fit under the loads.
     for dev in devices.values():
         if dev["kind"] in "rc":
             continue
@@ -430,21 +431,22 @@ def main():
     put_run(rows[("top", 1)], receiver_n, receiver_right - receiver_width)
     put_run(rows[("top", "rx")], receiver_p, receiver_right - receiver_width)
 
-    # The filter's bypass gate and its inverter sit left of the lower tiles,
-    # between the lower half's inner rails
-    roles = {}
+    # Place the filter's bypass gate and its inverter left of the lower tiles,
+    # on the lower half's inner rails
+    bypass_roles = {}
     for name in bypass:
         dev = devices[name]
         role = ("inv" if "runb" in (dev["d"], dev["s"]) else "pass") + dev["kind"]
-        roles[role] = name
+        bypass_roles[role] = name
+    bypass_items = {}
     for role, row in (("passn", rows[("bottom", 1)]), ("passp", rows[("bottom", 2)])):
-        dev = devices[roles[role]]
-        put(row, roles[role], BYPASS_X, False, dev["d"], dev["s"], "rail")["pass"] = True
-    inverter_x = BYPASS_X + footprint(roles["passn"]).width + 1.0
+        dev = devices[bypass_roles[role]]
+        bypass_items[role] = put(row, bypass_roles[role], BYPASS_X, False, dev["d"], dev["s"], "rail")
+        bypass_items[role]["pass"] = True
+    inverter_x = BYPASS_X + footprint(bypass_roles["passn"]).width + 1.0
     for role, row in (("invn", rows[("bottom", 1)]), ("invp", rows[("bottom", 2)])):
-        put(row, roles[role], inverter_x, False, devices[roles[role]]["d"], row.rail, "chan")
-    bypass_items = {role: item for row in rows.values() for item in row.items for role, name in roles.items()
-                    if item["name"] == name}
+        name = bypass_roles[role]
+        bypass_items[role] = put(row, name, inverter_x, False, devices[name]["d"], row.rail, "chan")
 
     placed = [item["name"] for row in rows.values() for item in row.items]
     missing = [n for n in devices if devices[n]["kind"] in "np" and n not in placed]
@@ -877,7 +879,7 @@ def main():
         canvas.vertical("m3", junction, jog_y, target)
         canvas.stack(junction, target, "m3")
 
-    # Bias filter and its bypass gate
+    # Draw the bias filter and its bypass gate
     passn, passp = bypass_items["passn"], bypass_items["passp"]
     invn, invp = bypass_items["invn"], bypass_items["invp"]
     row_n, row_p = passn["row"], passp["row"]
@@ -886,27 +888,25 @@ def main():
     y_vbnf = y_vbn - 0.8
     y_runl = row_p.y(DEVICE_Y + passp["fp"].act_top + 1.5)
     y_filter = (y_vbnf + y_runl) / 2 - 0.3
-    feed_y = -LINE_OFFSET - 0.05
+    y_feed = -LINE_OFFSET - 0.05
 
-    # Resistor across the gap, vbn end on the right
+    # Lay the resistor across the gap, its vbn end on the right
     head_right = invn["gcol"] + 1.2
     resistor = canvas.pcell("rppd", {"w": FILTER_W, "l": FILTER_L, "b": "0"})
-    length = microns(FILTER_L)
-    body = microns(FILTER_W)
-    top.insert(db.DCellInstArray(resistor.cell_index(),
-                                 db.DTrans(1, False, db.DVector(head_right - 0.28, y_filter - body / 2))))
-    head_left = head_right - length - 0.56
+    top.insert(db.DCellInstArray(resistor.cell_index(), db.DTrans(
+        1, False, db.DVector(head_right - 0.28, y_filter - microns(FILTER_W) / 2))))
+    head_left = head_right - microns(FILTER_L) - 0.56
 
-    # vbn: from the line's left end on metal 3, down the resistor's end
+    # Feed vbn from the line's left end on metal 3 to the resistor and the pass gates
     (vbn_line, vbn_xs), = [((net, ly), xs) for (net, ly), xs in lines.items() if net == "vbn"]
     (vbnf_line, vbnf_xs), = [((net, ly), xs) for (net, ly), xs in lines.items() if net == "vbnf"]
     if min(vbn_xs) - max(vbnf_xs) < 1.0:
         fail("line_ladder: the vbn and vbnf lines overlap")
     x_vbn = min(vbn_xs)
-    canvas.vertical("m3", x_vbn, feed_y, vbn_line[1])
-    canvas.horizontal("m3", feed_y, head_right, x_vbn)
-    canvas.square("via2", head_right, feed_y, HALF)
-    canvas.vertical("m2", head_right, feed_y, y_filter)
+    canvas.vertical("m3", x_vbn, y_feed, vbn_line[1])
+    canvas.horizontal("m3", y_feed, head_right, x_vbn)
+    canvas.square("via2", head_right, y_feed, HALF)
+    canvas.vertical("m2", head_right, y_feed, y_filter)
     canvas.square("via2", head_right, y_vbn, HALF)
     canvas.square("via1", head_right, y_filter, HALF)
     canvas.horizontal("m3", y_vbn, min(passn["inner"][0], passp["inner"][0]), head_right)
@@ -915,7 +915,7 @@ def main():
         canvas.vertical("m2", x, item["row"].y(local), y_vbn)
         canvas.square("via2", x, y_vbn, HALF)
 
-    # vbnf: the line runs on to the resistor's other end
+    # Run the vbnf line on to the resistor's other end and the pass gates
     canvas.horizontal("m3", vbnf_line[1], head_left, min(vbnf_xs))
     canvas.square("via2", head_left, vbnf_line[1], HALF)
     canvas.vertical("m2", head_left, vbnf_line[1], y_filter)
@@ -928,8 +928,9 @@ def main():
         canvas.vertical("m2", x, item["row"].y(local), y_vbnf)
         canvas.square("via2", x, y_vbnf, HALF)
 
-    # Capacitor below the lower rows: its plate on vss through the strap,
-    # its top plate up to the vbnf track
+    # Place the capacitor below the lower rows, its plate on the vss strap.
+    # The top plate reaches the vbnf track through a top-metal tab beside the
+    # plate, since metal 5 under the capacitor is the plate itself.
     cap = canvas.pcell("cmim", {"w": FILTER_C, "l": FILTER_C})
     size = microns(FILTER_C)
     cap_x = strap_x["vss"] + 1.4
@@ -949,7 +950,7 @@ def main():
     canvas.vertical("m4", tap_x, tap_y, y_vbnf)
     canvas.square("via3", tap_x, y_vbnf, HALF)
 
-    # runb: inverter drains to the NMOS pass gate
+    # Join the inverter's drains to the NMOS pass gate
     drains = [pin(item, "left") for item in (invn, invp)]
     for entry in drains:
         draw_pin_pad(canvas, entry)
@@ -962,7 +963,7 @@ def main():
     canvas.square("via2", passn["gcol"], y_runb, HALF)
     canvas.square("via2", drains[0]["x"], y_runb, HALF)
 
-    # runl: from the receiver's track past the straps to the inverter and PMOS pass gate
+    # Bring runl from the receiver's track past the straps to the inverter and the PMOS pass gate
     gates = [pin(item, "gate") for item in (invn, invp)]
     for entry in gates:
         canvas.square("via1", entry["x"], entry["row"].y(entry["local"]), HALF)
@@ -981,7 +982,7 @@ def main():
     # Draw the ladder
     draw_ladder(canvas, unit_cell, heads, PITCH, (TIER_UNITS - 1) * UNIT_PITCH + 0.9, bands)
 
-    # Shield the tap runs where they cross the other half
+    # Shield the tap runs
     draw_shields(canvas, bands, PITCH, strap_x["vss"], cap_x + size / 2)
 
     # Label the ports
@@ -1306,7 +1307,7 @@ def draw_shields(canvas, bands, pitch, vss_x, plate_x):
             region.insert(db.DBox(*box).to_itype(dbu))
         return region
 
-    # Shields on metal 5
+    # Draw the shields on metal 5
     keep_m5 = canvas.region("m5").sized(int(0.25 / dbu))
     lines = region_of((x + side * SHIELD_OFFSET - WIRE / 2, low, x + side * SHIELD_OFFSET + WIRE / 2, high)
                       for x in runs for side in (-1, 1))
@@ -1318,7 +1319,7 @@ def draw_shields(canvas, bands, pitch, vss_x, plate_x):
     canvas.insert_region("m5", shields + buses)
     canvas.square("via4", vss_x, high, HALF)
 
-    # Strips on metal 4, each with a tab to a shield
+    # Draw the strips on metal 4, each hung from a shield by tabs
     keep_m4 = canvas.region("m4").sized(int(0.3 / dbu))
     shield_m5 = canvas.region("m5")
     for x in runs:
