@@ -89,7 +89,7 @@ XM57 x kx pb vss sg13_lv_nmos w=2u l=0.13u ; ties x to the diode voltage while k
 
 * Source the tap-bias currents, a fifth of a cell tail each
 XM36 tbd vdd tbs vss sg13_lv_nmos w=0.32u l=0.13u ; a fifth of the cell pair device, held on, so that XM47 sees the drain voltage of a cell tail
-XM47 tbs vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ; a fifth of the cell tail, which keeps the tap-bias current of the narrower first-cut cell
+XM47 tbs vbn vss vss sg13_lv_nmos w=3.4u l=0.13u ; a fifth of the cell tail, 6% wide to centre the trim steps between 0.6 and 1 ps under mismatch
 XM37 tbd tbd vdd vdd sg13_lv_pmos w=2u l=0.26u ; mirror diode
 XM38 tbd en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds the mirror off in power-down
 XM39 tb0 tbd vdd vdd sg13_lv_pmos w=2u l=0.26u ; equal to the diode

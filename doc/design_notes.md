@@ -230,10 +230,10 @@ The replica loop drives four times the gate area on vbn, and the copy's gain fro
 
 The drawn block, redrawn for the cell with the tail in four fingers and the driver's columns taken across a taller output channel on metal 3, stayed clean in DRC and LVS at 155.2 µm by 77.8 µm, but its tap error at typ rose from 2.13 to 5.39 ps (ladder_taps, extracted, 11.1 CPU minutes). The four-bin segments varied from 36.9 to 43.9 ps in a pattern of about eight stages, half a period, while the cells' own crossings stayed even within 0.5 ps. The ladder drivers follow the cells' low level, which moves with vbn. In the line tune testbench the new cell shows the same pattern (segments 38.6 to 41.4 ps, against 39.3 to 40.4 ps for the first cut), and an ideal 10 pF on vbn removes it while 10 pF on vbp does not (line_tune with scratch changes, schematic). The ripple comes mostly from the two splitters and two converters, whose tails sit outside the uniform line and kick vbn at each clock edge. Feeding those four tails through a shared 11 kΩ rppd and 0.15 pF MIM cut the extracted tap error to 3.33 ps (3.42 ps with a filter for each), and an ideal 10 pF on vbn to 2.76 ps (ladder_taps on edited copies of the extraction). The rest comes from the driven taps' metal 5 runs, which cross the other half of the block, where the edges that meet in one column lie (18 − 2k) stages apart. With those couplings grounded, the shared filter gave 2.43 ps. A shared filter on the splitters and converters, shielded metal 5 tap runs and a recompensated replica were the second attempt.
 
-The second attempt kept that cell and mended those causes, and was not kept either (branch wide-cell-2 holds it). The splitters' and converters' tails took their bias from vbnf, behind a 20 µm rppd of about 11 kΩ and a 10 µm by 10 µm cmim of about 0.15 pF. With the filter alone the splitters reached their threshold only 5 to 8 ns after enable at slow_cold, and the line's cells, settling their state then, kicked vbp out of its 1% band, so a transmission gate bypassed the filter while the clock gate was shut. A gate of a 0.5 µm NMOS and a 1 µm PMOS left the start at vctrl 0.37 V at 5.3 ns, and one of 4 µm and 8 µm brought it to 3.9 ns (startup at slow_cold, schematic). In the drawn block, vss shields on metal 5 beside every driven tap run and a 0.6 µm metal 4 strip under each run, hung from its near shield, cut the couplings between the runs and into the half that each crosses. The block kept its 155.2 µm by 77.8 µm and stayed clean in DRC and LVS. Its extracted tap error at typ was 3.43 ps with the filter alone, 3.12 ps with the metal 5 shields, 2.53 ps with the metal 4 strips and 2.79 ps with the wide bypass gate drawn (ladder_taps, extracted, the attempt's runs of `signoff/line_ladder.toml`). The replica kept the retune above, with the bottom clamp's tail doubled to 80 µA, so that vbn stops at the clamp without overshoot at typ and fast_hot, and the first stage's tail widened from 4 to 6 µm for more current where it sits in triode at slow_cold. The near-window detector's scaled copies gave a lock flag of 6.12 ps at typ, so its segment taps moved from ten of 28 units to twelve of 32.
+The second attempt kept that cell and mended those causes, and was not kept either. The splitters' and converters' tails took their bias from vbnf, behind a 20 µm rppd of about 11 kΩ and a 10 µm by 10 µm cmim of about 0.15 pF. With the filter alone the splitters reached their threshold only 5 to 8 ns after enable at slow_cold, and the line's cells, settling their state then, kicked vbp out of its 1% band, so a transmission gate bypassed the filter while the clock gate was shut. A gate of a 0.5 µm NMOS and a 1 µm PMOS left the start at vctrl 0.37 V at 5.3 ns, and one of 4 µm and 8 µm brought it to 3.9 ns (startup at slow_cold, schematic). In the drawn block, vss shields on metal 5 beside every driven tap run and a 0.6 µm metal 4 strip under each run, hung from its near shield, cut the couplings between the runs and into the half that each crosses. The block kept its 155.2 µm by 77.8 µm and stayed clean in DRC and LVS. Its extracted tap error at typ was 3.43 ps with the filter alone, 3.12 ps with the metal 5 shields, 2.53 ps with the metal 4 strips and 2.79 ps with the wide bypass gate drawn (ladder_taps, extracted, the attempt's runs of `signoff/line_ladder.toml`). The replica kept the retune above, with the bottom clamp's tail doubled to 80 µA, so that vbn stops at the clamp without overshoot at typ and fast_hot, and the first stage's tail widened from 4 to 6 µm for more current where it sits in triode at slow_cold. The near-window detector's scaled copies gave a lock flag of 6.12 ps at typ, so its segment taps moved from ten of 28 units to twelve of 32.
 
 A whole sign-off of the attempt outside CI, with the narrow bypass gate and before the first stage was widened (`signoff run` on four cores, schematic), met line_range_low_cold at 0.855 T. Before the bypass gate and the replica's two changes, the loop locked at the crossing at vctrl 0.286 V with a static error of 4.2 ps after an overshoot to 19.5 ps (cold_lock at the crossing, schematic, whose fit gave no loop gain because of the overshoot). lock_flag was met at both corners (7.06 ps at typ, 11.82 ps at fast_hot), near_window_alone gave 8.53 and 11.0 ps, cold_lock 73.0 and 78.9 cycles with loop gains of 0.142 and 0.123, relock 11.8 cycles at fast_hot, static_phase_error 2.10 and 1.63 ps, trim steps 0.76 to 0.83 ps at typ and 0.67 to 0.77 ps at fast_hot (0.62 to 0.81 ps over five seeds), function 0.50 LSB at typ and fast_hot, and bias_stability 60.7, 63.6 and 58.5°. The macro drew 24.2 mW at typ against 22.9 mW for the first cut (function). Under mismatch none of the five seeds of static_phase_error_mismatch settled, against two of five before.
 
-bias_startup at slow_cold, which the first cut meets at 4.57 ns, rose to 7.10 ns in that sign-off (6.76 ns with the wide bypass gate and the wider first stage), at vctrl 0.2 V with enable rising on a steady supply. There the wide copy settles rep at 0.24 V, 40 mV above vctrl, so the amplifier is saturated and the clamp sets vbn at 0.774 V. After the kick ends at about 3.5 ns, vbn climbs at about 0.06 V/ns, because the first stage's error current is only about 6 µA on the 0.1 pF Miller capacitor. It passes the clamp level and returns by 9 ns, since the clamp mirror's node qa is coupled above the supply while x rises and starts falling only at 5.5 ns. Steering the clamp out of the pb mirror diode instead of through qa settled every point at slow_cold within 3.5 to 4.7 ns, but raised vbn at the bottom of the window at typ by 55 mV and slowed its start to 6.55 ns. Bleeders on qa (standing, switched by the kick or by vbr, cancelled by a sink or by a matched mirror), a sharper or shorter clamp, precharging qa in power-down, a raised vref, a smaller Miller capacitor and a first stage 3 to 5 times wider each left the point above 5 ns or cost the margin at fast_hot or the start at the top of the window (startup and bias_stability on scratch copies of the replica, schematic). Since a row that held was lost, the circuit stayed at the first cut. A later change on the same branch keeps the clamp mirror on with a standing bleed of about 3 µA from qa, cancelled by a matched sink out of x, and pulls qa to its working level during the kick. It brought the start to 4.88, 3.84 and 4.02 ns at slow_cold, typ and fast_hot and 4.25 ns at the crossing, with phase margins of at least 50.7°, but its mirror copies the bleed at 1.70 times instead of 1.5 at fast_hot, which moved vbn by up to 26 mV in mid-window there (startup and bias_stability, schematic). A longer mirror or a sink that tracks the mirror's drain voltage is where the next attempt starts, with the rest of this attempt as it stands.
+bias_startup at slow_cold, which the first cut meets at 4.57 ns, rose to 7.10 ns in that sign-off (6.76 ns with the wide bypass gate and the wider first stage), at vctrl 0.2 V with enable rising on a steady supply. There the wide copy settles rep at 0.24 V, 40 mV above vctrl, so the amplifier is saturated and the clamp sets vbn at 0.774 V. After the kick ends at about 3.5 ns, vbn climbs at about 0.06 V/ns, because the first stage's error current is only about 6 µA on the 0.1 pF Miller capacitor. It passes the clamp level and returns by 9 ns, since the clamp mirror's node qa is coupled above the supply while x rises and starts falling only at 5.5 ns. Steering the clamp out of the pb mirror diode instead of through qa settled every point at slow_cold within 3.5 to 4.7 ns, but raised vbn at the bottom of the window at typ by 55 mV and slowed its start to 6.55 ns. Bleeders on qa (standing, switched by the kick or by vbr, cancelled by a sink or by a matched mirror), a sharper or shorter clamp, precharging qa in power-down, a raised vref, a smaller Miller capacitor and a first stage 3 to 5 times wider each left the point above 5 ns or cost the margin at fast_hot or the start at the top of the window (startup and bias_stability on scratch copies of the replica, schematic). Since a row that held was lost, the circuit stayed at the first cut. A later change on the same branch keeps the clamp mirror on with a standing bleed of about 3 µA from qa, cancelled by a matched sink out of x, and pulls qa to its working level during the kick. It brought the start to 4.88, 3.84 and 4.02 ns at slow_cold, typ and fast_hot and 4.25 ns at the crossing, with phase margins of at least 50.7°, but its mirror copies the bleed at 1.70 times instead of 1.5 at fast_hot, which moved vbn by up to 26 mV in mid-window there (startup and bias_stability, schematic). A sink that tracks the mirror's drain voltage is where the third attempt started, with the rest of this attempt as it stands.
 
 On the way, the line tune testbench read a line of 530 ps at vctrl 0.666 V at typ. The wider line no longer passes a running clock above about 0.6 V at typ, and the ripple on its dead last cell crossed zero. The testbench now times the first edge through the flushed line and counts a last cell that swings less than 0.1 V as slow.
