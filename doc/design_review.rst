@@ -586,8 +586,9 @@ crossed-corner runs outside CI. No requirement was eased.
      - serious
      - A faster cell, with the replica, splitter and converter bias and the
        drawn tap runs reworked for it.
-     - ``line_range_low_cold``
-     - Open, two attempts recorded.
+     - ``line_range_low_cold``; ``cold_lock`` at that crossing, outside CI
+     - Done. The wider cell reaches 0.849 T there, and the loop locks at
+       vctrl 0.283 V.
    * - M6
      - The trim testbench took each code on another copy of the buffer, so
        under mismatch its steps mixed the copies' offsets (−5.4 to 7.9 ps).

@@ -237,3 +237,13 @@ A whole sign-off of the attempt outside CI, with the narrow bypass gate and befo
 bias_startup at slow_cold, which the first cut meets at 4.57 ns, rose to 7.10 ns in that sign-off (6.76 ns with the wide bypass gate and the wider first stage), at vctrl 0.2 V with enable rising on a steady supply. There the wide copy settles rep at 0.24 V, 40 mV above vctrl, so the amplifier is saturated and the clamp sets vbn at 0.774 V. After the kick ends at about 3.5 ns, vbn climbs at about 0.06 V/ns, because the first stage's error current is only about 6 µA on the 0.1 pF Miller capacitor. It passes the clamp level and returns by 9 ns, since the clamp mirror's node qa is coupled above the supply while x rises and starts falling only at 5.5 ns. Steering the clamp out of the pb mirror diode instead of through qa settled every point at slow_cold within 3.5 to 4.7 ns, but raised vbn at the bottom of the window at typ by 55 mV and slowed its start to 6.55 ns. Bleeders on qa (standing, switched by the kick or by vbr, cancelled by a sink or by a matched mirror), a sharper or shorter clamp, precharging qa in power-down, a raised vref, a smaller Miller capacitor and a first stage 3 to 5 times wider each left the point above 5 ns or cost the margin at fast_hot or the start at the top of the window (startup and bias_stability on scratch copies of the replica, schematic). Since a row that held was lost, the circuit stayed at the first cut. A later change on the same branch keeps the clamp mirror on with a standing bleed of about 3 µA from qa, cancelled by a matched sink out of x, and pulls qa to its working level during the kick. It brought the start to 4.88, 3.84 and 4.02 ns at slow_cold, typ and fast_hot and 4.25 ns at the crossing, with phase margins of at least 50.7°, but its mirror copies the bleed at 1.70 times instead of 1.5 at fast_hot, which moved vbn by up to 26 mV in mid-window there (startup and bias_stability, schematic). A sink that tracks the mirror's drain voltage is where the third attempt started, with the rest of this attempt as it stands.
 
 On the way, the line tune testbench read a line of 530 ps at vctrl 0.666 V at typ. The wider line no longer passes a running clock above about 0.6 V at typ, and the ripple on its dead last cell crossed zero. The testbench now times the first edge through the flushed line and counts a last cell that swings less than 0.1 V as slow.
+
+The third attempt keeps the second attempt's circuit and mends the clamp mirror's standing bleed, and it is the circuit now. The branch that held the second attempt was not kept, so its circuit was rebuilt from these notes, and the rebuild gave the same bias_startup of 6.76 ns at slow_cold and the same near window of 8.53 and 11.0 ps (startup and near_window, schematic). The clamp mirror is now 2.8 µm and 4.3 µm at 0.18 µm, kept on by a standing bleed from qa. With a 3 µA bleed cancelled by an NMOS sink from the reference, at fast_hot and vctrl 0.43 V the mirror copied 5.7 µA of bleed as 10.1 µA, 1.77 times, because its output drain at x sits 0.4 V below qa, while the sink took 7.1 µA. So 3 µA went into x, rep sat 10 mV above vctrl and vbn 19 mV low (a probe of the startup testbench's end point, schematic). A dummy of the clamp mirror with its own bleed, whose output fed pb, cancelled the current within 0.3 µA but lifted pb by 27 mV, which offset the input pair by 6 mV through its drain voltage. The dummy's output now feeds an NMOS diode near the voltage of x, which sinks the copy from x, and vbn then stays within 1.2 mV of the replica without a bleed at that point.
+
+The bleed also sets how fast qa and the dummy's node leave their power-down level after enable. At slow_cold the start took 7.96 ns with a 3 µA bleed, 5.97 ns with 20 µA bleeds on both nodes during the kick, 5.6 to 6.2 ns with a sink on x during the kick as well, 5.78 ns with 6 µA, 4.90 ns with 9 µA and 4.76 ns with 12 µA (startup at slow_cold, schematic). Precharging both nodes in power-down with a 2 µA bleed gave 10.7 ns. A bleed switched off by a timer some nanoseconds after enable would leave the cancellation's residue as a later step, 5 mV at the top of the window at fast_hot, beyond its 1% band of 2.9 mV, and a clamp mirror at 0.4 µm lost the clamp at fast_hot. The bleed is therefore 12 µA at typ. It lifts the clamp level at the bottom of the window by 25 mV at fast_hot (vbn 1.035 V against 1.010 V at vctrl 0.2 V) and by 2 to 6 mV at typ and slow_cold, and it moves vbn by at most 2 mV in mid-window.
+
+The wider circuit places more devices ahead of the tap buffer in the trim_mismatch testbench, so its fixed seeds draw other mismatch for the buffer. Sample 1 then gave a largest step of 1.02 ps, and 1.07 ps with the bleed switched off, so the draw and not the bleed sets it, and the nominal steps were unchanged from the first cut. The tap-bias source was widened from 3.2 µm to 3.4 µm, which centres the steps between the limits: 0.63 to 0.974 ps over the five seeds, 0.72 to 0.793 ps at typ and 0.62 to 0.72 ps at fast_hot (trim_mismatch and trim, schematic).
+
+At the crossing the line is 0.849 T at vctrl 0.15 V (line_range_low_cold, schematic), and the loop locks there at vctrl 0.283 V from both starts, after about 46 cycles and an overshoot to 9 ps, with a static error of 3.10 ps (cold_lock at the crossing, schematic, 16 CPU minutes, whose near-window measure gave no figure because the error approached zero from both sides). The bias starts there in 4.30 ns (startup at the crossing, schematic). In a whole sign-off outside CI the circuit kept every row that holds with the first cut, and lock_flag now holds at fast_hot too: start-up 3.89, 4.76 and 4.36 ns, phase margins of 57.5°, 59.1° and 51.6°, cold_lock 70.97 and 76.88 cycles with loop gains of 0.169 and 0.152, static phase error 1.74 and 1.02 ps at lock points of 0.4428 and 0.6956 V, lock_flag 7.34 and 12.92 ps, near window alone 8.53 and 11.0 ps, relock 11.8 cycles and function 0.50 LSB at typ and fast_hot (schematic). The macro draws 24.4 mW at typ against 22.9 mW for the first cut (function). At the typ lock point the line draws 4.87 mW, the replica 1.78 mW and the interpolator 2.23 mW, with bins of 9.75 to 10.55 ps and 2.33 ps/mV (line_tune at typ, schematic, on a scratch configuration).
+
+The drawn block carries the same cell, filter and bypass gate, with vss shields on metal 5 0.6 µm beside every driven tap run and a metal 4 strip under each run. The filter, the gate and their resistor and capacitor sit in the free area left of the lower tiles, and the bypass devices are drawn as four fingers each on the lower half's inner rails. The block stays 155.2 µm by 77.8 µm and clean in DRC and LVS, and its extracted tap error at typ is 2.51 ps at vctrl 0.413 V with bins of 8.19 to 11.12 ps (`signoff run signoff/line_ladder.toml`, SIGNOFF PASS, 6.3 CPU minutes for ladder_taps). Shields 0.3 µm from their runs had raised each driven tap to 22 fF, and at 0.6 µm it carries 15 fF. Before the replica was scaled, the block's tap testbench ran the wide line on the first-cut replica, whose half-cell copy no longer matched the cell, and gave 5.64 ps on the schematic and 4.45 ps extracted, with four-bin segments alternating short and long (ladder_taps on the attempt's first drawing).
