@@ -1153,15 +1153,21 @@ def draw_device(canvas, row, item):
         row.box(canvas, "m1", o + strip.left, DEVICE_Y + strip.top - 0.01, o + strip.right, DEVICE_Y + fp.y_contact)
 
 
-# Join the fingers of a wide device: poly below the active to a contact
-# beside it, the outer and middle strips above it, the others to the rail
-def draw_fingers(canvas, row, item):
+# Tie the fingers' poly below the active to a gate contact beside it
+def draw_finger_gate(canvas, row, item):
     x, fp, gcol = item["o"], item["fp"], item["gcol"]
     bottom = DEVICE_Y + fp.polys[0].bottom
     row.box(canvas, "poly", min(x + fp.polys[0].left, gcol - 0.15), bottom - 0.3,
             max(x + fp.polys[-1].right, gcol + 0.15), bottom + 0.01)
     canvas.square("cont", gcol, row.y(DEVICE_Y + RAIL_GATE), 0.08)
     row.box(canvas, "m1", gcol - 0.13, DEVICE_Y + RAIL_GATE - 0.19, gcol + 0.13, DEVICE_Y + RAIL_GATE + 0.17)
+
+
+# Join the fingers of a wide device: poly below the active to a contact
+# beside it, the outer and middle strips above it, the others to the rail
+def draw_fingers(canvas, row, item):
+    x, fp = item["o"], item["fp"]
+    draw_finger_gate(canvas, row, item)
     top = DEVICE_Y + fp.act_top
     for index, strip in enumerate(fp.all_strips):
         if index % 2:
@@ -1174,12 +1180,8 @@ def draw_fingers(canvas, row, item):
 # Join a pass device's fingers: the gate as a tail's, the outer and middle
 # strips above the active on metal 1, the others across it on metal 2
 def draw_pass(canvas, row, item):
-    x, fp, gcol = item["o"], item["fp"], item["gcol"]
-    bottom = DEVICE_Y + fp.polys[0].bottom
-    row.box(canvas, "poly", min(x + fp.polys[0].left, gcol - 0.15), bottom - 0.3,
-            max(x + fp.polys[-1].right, gcol + 0.15), bottom + 0.01)
-    canvas.square("cont", gcol, row.y(DEVICE_Y + RAIL_GATE), 0.08)
-    row.box(canvas, "m1", gcol - 0.13, DEVICE_Y + RAIL_GATE - 0.19, gcol + 0.13, DEVICE_Y + RAIL_GATE + 0.17)
+    x, fp = item["o"], item["fp"]
+    draw_finger_gate(canvas, row, item)
     top = DEVICE_Y + fp.act_top
     middle = DEVICE_Y + fp.act_top / 2
     strips = fp.all_strips
