@@ -231,9 +231,9 @@ its cell scaled. No requirement was eased.
      - ``function`` power at typ at codes 16 and 31, ``trim`` power of one
        buffer, the README's block table
      - Open after three recorded rounds. The buffer draws 185.8 µW at code
-       16 with steps of 0.73 to 0.81 ps at typ, and the macro 22.9 mW with
-       the near-window detector and the two-stage replica (trim and
-       function, schematic; design notes).
+       16 with steps of 0.72 to 0.79 ps at typ, and the macro 24.4 mW with
+       the near-window detector, the two-stage replica and the wider line
+       cell (trim and function, schematic; design notes).
    * - W3
      - The whole sign-off took 442 CPU minutes and the function testbench was
        ended by its time-out on a clean clone.

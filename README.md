@@ -30,63 +30,63 @@ make test
 
 ## Results
 
-Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit c381b37, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, line_range_low_cold, lock_flag, near_window_alone, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`. line_range_low_cold is run at typical transistors with the supply at 1.08 V and −40 °C, and its figure stands in the typ column.
+Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit bfcf9cd, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, line_range_low_cold, lock_flag, near_window_alone, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`. line_range_low_cold is run at typical transistors with the supply at 1.08 V and −40 °C, and its figure stands in the typ column.
 
 | Row | Limit | Unit | typ | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_typ | ≤ 1 | LSB | 0.5 | not run | not run | schematic | met |
-| function | ≤ 1 | LSB | 0.5 | no value | 0.5 | schematic | pending |
-| power | ≤ 18 | mW | 22.89 | not run | not run | schematic | pending |
-| cold_lock | ≤ 200 | cycles | 76.96 | no value | 81.87 | schematic | pending |
-| loop_gain | ≥ 0.05 and ≤ 0.2 | per cycle | 0.1608 | no value | 0.08961 | schematic | pending |
-| relock | ≤ 32 | cycles | not run | not run | 10.79 | schematic | met (schematic line; fails with the drawn line) |
-| static_phase_error | ≤ 3 | ps | 1.07 | no value | 2.537 | schematic | pending |
-| bias_stability | ≥ 45 | deg | 62.98 | 66.75 | 50.71 | schematic | met |
-| bias_startup | ≤ 5 | ns | 3.799 | 4.571 | 3.341 | schematic | met |
-| trim_step_min | ≥ 0.6 | ps | 0.74 | no value | 0.71 | schematic | pending |
-| trim_step_max | ≤ 1 | ps | 0.81 | no value | 0.82 | schematic | pending |
-| trim_range | ≥ 18 | ps | 24.1 | no value | 22.61 | schematic | pending |
+| function_typ | ≤ 1 | LSB | 9.093e-06 | not run | not run | schematic | met |
+| function | ≤ 1 | LSB | 9.093e-06 | no value | 0.5 | schematic | pending |
+| power | ≤ 18 | mW | 24.43 | not run | not run | schematic | pending |
+| cold_lock | ≤ 200 | cycles | 70.97 | no value | 76.88 | schematic | pending |
+| loop_gain | ≥ 0.05 and ≤ 0.2 | per cycle | 0.1692 | no value | 0.1523 | schematic | pending |
+| relock | ≤ 32 | cycles | not run | not run | 11.8 | schematic | met |
+| static_phase_error | ≤ 3 | ps | 1.74 | no value | 1.02 | schematic | pending |
+| bias_stability | ≥ 45 | deg | 57.5 | 59.04 | 51.62 | schematic | met |
+| bias_startup | ≤ 5 | ns | 3.892 | 4.758 | 4.355 | schematic | met |
+| trim_step_min | ≥ 0.6 | ps | 0.72 | no value | 0.62 | schematic | pending |
+| trim_step_max | ≤ 1 | ps | 0.793 | no value | 0.72 | schematic | pending |
+| trim_range | ≥ 18 | ps | 23.58 | no value | 19.91 | schematic | pending |
 | dnl_after_trim | ≤ 0.5 | LSB | no value | not run | not run | schematic | pending |
 | dnl_before_trim | printed | LSB | no value | not run | not run | schematic | stretch |
 | precision | ≤ 5 | ps | no value | not run | not run | schematic | pending |
 | inl_after_trim | ≤ 0.6 | LSB | no value | not run | not run | schematic | stretch |
 | model_agreement | ≤ 1 | ps | no value | no value | no value | schematic | pending |
-| powerdown_current | ≤ 20 | uA | not run | not run | 6.868 | schematic | stretch |
+| powerdown_current | ≤ 20 | uA | not run | not run | 8.289 | schematic | stretch |
 | logic_bench | ≤ 0 | count | no value | not run | not run | schematic | pending |
 | logic_reset | ≤ 0 | count | no value | not run | not run | schematic | pending |
 | logic_slack | ≥ 0 | ns | no value | not run | not run | schematic | pending |
 | logic_route | ≤ 0 | count | no value | not run | not run | schematic | pending |
-| line_range_low | ≤ 0.9 | T | 0.8571 | 2.291 | 0.573 | schematic | pending |
-| line_range_high | ≥ 1.3 | T | 5.387 | 11.05 | 2.753 | schematic | met |
-| line_range_low_cold | ≤ 0.9 | T | 1.136 | not run | not run | schematic | pending |
+| line_range_low | ≤ 0.9 | T | 0.752 | 2.176 | 0.4497 | schematic | pending |
+| line_range_high | ≥ 1.3 | T | 7.168 | 16.32 | 3.226 | schematic | met |
+| line_range_low_cold | ≤ 0.9 | T | 0.8494 | not run | not run | schematic | met |
 | near_window_alone | ≥ 7 and ≤ 13 | ps | 8.531 | no value | 11 | schematic | pending |
-| lock_flag | ≥ 7 and ≤ 13 | ps | 7.447 | no value | 13.46 | schematic | pending |
-| powerdown_current_low | ≤ 20 | uA | not run | not run | 6.803 | schematic | stretch |
-| static_phase_error_mismatch | ≤ 3 | ps | no value in 3 of 5 seeds | not run | not run | schematic | pending |
-| trim_step_min_mismatch | ≥ 0.6 | ps | 0.6 to 0.74 (5 seeds) | not run | not run | schematic | met |
-| trim_step_max_mismatch | ≤ 1 | ps | 0.674 to 0.828 (5 seeds) | not run | not run | schematic | met |
-| tap_error | ≤ 3 | ps | 2.131 | not run | not run | extracted | met |
+| lock_flag | ≥ 7 and ≤ 13 | ps | 7.341 | no value | 12.92 | schematic | pending |
+| powerdown_current_low | ≤ 20 | uA | not run | not run | 8.208 | schematic | stretch |
+| static_phase_error_mismatch | ≤ 3 | ps | no value in 4 of 5 seeds | not run | not run | schematic | pending |
+| trim_step_min_mismatch | ≥ 0.6 | ps | 0.63 to 0.88 (5 seeds) | not run | not run | schematic | met |
+| trim_step_max_mismatch | ≤ 1 | ps | 0.71 to 0.974 (5 seeds) | not run | not run | schematic | met |
+| tap_error | ≤ 3 | ps | 2.505 | not run | not run | extracted | met |
 
-The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ and at fast_hot they gave codes 62 and 31 (0.50 LSB), and at slow_cold the line does not settle. Linearity over all codes is left to the model.
+The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ they gave codes 0 and 32 and at fast_hot 60 and 29 (0.50 LSB), and at slow_cold the line does not settle. Linearity over all codes is left to the model.
 
 The trim testbench counts the trim word of one tap buffer from 0 to 31, one code every two periods, and times each code in its second period on a 2 ps time step, so every step is taken on the same devices. trim runs it at the lock point that it finds on a line whose cells are loaded as in the loop, and trim_mismatch at the lock-point table's vctrl over five mismatch seeds. cold_lock prints the near window as the error at which the near-window detector stops flagging pairs outside while the loop settles, and near_window sweeps fb against ref, one picosecond a cycle, on the detector alone at the lock point's bias and prints both window edges and the detector's current.
 
-The first cut does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). With typical transistors at 1.08 V and −40 °C, inside the specified ranges, the line is 1.136 T at vctrl 0.15 V (line_range_low_cold, schematic), so the loop cannot lock there either, and the bins do not track T at that crossing. The macro draws about 22.9 mW at typ, mostly in its tap buffers, after three rounds on the buffer. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, which sets the static phase error of three seeds far beyond 3 ps. The near-window detector meets its window at typ but is 14 ps wide at fast_hot in the loop. The drawn line and ladder lock when extracted at typ, with a tap error of 2.13 ps, but the macro's testbenches still simulate the schematic line (section Layout).
+The macro does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). With typical transistors at 1.08 V and −40 °C, inside the specified ranges, the line is 0.849 T at vctrl 0.15 V (line_range_low_cold, schematic), and the loop locks there at vctrl 0.283 V with a static phase error of 3.1 ps (cold_lock at that crossing, schematic, outside CI). The macro draws about 24.4 mW at typ, mostly in its tap buffers, after three rounds on the buffer. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, so four of five seeds of the static phase error do not settle within their record. The drawn line and ladder lock when extracted at typ, with a tap error of 2.51 ps, but the macro's testbenches still simulate the schematic line (section Layout).
 
 ### Power by block at typ
 
-The whole circuit drew 22.9 mW at trim code 16 and 23.8 mW at code 31, over whole clock periods with two events converted (function testbench at typ, schematic, in the whole sign-off of CI). The blocks, each from its own testbench at typ on the schematic, add up to the whole within 10%:
+The whole circuit drew 24.4 mW at trim code 16 and 25.3 mW at code 31, over whole clock periods with two events converted (function testbench at typ, schematic, in the whole sign-off of CI). The blocks, each from its own testbench at typ on the schematic, add up to the whole within 10%:
 
 | Block | Power | Run |
 |---|---|---|
-| Delay line | 3.79 mW | line_tune at lock |
-| Replica bias | 1.32 mW | an operating-point testbench of the replica at vctrl 0.4187 V, outside CI |
-| Interpolator | 2.28 mW | line_tune at lock |
+| Delay line | 4.87 mW | line_tune at lock, vctrl 0.442 V, outside CI |
+| Replica bias, with the tap-bias sources | 1.80 mW | line_tune at lock, outside CI |
+| Interpolator | 2.23 mW | line_tune at lock, outside CI |
 | 64 tap buffers | 11.9 mW (185.8 µW each) | trim, `trim.power_uw` at code 16 |
 | Capture array and event tree | 1.42 mW | capture_tb |
-| Near-window detector | 0.48 mW | near_window, `near_window.power_uw` |
+| Near-window detector | 0.54 mW | near_window, `near_window.power_uw` |
 | PFD, pump and sequencer | not measured alone | |
-| Sum of the measured blocks | 21.2 mW | |
+| Sum of the measured blocks | 22.8 mW | |
 
 ### Run time
 
@@ -95,20 +95,20 @@ Each testbench runs ngspice on one thread. The table gives the elapsed time that
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
 | siadel bias_stability | 0.2 | 0.2 | 0.2 |
-| siadel cold_lock | 17.7 | 8.5 | 18.5 |
-| siadel function | 10.3 | 8.1 | 12.6 |
-| siadel line_range | 2.0, 2.1 at temp -40 vdd 1.08 | 2.2 | 1.7 |
-| siadel near_window | 1.0 | 1.2 | 1.2 |
-| siadel phase_error | 4.8, 24.0 for 5 seeds | 4.0 | 3.6 |
-| siadel powerdown | not run | not run | 5.0 |
-| siadel powerdown_low | not run | not run | 5.4 |
-| siadel relock | not run | not run | 9.1 |
-| siadel startup | 2.0 | 1.9 | 2.2 |
-| siadel trim | 4.6 | 4.8 | 4.5 |
-| siadel trim_mismatch | not run, 6.2 for 5 seeds | not run | not run |
-| line_ladder ladder_taps | 12.2 | not run | not run |
+| siadel cold_lock | 10.6 | 9.5 | 10.6 |
+| siadel function | 6.4 | 3.8 | 7.8 |
+| siadel line_range | 1.1, 1.1 at temp -40 vdd 1.08 | 1.1 | 1.0 |
+| siadel near_window | 0.8 | 0.9 | 0.9 |
+| siadel phase_error | 2.5, 13.6 for 5 seeds | 2.3 | 3.0 |
+| siadel powerdown | not run | not run | 2.9 |
+| siadel powerdown_low | not run | not run | 2.7 |
+| siadel relock | not run | not run | 5.8 |
+| siadel startup | 1.7 | 1.6 | 1.6 |
+| siadel trim | 2.9 | 2.8 | 2.8 |
+| siadel trim_mismatch | not run, 3.6 for 5 seeds | not run | not run |
+| line_ladder ladder_taps | 5.9 | not run | not run |
 
-The whole CI run on a clean clone of that commit with an empty HOME took 38 minutes of wall time on 8 cores and 179.9 minutes of CPU time (user time of `.ci/run`), within the 240-minute aim, and the ngspice runs in the table report 182 minutes between them. line_range_low_cold reruns line_range at typical transistors with the supply at 1.08 V and −40 °C, which the table shows beside the typ run. The longest single runs are cold_lock (a 54 ns and a 64 ns record a corner, at reltol 1e-4, since at 1e-3 the records stopped with a time step too small once the near-window detector was first added), which took 17.7 and 18.5 minutes, and the function testbench (two events, 8 ns of the whole circuit). The drawn line and ladder's own sign-off passed, with its extracted tap testbench locking at typ.
+The whole CI run on a clean clone of that commit with an empty HOME took 22.5 minutes of wall time on 8 cores and 120.3 minutes of CPU time (user time of `.ci/run`), within the 240-minute aim, and the ngspice runs in the table report 112 minutes between them. line_range_low_cold reruns line_range at typical transistors with the supply at 1.08 V and −40 °C, which the table shows beside the typ run. The longest single runs are cold_lock (a 54 ns and a 64 ns record a corner, at reltol 1e-4, since at 1e-3 the records stopped with a time step too small once the near-window detector was first added), which took 10.6 minutes at typ and at fast_hot, and the function testbench (two events, 8 ns of the whole circuit). The drawn line and ladder's own sign-off passed, with its extracted tap testbench locking at typ.
 
 ## Ports
 
@@ -119,7 +119,7 @@ The whole CI run on a clean clone of that commit with an empty HOME took 38 minu
 | enable | input | 1 | Asynchronous. High runs the macro. Low stops the line, holds the loop-filter charge and resets the logic |
 | trim | input | 320 | Static. Word k is trim[5k+4:5k] and sets tap buffer k. Code 0 adds no capacitance. Change it only while enable is low |
 | code | output | 6 | Bin of the last event, registered on the event's falling edge |
-| lock | output | 1 | High after four consecutive windows of 8 cycles with every compared pair inside the near window, about ±7.5 ps at typ and ±13.5 ps at fast_hot (lock_flag, schematic) |
+| lock | output | 1 | High after four consecutive windows of 8 cycles with every compared pair inside the near window, about ±7.3 ps at typ and ±12.9 ps at fast_hot (lock_flag, schematic) |
 | vdd, vss | supply | | 1.08 V to 1.32 V, −40 °C to 85 °C |
 
 Code c means that the event fell between the edges of taps c and c+1, up to a constant offset that the PLL absorbs.
@@ -130,7 +130,7 @@ Enable turns the bias on at once, without the clock, and a one-flop synchroniser
 
 A stall restarts the wake-up with vctrl reset to vss, the fast end of the line. A stall is no fb edge within three clock edges of the gate opening, or the stage-4 tap still high at a ref edge, which means a line longer than 2T. The same reset is applied at supply-up.
 
-The near flag is set at the end of a window of 8 cycles in which no compared pair of edges lay more than a quarter stage apart, 10 ps at lock. The near-window detector (`circuits/near_window.spice`) takes ref and fb where the PFD does. Each passes an input buffer, a splitter and two quarter-width copies of the line cell on vbn and vbp, whose outputs drive the two ends of a segment of 28 equal rppd units through drivers that are cleared after every edge, so the driven ends lie one stage of the copies apart at every corner and no driver remembers the previous pulse. The nodes nine and nineteen units in, buffered, lie a quarter stage apart. One arbiter races fb's early node against ref's late node and the other ref's early node against fb's late node, and the detector's outside output, which sets the far latch, rises once both edges of a race are in and the late edge won. It rises 0.6 to 0.8 ns after the ref edge of its pair, so it marks the pair one cycle after the pump has acted on it.
+The near flag is set at the end of a window of 8 cycles in which no compared pair of edges lay more than a quarter stage apart, 10 ps at lock. The near-window detector (`circuits/near_window.spice`) takes ref and fb where the PFD does. Each passes an input buffer, a splitter and two quarter-width copies of the line cell on vbn and vbp, whose outputs drive the two ends of a segment of 32 equal rppd units through drivers that are cleared after every edge, so the driven ends lie one stage of the copies apart at every corner and no driver remembers the previous pulse. The nodes ten and twenty-two units in, buffered, lie a quarter stage apart. One arbiter races fb's early node against ref's late node and the other ref's early node against fb's late node, and the detector's outside output, which sets the far latch, rises once both edges of a race are in and the late edge won. It rises 0.6 to 0.8 ns after the ref edge of its pair, so it marks the pair one cycle after the pump has acted on it.
 
 Once the near flag is set, each pump pulse is cut at the end of a six-inverter delay. An unpaired fb edge, left when the clock stops before enable falls, can then move the held delay by the loop gain times that width at most.
 
@@ -157,27 +157,28 @@ Stages 1 to 8 run left to right in the upper half and stages 16 to 9 right to le
 | 3, PMOS | Driver inverter and output PMOS, sharing the supply rail of row 2 |
 | 4, NMOS | Driver output NMOS, bleeders and inverter |
 
-The cell outputs are the only nets in the channel between rows 1 and 2. Each runs on one metal 1 track, 0.21 µm wide, from its cell to the next cell's input gate, and every pin reaches its track on a straight metal 2 stub. The n output of each stage leaves from the far side of its cell and reaches half a pitch further than the p output, so neighbouring n outputs alternate between the two tracks nearest row 1, and the p outputs share one track two pitches further out, so that no output runs beside the other half of its pair. The tracks lie 1 µm apart, and the pins of the two outputs of one stage at least 1.6 µm apart. The driver's mirror node and switching node each run up one straight metal 2 column: the mirror diode and the input PMOS drain in rows 1 and 2 and the bleeder in row 4 line up under the mirror column, and the mirror output, the second input drain, both inverter gates and the second bleeder under the switching column. The outputs of stage 8 drop through the middle rail straight onto the input gates of stage 9. The remaining nets of the drivers run on metal 3 tracks in the channel between rows 3 and 4, reached on metal 2 from row 4 and on metal 4 from row 3. vbn, vbp and the bleeders' gate supply run on metal 3 over or beside the rails, reached from gate contacts on the rail side of their devices.
+The cell outputs are the only nets in the channel between rows 1 and 2. Each runs on one metal 1 track, 0.21 µm wide, from its cell to the next cell's input gate, and every pin reaches its track on a straight metal 2 stub. The n output of each stage leaves from the far side of its cell and reaches half a pitch further than the p output, so neighbouring n outputs alternate between the two tracks nearest row 1, and the p outputs share one track two pitches further out, so that no output runs beside the other half of its pair. The tracks lie 1 µm apart, and the pins of the two outputs of one stage at least 1.6 µm apart. The driver's mirror node and switching node each run up one straight column, on metal 2 except where it crosses the output channel on metal 3: the mirror diode and the input PMOS drain in rows 1 and 2 and the bleeder in row 4 line up under the mirror column, and the mirror output, the second input drain, both inverter gates and the second bleeder under the switching column. The outputs of stage 8 drop through the middle rail straight onto the input gates of stage 9. The remaining nets of the drivers run on metal 3 tracks in the channel between rows 3 and 4, reached on metal 2 from row 4 and on metal 4 from row 3. vbn, vbp and the bleeders' gate supply run on metal 3 over or beside the rails, reached from gate contacts on the rail side of their devices.
 
-The clock gate's output inverter and both splitters' input stages sit in rows 1 and 2 between the two split cells, the dummy side drawn as the mirror image of the line side. The receiver, the run latch and the gate's NAND have their own pair of rows left of the supply straps, and the NAND's output reaches the inverter on metal 5 over the dummy tiles. Every transistor is drawn from the schematic, and the delay cell from `circuits/delay_cell.spice`.
+The clock gate's output inverter and both splitters' input stages sit in rows 1 and 2 between the two split cells, the dummy side drawn as the mirror image of the line side. The receiver, the run latch and the gate's NAND have their own pair of rows left of the supply straps, and the NAND's output reaches the inverter on metal 5 over the dummy tiles. The splitters' and converters' tails take vbnf, which a metal 3 line carries from the bias filter left of the lower tiles. The filter's rppd lies between the two lower rows there, its cmim sits below them with its plate on the vss strap, and the bypass gate's NMOS and PMOS, four fingers each, share the lower half's inner rails. Every transistor is drawn from the schematic, and the delay cell from `circuits/delay_cell.spice`.
 
-The ladder lies in two bands outside the rows. Each segment is folded into two tiers of ten rppd units of 0.5 µm by 5.4 µm, drawn upright, with a dummy at both ends of each tier. The near tier holds the seven a–b units and the d–e unit, so both driven taps face the drivers, and the far tier holds the five b–c and three c–d units. Every driven tap has one metal 5 run across the whole block, and the runs at the two folds close the ring. Each driver reaches its tap through one metal 3 jog of 6.3 µm along the band, to the left in the upper half and to the right in the lower half, so that every driven tap carries the same wiring.
+The ladder lies in two bands outside the rows. Each segment is folded into two tiers of ten rppd units of 0.5 µm by 5.4 µm, drawn upright, with a dummy at both ends of each tier. The near tier holds the seven a–b units and the d–e unit, so both driven taps face the drivers, and the far tier holds the five b–c and three c–d units. Every driven tap has one metal 5 run across the whole block, and the runs at the two folds close the ring. A vss shield on metal 5 runs 0.6 µm from each side of every tap run, and a metal 4 strip, hung from a shield, runs under it, so that a run couples neither to its neighbours nor to the half of the block that it crosses. Each driver reaches its tap through one metal 3 jog of 6.3 µm along the band, to the left in the upper half and to the right in the lower half, so that every driven tap carries the same wiring.
 
 The block is clean in DRC and matches its schematic. Its extracted wiring is given below (`signoff extract signoff/line_ladder.toml line_ladder`, capacitance to every other net summed).
 
 | Node | Wiring |
 |---|---|
-| Cell outputs o1p to o16p | 3.40 to 3.68 fF, 3.45 fF on average |
-| Cell outputs o1n to o16n | 4.15 to 4.62 fF, 4.48 fF on average |
-| Mirror node mid of the drivers, loads and converters | 2.71 to 2.81 fF |
-| Switching node sw of the drivers, loads and converters | 2.45 to 2.51 fF |
-| Cell tail | 1.48 to 1.52 fF |
-| Driven taps | 7.04 to 7.62 fF |
-| Interpolated taps | 1.75 to 2.37 fF |
+| Cell outputs o1p to o16p | 4.13 to 4.35 fF, 4.22 fF on average |
+| Cell outputs o1n to o16n | 5.01 to 5.55 fF, 5.39 fF on average |
+| Mirror node mid of the drivers, loads and converters | 2.76 to 3.21 fF |
+| Switching node sw of the drivers, loads and converters | 2.56 to 2.88 fF |
+| Cell tail | 3.32 to 3.41 fF |
+| Driven taps | 14.9 to 15.2 fF |
+| Interpolated taps | 1.76 to 2.38 fF |
+| vbn and vbnf | 34.8 fF and 17.7 fF |
 
-The block is 155.2 µm by 70.5 µm. Extracted, it locks in its own tap testbench at typ (`signoff sim signoff/line_ladder.toml ladder_taps --corner typ`): fb follows ref by one period at vctrl 0.355 V, the largest tap error is 1.93 ps and the bins lie between 8.43 and 10.60 ps, and 2.13 ps in the whole sign-off of CI. The line is 0.994 T long at vctrl 0.35 V. The shortest bin, 8.4 ps, is the one before the fold at t32, where the outputs of stage 8 drop into the lower half.
+The block is 155.2 µm by 77.8 µm. Extracted, it locks in its own tap testbench at typ: fb follows ref by one period at vctrl 0.413 V, the largest tap error is 2.51 ps and the bins lie between 8.19 and 11.12 ps (ladder_taps in `signoff run signoff/line_ladder.toml`, outside CI).
 
-With the extraction in the loop fixture, in runs outside CI, the static phase error at typ is 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0` with the block's extracted netlist named in the configuration). cold_lock at typ gives no figure, because the loop, though converging from both starts, settles within 10 ps too near the end of its records, which cannot grow within the 25-minute limit of a run. With the drawn line at fast_hot, a wake-up near its lock point stalls and restarts the acquisition from vss, so relock and static_phase_error fail with the drawn line there, and the block's own tap testbench finds the ladder drivers silent at lock at fast_hot, in the schematic block as well (design notes, Third layout of the line and ladder). So `signoff/siadel.toml` does not yet name the extraction, and the integration is listed in `signoff/pending`.
+With the first cut's drawing in the loop fixture, in runs outside CI, the static phase error at typ was 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0` with the block's extracted netlist named in the configuration). cold_lock at typ gave no figure, because the loop, though converging from both starts, settled within 10 ps too near the end of its records, which cannot grow within the 25-minute limit of a run. With that drawing at fast_hot, a wake-up near its lock point stalled and restarted the acquisition from vss, so relock and static_phase_error failed with the drawn line there, and the block's own tap testbench found the ladder drivers silent at lock at fast_hot, in the schematic block as well (design notes, Third layout of the line and ladder). These loop runs have not been repeated on the present drawing. So `signoff/siadel.toml` does not yet name the extraction, and the integration is listed in `signoff/pending`.
 
 ## Files
 
