@@ -29,7 +29,7 @@ XMN2 y b vss vss sg13_lv_nmos w=0.15u l=0.13u
 .subckt nw_cell inp inn outp outn vbn vbp vdd vss
 XM1 outn inp tail vss sg13_lv_nmos w=0.4u l=0.13u ; quarter of the line cell
 XM2 outp inn tail vss sg13_lv_nmos w=0.4u l=0.13u ; matches XM1
-XM3 tail vbn vss vss sg13_lv_nmos w=4u l=0.13u ; quarter of the line cell, about 48 uA at lock
+XM3 tail vbn vss vss sg13_lv_nmos w=4u l=0.13u ; quarter of the line cell
 XM4 outn outn vdd vdd sg13_lv_pmos w=0.5625u l=0.13u ; quarter of the line cell
 XM5 outn vbp vdd vdd sg13_lv_pmos w=0.5625u l=0.13u ; quarter of the line cell
 XM6 outp outp vdd vdd sg13_lv_pmos w=0.5625u l=0.13u ; matches XM4

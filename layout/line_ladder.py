@@ -17,8 +17,6 @@ FOLD = 4.88
 DROP_JOG = 0.5
 TAP_JOG = (PITCH + 2 * JUNCTION - FOLD) / 2
 UNIT_PITCH = 0.85
-UNIT_W = "0.5u"
-UNIT_L = "5.4u"
 TIER_UNITS = 10
 TIER_PITCH = 7.2
 STRAP_EXTRA = {"c": 2.6, "d": 0.7}
@@ -48,9 +46,6 @@ RUN_OFFSET = 2.0
 MIDDLE_SPREAD = 0.35
 SUPPLY = ("vpwr", "vss")
 EXITS = ("gb",)
-FILTER_W = "0.5u"
-FILTER_L = "20u"
-FILTER_C = "10u"
 BYPASS_X = -30.0
 SHIELD_OFFSET = 0.8
 SHIELD_BUS = 0.8
@@ -150,9 +145,9 @@ def flatten(subckts, name, nets, prefix, devices):
                              "d": mapped[0], "g": mapped[1], "s": mapped[2], "ng": int(params.get("ng", 1)),
                              "parent": name}
         elif model == "rppd":
-            devices[path] = {"kind": "r", "a": mapped[0], "b": mapped[1]}
+            devices[path] = {"kind": "r", "a": mapped[0], "b": mapped[1], "size": (params["w"], params["l"])}
         elif model == "cap_cmim":
-            devices[path] = {"kind": "c", "a": mapped[0], "b": mapped[1]}
+            devices[path] = {"kind": "c", "a": mapped[0], "b": mapped[1], "size": (params["w"], params["l"])}
         else:
             flatten(subckts, model, mapped, path + ".", devices)
     return devices
@@ -804,7 +799,8 @@ def main():
             row.box(canvas, "psd", x0 + 0.3, DEVICE_Y - 0.3, x1 - 0.3, DEVICE_Y + row.tallest + 0.3)
 
     # Supply straps and their vias at every rail
-    unit_cell = canvas.pcell("rppd", {"w": UNIT_W, "l": UNIT_L, "b": "0"})
+    unit_w, unit_l = devices["xs1.xr1"]["size"]
+    unit_cell = canvas.pcell("rppd", {"w": unit_w, "l": unit_l, "b": "0"})
     heads = sorted(canvas.shapes_of(unit_cell, "m1"), key=lambda b: b.bottom)
     bands = {}
     for half, side in (("top", 1), ("bottom", -1)):
@@ -892,10 +888,11 @@ def main():
 
     # Lay the resistor across the gap, its vbn end on the right
     head_right = invn["gcol"] + 1.2
-    resistor = canvas.pcell("rppd", {"w": FILTER_W, "l": FILTER_L, "b": "0"})
+    filter_w, filter_l = devices["xrf"]["size"]
+    resistor = canvas.pcell("rppd", {"w": filter_w, "l": filter_l, "b": "0"})
     top.insert(db.DCellInstArray(resistor.cell_index(), db.DTrans(
-        1, False, db.DVector(head_right - 0.28, y_filter - microns(FILTER_W) / 2))))
-    head_left = head_right - microns(FILTER_L) - 0.56
+        1, False, db.DVector(head_right - 0.28, y_filter - microns(filter_w) / 2))))
+    head_left = head_right - microns(filter_l) - 0.56
 
     # Feed vbn from the line's left end on metal 3 to the resistor and the pass gates
     (vbn_line, vbn_xs), = [((net, ly), xs) for (net, ly), xs in lines.items() if net == "vbn"]
@@ -931,8 +928,9 @@ def main():
     # Place the capacitor below the lower rows, its plate on the vss strap.
     # The top plate reaches the vbnf track through a top-metal tab beside the
     # plate, since metal 5 under the capacitor is the plate itself.
-    cap = canvas.pcell("cmim", {"w": FILTER_C, "l": FILTER_C})
-    size = microns(FILTER_C)
+    cap_w, cap_l = devices["xcf"]["size"]
+    cap = canvas.pcell("cmim", {"w": cap_w, "l": cap_l})
+    size = microns(cap_w)
     cap_x = strap_x["vss"] + 1.4
     cap_top = rows[("bottom", 4)].base - 2.6
     canvas.place(cap, cap_x, cap_top - size)

@@ -8,8 +8,8 @@ GROUP = 8
 
 # Whole-circuit events: two, half a period apart in phase, which is what a run of 25 CPU minutes
 # holds on a loaded machine. The first event's delay after a clock edge puts its code in the wrap
-# bins 60 to 63 and 0: it gave codes 63 at typ and 61 at fast_hot with the tap buffers at code 16
-# (function, schematic, whole sign-off of 9855c9c).
+# bins 60 to 63 and 0: it gave codes 0 at typ and 60 at fast_hot with the tap buffers at code 16
+# (function, schematic, whole sign-off of CI of bfcf9cd).
 FIRST_EVENT = {"typ": "0.74n + 0.6n", "slow_cold": "0.74n + 0.6n", "fast_hot": "0.74n + 0.525n"}
 EVENTS = 2
 SPACING = "{4n + period/4}"
