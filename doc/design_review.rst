@@ -258,8 +258,8 @@ its cell scaled. No requirement was eased.
        60 to 63 or 0, each code printed. The testbench fails when no code
        falls in the wrap bins.
      - ``function`` at every corner
-     - Met at typ and fast_hot: codes 62 and 31, 0.50 LSB at both
-       (function, schematic, whole sign-off of 6ca86c8).
+     - Met at typ and fast_hot: codes 0 and 32 (0.00 LSB) at typ and 60 and
+       29 (0.50 LSB) at fast_hot (function, schematic, CI of bfcf9cd).
    * - W5
      - The lock flag rose 28 cycles after the error settled within 10 ps, so
        the near window is wider than 10 ps and tracks neither the line nor
@@ -268,11 +268,11 @@ its cell scaled. No requirement was eased.
      - A near window taken from the line's own delay, 10 ± 3 ps at every
        corner, judged where the loop runs long enough.
      - own row ``lock_flag`` at every corner
-     - Met at typ, open at fast_hot after three recorded attempts. A
-       detector of two quarter-width cell copies and a 28-unit rppd segment a
-       path, drawing 0.48 mW, gives 7.82 to 8.21 ps at typ and 14.0 to
-       14.55 ps at fast_hot in cold_lock (schematic), where the pump's wide
-       flag had given 93.4 and 65.7 ps. slow_cold does not lock (W1).
+     - Met at typ and fast_hot, open at slow_cold. A detector of two
+       quarter-width cell copies and a 32-unit rppd segment a path, drawing
+       0.54 mW, gives 7.34 ps at typ and 12.92 ps at fast_hot in cold_lock
+       (schematic, CI of bfcf9cd), where the pump's wide flag had given 93.4
+       and 65.7 ps. slow_cold does not lock (W1).
    * - W6
      - bias_stability and startup took vctrl from the supply value, which
        goes stale, while acquisition sweeps the whole window.
