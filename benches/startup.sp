@@ -3,10 +3,12 @@ Siadel replica-bias start-up from enable and from a supply ramp
 .include $ROOT/circuits/delay_line.spice
 .include $ROOT/circuits/tap_buffer.spice
 
-* vctrl across the window of the pump and replica, which acquisition sweeps
+* vctrl at vss, where the sequencer holds it through a supply ramp, then
+* across the window of the pump and replica, which acquisition sweeps; a
+* negative frac stands for vss
 .include $ROOT/benches/lock_point.spice
 .param frac=0
-.param vc={vclow + frac * (vchigh - vclow)}
+.param vc={frac < 0 ? 0 : vclow + frac * (vchigh - vclow)}
 .csparam vclow={vclow}
 .csparam vchigh={vchigh}
 
@@ -45,7 +47,7 @@ XTB7 tb7 bn7 bp7 vdd 0 tap_bias
 * Values kept across runs are strings, because each run opens a new plot
 set slowest = 0
 set worst_vctrl = 0
-foreach frac 0 0.25 0.5 0.75 1
+foreach frac -1 0 0.25 0.5 0.75 1
   * Run case a
   alterparam frac=$frac
   alterparam sup0=$&vdd_value
@@ -86,6 +88,9 @@ foreach frac 0 0.25 0.5 0.75 1
   end
   let bias_a_ns = $bias_a
   let vctrl_here = vclow + $frac * (vchigh - vclow)
+  if $frac < 0
+    let vctrl_here = 0
+  end
   print vctrl_here bias_a_ns bias_b_ns
 
   * Keep the slowest start

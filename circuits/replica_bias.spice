@@ -10,8 +10,8 @@ XM2 enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; static control, minimum
 
 * Set the amplifier reference current
 XM3 rtop enb vdd vdd sg13_lv_pmos w=1u l=0.13u ; switch, small drop at 20 uA
-XR1 rtop vref vss rppd w=0.5u l=17.5u ; with XR3 about 32 kohm, 20 uA at typ
-XR3 vref nref vss rppd w=0.5u l=43.5u ; taps vref at about 0.96 V at typ, a fixed share of vdd above the diode, which sets vbn and the line delay at the bottom of the window
+XR1 rtop vref vss rppd w=0.5u l=14.5u ; with XR3 about 32 kohm, 20 uA at typ
+XR3 vref nref vss rppd w=0.5u l=46.5u ; taps vref at about 0.99 V at typ, a fixed share of vdd above the diode, which sets vbn and the line delay at the bottom of the window
 XM4 nref nref vss vss sg13_lv_nmos w=2u l=0.5u ; reference diode, long for mirror accuracy
 XM5 nref enb vss vss sg13_lv_nmos w=0.3u l=0.13u ; holds the mirrors off in power-down
 XM6 pbias nref vss vss sg13_lv_nmos w=4u l=0.5u ; twice the reference, 40 uA, to slew pbias down quickly at enable
@@ -43,11 +43,11 @@ XM51 vbn x vss vss sg13_lv_nmos w=16.2u l=0.15u ng=9 ; 13.5 times XM18, so that 
 XM49 vbn pbias vdd vdd sg13_lv_pmos w=27u l=0.13u ng=9 ; about 360 uA at typ, for a second pole well above the crossing against the line's tails on vbn
 
 * Hold vbn below vref at the bottom of the window, where the copy cannot reach vctrl
-XM52 atail nref vss vss sg13_lv_nmos w=8u l=0.5u ; four times the reference, 80 uA, so that vbn stops at the clamp without overshoot
+XM52 atail nref vss vss sg13_lv_nmos w=8u l=0.5u ; four times the reference, about 110 uA at typ, so that vbn stops at the clamp without overshoot
 XM53 qa vbr atail vss sg13_lv_nmos w=8u l=0.26u ; clamp pair, steers current into x once vbn nears vref
 XM54 vdd vref atail vss sg13_lv_nmos w=8u l=0.26u ; matches XM53
-XM55 qa qa vdd vdd sg13_lv_pmos w=2.8u l=0.18u ; clamp mirror diode, short for a fast clamp
-XM56 x qa vdd vdd sg13_lv_pmos w=4.3u l=0.18u ; about 1.5 times XM55, so that the clamp outweighs the first stage
+XM55 qa qa vdd vdd sg13_lv_pmos w=4.2u l=0.18u ; clamp mirror diode, short for a fast clamp, wide so that qa leaves XM53 in saturation with the whole tail at vctrl = vss
+XM56 x qa vdd vdd sg13_lv_pmos w=8.4u l=0.18u ng=2 ; twice XM55, so that the clamp outweighs the saturated first stage, about 65 uA at vctrl = vss, with vbn within 30 mV below vref
 XCW4 qa vss cparasitic c=1f ; wiring of the clamp mirror
 
 * Keep the clamp mirror on. Without a standing current qa is coupled above the
@@ -57,9 +57,9 @@ XM60 qa nref vss vss sg13_lv_nmos w=1.2u l=0.5u ; 12 uA at typ
 
 * Cancel the mirrored bleed with a dummy mirror whose output drain sits near x,
 * so that the cancellation follows the short mirror's ratio at every corner
-XM66 qd qd vdd vdd sg13_lv_pmos w=2.8u l=0.18u ; equal to XM55
+XM66 qd qd vdd vdd sg13_lv_pmos w=4.2u l=0.18u ; equal to XM55
 XM67 qd nref vss vss sg13_lv_nmos w=1.2u l=0.5u ; equal to XM60
-XM61 nc qd vdd vdd sg13_lv_pmos w=4.3u l=0.18u ; equal to XM56
+XM61 nc qd vdd vdd sg13_lv_pmos w=8.4u l=0.18u ng=2 ; equal to XM56
 XM68 nc nc vss vss sg13_lv_nmos w=1.2u l=0.15u ; diode near the voltage of x
 XM69 x nc vss vss sg13_lv_nmos w=1.2u l=0.15u ; equal to XM68, sinks the copy from x
 

@@ -596,6 +596,14 @@ crossed-corner runs outside CI. No requirement was eased.
      - One buffer counts through every code, two periods a code.
      - ``trim``, ``trim_mismatch``
      - Done.
+   * - M10
+     - With vctrl at vss, where the sequencer holds it through a supply ramp,
+       the clamp pair ran out of headroom, vbn sat 113 mV above vref and the
+       bias took 5.04 ns at typ and 6.06 ns at slow_cold.
+     - serious
+     - A wider clamp mirror at twice the ratio.
+     - ``startup`` from vss
+     - Open at slow_cold, 5.21 ns.
 
 Review after the corners work
 -----------------------------

@@ -247,3 +247,14 @@ The wider circuit places more devices ahead of the tap buffer in the trim_mismat
 At the crossing the line is 0.849 T at vctrl 0.15 V (line_range_low_cold, schematic), and the loop locks there at vctrl 0.283 V from both starts, after about 46 cycles and an overshoot to 9 ps, with a static error of 3.10 ps (cold_lock at the crossing, schematic, 16 CPU minutes, whose near-window measure gave no figure because the error approached zero from both sides). The bias starts there in 4.30 ns (startup at the crossing, schematic). In the whole sign-off of CI of bfcf9cd the circuit kept every row that holds with the first cut, and lock_flag now holds at fast_hot too: start-up 3.89, 4.76 and 4.36 ns, phase margins of 57.5°, 59.0° and 51.6°, cold_lock 70.97 and 76.88 cycles with loop gains of 0.169 and 0.152, static phase error 1.74 and 1.02 ps at lock points of 0.4428 and 0.6956 V, lock_flag 7.34 and 12.92 ps, near window alone 8.53 and 11.0 ps, relock 11.8 cycles, and function 0.00 LSB at typ and 0.50 LSB at fast_hot (schematic). The macro draws 24.4 mW at typ against 22.9 mW for the first cut (function, whole sign-off of CI of bfcf9cd). At the typ lock point the line draws 4.87 mW, the replica with the tap-bias sources 1.80 mW and the interpolator 2.23 mW, with bins of 9.76 to 10.55 ps and 2.33 ps/mV (line_tune at typ, schematic, on a scratch configuration).
 
 The drawn block carries the same cell, filter and bypass gate, with vss shields on metal 5 0.6 µm beside every driven tap run and a metal 4 strip under each run. The filter, the gate and their resistor and capacitor sit in the free area left of the lower tiles, and the bypass devices are drawn as four fingers each on the lower half's inner rails. The block stays 155.2 µm by 77.8 µm and clean in DRC and LVS, and its extracted tap error at typ is 2.51 ps at vctrl 0.413 V with bins of 8.19 to 11.12 ps (`signoff run signoff/line_ladder.toml`, SIGNOFF PASS, 6.3 CPU minutes for ladder_taps). Shields 0.3 µm from their runs had raised each driven tap to 22 fF, and at 0.6 µm it carries 15 fF. The first drawing of the bypass devices failed DRC (V1.c1) at their outer vias, which now stand on a metal 1 pad. KLayout's `Region.with_area` with an open upper bound returned nothing and dropped every shield and strip without an error, so the script filters the pieces by their area itself. Before the replica was scaled, the block's tap testbench ran the wide line on the first-cut replica, whose half-cell copy no longer matched the cell, and gave 5.64 ps on the schematic and 4.45 ps extracted, with four-bin segments alternating short and long (ladder_taps on the attempt's first drawing).
+
+## Replica start with vctrl at vss
+
+The sequencer holds vctrl at vss through a supply ramp, and the startup testbench swept vctrl only from 0.2 V, so it never ran there. It does now. With vctrl at vss the replica amplifier is saturated and the clamp alone sets vbn. The clamp pair's drain sat at qa = 0.51 V, 23 mV above its source (DC operating point at typ, schematic), because the 2.8 µm mirror diode needed 0.69 V of gate drive for the whole tail. The pair could then not steer, and vbn sat at 1.07 V against vref at 0.957 V and crept toward it for nanoseconds. The bias took 5.04 ns at typ and 6.06 ns at slow_cold (startup, schematic, the 2 ns supply ramp).
+
+Three attempts, each run with the startup testbench at slow_cold and at typ or fast_hot (schematic, outside CI):
+- A mirror diode three or two times wider, so the pair stays in saturation with the whole tail. vbn then stops within 10 mV of vref at every corner and at typ, 1.08 V and −40 °C and fast transistors, 1.32 V and −40 °C. The start at typ fell to 3.9 ns, but at slow_cold the wider diode and its dummy start more slowly after enable, and the stiffer clamp pulls vbn down by 4 to 30 mV at vctrl 0.2 V, where the regulated approach overshoots by about 1.2%. The slowest start at slow_cold was 5.2 to 6.0 ns. A 16 µm clamp pair, a stronger second stage (33 µm), a narrower kick sensor, a 12 to 24 µA bleed and a smaller Miller capacitor moved the slowest point between vss, 0.2 V and the top of the window without bringing all three under 5 ns.
+- The mirror at twice the ratio with a 4.2 µm diode, and the clamp tap raised by 3% (vref 0.991 V at typ) so that the clamp intrudes less at 0.2 V. This is the circuit now: 4.10, 5.21 and 4.41 ns at typ, slow_cold and fast_hot, its slowest point at slow_cold being the start from enable at vss, and bias_stability 56.6, 58.3 and 51.1° (startup and bias_stability, schematic). line_range_low_cold stays at 0.849 T.
+- x held at vss instead of at the mirror diode during the kick, so that the output stage does not fight the kick. The amplifier then had to lift x from vss after the kick, and the start took 5.1 to 11.6 ns at slow_cold.
+
+With the clamp working, vbn at vctrl = vss is 0.96, 0.88 and 1.05 V at typ, slow_cold and fast_hot, against 1.07, 0.92 and 1.17 V before (DC sweep of the startup testbench's circuit, schematic), so the line at the bottom of the window is slower than before.
