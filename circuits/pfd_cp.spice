@@ -1,11 +1,14 @@
 * PFD, charge pump and loop filter
 
 * dynamic edge flop, q rises on ck rising, both or dis clears it
+* a precharges whenever ck is low and the flop is armed, also while both is
+* still high, so the fb flop is ready soon after the reset that the ref edge
+* starts: it takes fb edges from 180 ps after that ref edge at fast
+* transistors, 1.32 V and -40 C, where the line's fastest end is 264 ps
 .subckt pc_tspc ck both dis q qb vdd vss
-XMP1 vdd both n0 vdd sg13_lv_pmos w=2u l=0.13u ; three in series precharge a within half a period
-XMP0 n0 dis n1 vdd sg13_lv_pmos w=2u l=0.13u
-XMP2 n1 ck a vdd sg13_lv_pmos w=2u l=0.13u
-XMN1 a both vss vss sg13_lv_nmos w=3u l=0.13u ; wide, the reset path sets the pulse width at lock
+XMP0 vdd dis n1 vdd sg13_lv_pmos w=3u l=0.13u ; two in series, wide, so a precharges as soon as both falls
+XMP2 n1 ck a vdd sg13_lv_pmos w=3u l=0.13u
+XMN1 a both vss vss sg13_lv_nmos w=3u l=0.13u ; wide, outweighs the precharge pair while both is high, and sets the pulse width at lock
 XMN0 a dis vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the flop while unarmed, speed does not matter
 XMP3 qb a vdd vdd sg13_lv_pmos w=4u l=0.13u ; fast clear of qb, second stage of the reset path
 XMN2 qb ck n2 vss sg13_lv_nmos w=1.5u l=0.13u
@@ -56,8 +59,8 @@ Xffb fb both dis_fb up up_n vdd vss pc_tspc
 * reset when both are up, held while unarmed
 XMBP1 nb dn_n vdd vdd sg13_lv_pmos w=4u l=0.13u ; series pair sized for a fast rising both
 XMBP2 both up_n nb vdd sg13_lv_pmos w=4u l=0.13u
-XMBN1 both dn_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMBN2 both up_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMBN1 both dn_n vss vss sg13_lv_nmos w=1.5u l=0.13u ; ends the reset quickly once a flop has cleared
+XMBN2 both up_n vss vss sg13_lv_nmos w=1.5u l=0.13u
 Xdref arm_ref dis_ref vdd vss pc_inv
 Xdfb arm_fb dis_fb vdd vss pc_inv
 

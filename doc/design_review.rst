@@ -38,7 +38,8 @@ Review of the plan
      - serious
      - The fb input is armed when the gate opens with the line flushed, and
        the ref input on the first gated ref edge, which itself is not
-       compared. Line edge n then pairs with ref edge n+1 for 0 < D < 2T.
+       compared. Line edge n then pairs with ref edge n+1 for every delay
+       from the line's fastest end up to 2T (see M11).
      - ``cold_lock`` from vctrl at vss, at every corner
      - Met at typ and fast_hot: lock in 58 and 63 cycles from vss. Open at slow_cold.
    * - R3
@@ -604,6 +605,14 @@ crossed-corner runs outside CI. No requirement was eased.
      - A wider clamp mirror at twice the ratio.
      - ``startup`` from vss
      - Open at slow_cold, 5.21 ns.
+   * - M11
+     - At fast transistors, 1.32 V and −40 °C the line's fastest end is
+       0.41 T, and the fb flop re-armed only after the reset, so it missed an
+       edge and the loop stuck at the fast end.
+     - serious
+     - The flop precharges while the reset is held.
+     - ``cold_lock_fast_cold``
+     - Done, 58.9 cycles.
 
 Review after the corners work
 -----------------------------

@@ -258,3 +258,13 @@ Three attempts, each run with the startup testbench at slow_cold and at typ or f
 - x held at vss instead of at the mirror diode during the kick, so that the output stage does not fight the kick. The amplifier then had to lift x from vss after the kick, and the start took 5.1 to 11.6 ns at slow_cold.
 
 With the clamp working, vbn at vctrl = vss is 0.96, 0.88 and 1.05 V at typ, slow_cold and fast_hot, against 1.07, 0.92 and 1.17 V before (DC sweep of the startup testbench's circuit, schematic), so the line at the bottom of the window is slower than before.
+
+## Detector pairing at the line's fast end
+
+With fast transistors at 1.32 V and −40 °C the line's fastest end is 264 ps, 0.41 T, from vctrl at vss to 0.3 V (line timed through the loaded line, schematic, outside CI); it is 285 ps at fast_hot and 405 ps at typ. The fb flop of the PFD could only take an fb edge after its node a had precharged, and a precharged through three series PMOS, one of them gated by the reset, so only after the reset had ended, about 190 ps after the ref edge that started it. A fresh fb edge then needed a further 60 to 80 ps. cold_lock at that crossing, added as the row cold_lock_fast_cold, never settled from vss: after three correct comparisons the fb flop missed an edge, and from then on each fb edge was compared with the ref edge of its own clock edge, which reads the short line as long (cold_lock at fast_hot with −40 °C, schematic).
+
+The PFD alone, with 40 ps edges and fb a fixed delay D after each ref edge and the ref input armed late, shows the smallest D at which line edge n still pairs with ref edge n+1 (scratch testbench of pfd_cp, schematic, outside CI). Before: about 255 ps at that crossing and 370 ps at typ, close to the line's 264 and 405 ps. Wider reset pull-downs and a wider precharge alone moved it by 30 ps. Precharging a through two series PMOS gated by ck and the arming input only, so that it starts while the reset is still held and the reset NMOS outweighs it, gives 180 ps at that crossing, 190 ps at fast_hot, 260 ps at typ and at fast transistors, 1.08 V and −40 °C, and 320 ps at typical transistors, 1.08 V and −40 °C, where the line's fastest ends are 264, 285, 405, 414 and about 520 ps.
+
+A narrower clear device on qb (2 µm) and a wider clock-to-q pair (2.5 µm) lowered those figures by another 20 ps, but lengthened the pulses at lock from 125 to 149 ps, and the static phase error at typ rose to 4.69 ps, so they were not kept. With the wider pair alone, lock_flag at typ fell to 6.29 ps, because the figure is the mean of the last error outside the window and the first inside, and so moves with the settling trajectory by up to a loop step; it is 7.22 ps with the pair kept at 1.5 µm (cold_lock, schematic).
+
+With the circuit now, cold_lock_fast_cold locks in 58.9 cycles, but the loop gain there is 0.34 per cycle, because the line's delay is steep in vctrl just below T at that crossing (cold_lock at fast_hot with −40 °C, schematic). At typ and fast_hot: cold_lock 68.97 and 74.88 cycles, loop gain 0.182 and 0.156, lock_flag 7.22 and 11.58 ps, static phase error 1.30 and 1.83 ps, relock 11.8 cycles (cold_lock, phase_error, relock, schematic).
