@@ -613,6 +613,14 @@ crossed-corner runs outside CI. No requirement was eased.
      - The flop precharges while the reset is held.
      - ``cold_lock_fast_cold``
      - Done, 58.9 cycles.
+   * - M12
+     - The README promised pairing for any line delay from 0 to 2T and said
+       that no loop run had been made on the present drawing, though a
+       wake-up near one period can stall, and does at typ on that drawing.
+     - minor
+     - Both statements narrowed to what the runs show.
+     - reading
+     - Done.
 
 Review after the corners work
 -----------------------------

@@ -126,9 +126,9 @@ Code c means that the event fell between the edges of taps c and c+1, up to a co
 
 ## Wake-up
 
-Enable turns the bias on at once, without the clock, and a one-flop synchroniser and a divide-by-8 counter then wait about nine reference cycles before the clock gate opens. The PFD's fb input is armed when the gate opens, with the line flushed, and its ref input on the first gated ref edge, which is not compared. Line edge n is then always compared with ref edge n+1, for any line delay between 0 and 2T.
+Enable turns the bias on at once, without the clock, and a one-flop synchroniser and a divide-by-8 counter then wait about nine reference cycles before the clock gate opens. The PFD's fb input is armed when the gate opens, with the line flushed, and its ref input on the first gated ref edge, which is not compared. Line edge n is then compared with ref edge n+1 for every line delay from the line's fastest end up to 2T: the PFD takes an fb edge from 180 ps after the ref edge before it with fast transistors at 1.32 V and −40 °C and from 260 ps at typ, where the line's fastest ends are 264 and 405 ps (the PFD alone and the line alone, schematic, outside CI).
 
-A stall restarts the wake-up with vctrl reset to vss, the fast end of the line. A stall is no fb edge within three clock edges of the gate opening, or the stage-4 tap still high at a ref edge, which means a line longer than 2T. The same reset is applied at supply-up.
+A stall restarts the wake-up with vctrl reset to vss, the fast end of the line. A stall is no fb edge within three clock edges of the gate opening, or the stage-4 tap still high at a ref edge, which means a line longer than 2T. A wake-up with the line near or above one period can also stall, when the first edges through the flushed line are too small to register at fb; the acquisition then restarts from vss. The same reset is applied at supply-up.
 
 The near flag is set at the end of a window of 8 cycles in which no compared pair of edges lay more than a quarter stage apart, 10 ps at lock. The near-window detector (`circuits/near_window.spice`) takes ref and fb where the PFD does. Each passes an input buffer, a splitter and two quarter-width copies of the line cell on vbn and vbp, whose outputs drive the two ends of a segment of 32 equal rppd units through drivers that are cleared after every edge, so the driven ends lie one stage of the copies apart at every corner and no driver remembers the previous pulse. The nodes ten and twenty-two units in, buffered, lie a quarter stage apart. One arbiter races fb's early node against ref's late node and the other ref's early node against fb's late node, and the detector's outside output, which sets the far latch, rises once both edges of a race are in and the late edge won. It rises 0.6 to 0.8 ns after the ref edge of its pair, so it marks the pair one cycle after the pump has acted on it.
 
@@ -178,7 +178,7 @@ The block is clean in DRC and matches its schematic. Its extracted wiring is giv
 
 The block is 155.2 µm by 77.8 µm. Extracted, it locks in its own tap testbench at typ: fb follows ref by one period at vctrl 0.413 V, the largest tap error is 2.51 ps and the bins lie between 8.19 and 11.12 ps (ladder_taps in `signoff run signoff/line_ladder.toml`, outside CI).
 
-With the first cut's drawing in the loop fixture, in runs outside CI, the static phase error at typ was 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0` with the block's extracted netlist named in the configuration). cold_lock at typ gave no figure, because the loop, though converging from both starts, settled within 10 ps too near the end of its records, which cannot grow within the 25-minute limit of a run. With that drawing at fast_hot, a wake-up near its lock point stalled and restarted the acquisition from vss, so relock and static_phase_error failed with the drawn line there, and the block's own tap testbench found the ladder drivers silent at lock at fast_hot, in the schematic block as well (design notes, Third layout of the line and ladder). These loop runs have not been repeated on the present drawing. So `signoff/siadel.toml` does not yet name the extraction, and the integration is listed in `signoff/pending`.
+With the present drawing at typ, a wake-up at its lock point stalls and restarts the acquisition from vss. The loop then locks, with a static phase error within 3 ps. With the first cut's drawing in the loop fixture, in runs outside CI, the static phase error at typ was 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0` with the block's extracted netlist named in the configuration). cold_lock at typ gave no figure, because the loop, though converging from both starts, settled within 10 ps too near the end of its records, which cannot grow within the 25-minute limit of a run. With that drawing at fast_hot, a wake-up near its lock point stalled and restarted the acquisition from vss, so relock and static_phase_error failed with the drawn line there, and the block's own tap testbench found the ladder drivers silent at lock at fast_hot, in the schematic block as well (design notes, Third layout of the line and ladder). cold_lock, relock and the runs at fast_hot have not been repeated on the present drawing. So `signoff/siadel.toml` does not yet name the extraction, and the integration is listed in `signoff/pending`.
 
 ## Files
 
