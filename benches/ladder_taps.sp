@@ -268,6 +268,8 @@ if $done = 1
   let errors = errors - mean(errors)
   print bins
   print errors
+  let taps_missing = missing
+  print taps_missing
   if missing = 0
     let tap_error_ps = maximum(abs(errors))
     let bin_error_ps = maximum(abs(bins - 10))

@@ -621,6 +621,14 @@ crossed-corner runs outside CI. No requirement was eased.
      - Both statements narrowed to what the runs show.
      - reading
      - Done.
+   * - M13
+     - At fast transistors, 1.32 V and −40 °C the ladder drivers and
+       converters stop switching once the cells' low level passes about
+       0.63 V, just below the vctrl where the line is one period long.
+     - serious
+     - A stronger driver input stage, drawn.
+     - ``ladder_taps_fast_cold``
+     - Open.
 
 Review after the corners work
 -----------------------------

@@ -268,3 +268,11 @@ The PFD alone, with 40 ps edges and fb a fixed delay D after each ref edge and t
 A narrower clear device on qb (2 µm) and a wider clock-to-q pair (2.5 µm) lowered those figures by another 20 ps, but lengthened the pulses at lock from 125 to 149 ps, and the static phase error at typ rose to 4.69 ps, so they were not kept. With the wider pair alone, lock_flag at typ fell to 6.29 ps, because the figure is the mean of the last error outside the window and the first inside, and so moves with the settling trajectory by up to a loop step; it is 7.22 ps with the pair kept at 1.5 µm (cold_lock, schematic).
 
 With the circuit now, cold_lock_fast_cold locks in 58.9 cycles, but the loop gain there is 0.34 per cycle, because the line's delay is steep in vctrl just below T at that crossing (cold_lock at fast_hot with −40 °C, schematic). At typ and fast_hot: cold_lock 68.97 and 74.88 cycles, loop gain 0.182 and 0.156, lock_flag 7.22 and 11.58 ps, static phase error 1.30 and 1.83 ps, relock 11.8 cycles (cold_lock, phase_error, relock, schematic).
+
+## Ladder drivers at fast transistors, 1.32 V and −40 °C
+
+At that crossing the line reaches T only near vctrl 0.64 V, where the cells swing from 1.33 V down to about 0.63 V. The ladder drivers, and the fb and ref converters built the same way, take the cell outputs on two PMOS whose sources sit at vdd, with an NMOS mirror three times its diode pulling the switching node sw down. With a low level of 0.63 V the 1 µm PMOS gave sw too little current to reach the inverter's threshold within half a period: sw rose to 1.02 V at vctrl 0.62 V but to 0.90 V at 0.64 V, and the taps stayed below 0.7 V there. The converters failed the same way from 0.65 V, so the line passed no fb edge above that. ladder_taps at that crossing, added as the row ladder_taps_fast_cold, found no vctrl where fb followed ref by one period: 594 ps at 0.6443 V and no fb edge at 0.6465 V (schematic).
+
+On the drivers alone at that crossing (ladder_taps' circuit with one variant of the driver, schematic, outside CI), the inverter's NMOS at 1 µm and the mirror at twice its diode each moved the failure by about 10 mV of vctrl. The input stage at 1.5 times its width, 1.5 µm PMOS, a 0.45 µm diode and a 1.5 µm mirror, kept the taps switching to vctrl 0.66 V and the converters to about 0.66 V.
+
+The first attempt carried that input stage into the drivers, the converters and the drivers' load copies, in the schematic and the drawn block, and is not kept yet. At the crossing the line was then one period long at vctrl 0.651 V with every tap switching (ladder_taps at that crossing, schematic). The drawn block kept its outline and stayed clean in DRC and LVS, and extracted at typ it locked at vctrl 0.401 V with a tap error of 1.43 ps (line_ladder sign-off of a scratch copy). Each cell output carries about 1 fF more, so at typical transistors, 1.08 V and −40 °C the line at vctrl 0.15 V became 0.893 T against 0.849 T, and the lock points moved to 0.4261 V at typ and 0.6792 V at fast_hot (phase_error, schematic), with the function testbench's first events 60 and 85 ps earlier. function gave codes 0 and 32 at typ and 60 and 28 at fast_hot, trim 0.69 to 0.761 ps at typ and 0.60 to 0.69 ps at fast_hot, and near_window_alone 8.53 and 10.0 ps, but cold_lock at typ gave a lock_flag of 6.44 ps against at least 7, with a loop gain of 0.187 (all schematic, scratch copy). lock_flag is the mean of the last error outside the window and the first inside, so it moves with the settling trajectory by up to a loop step, and it had also fallen to 6.29 ps with one of the PFD variants above.
