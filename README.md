@@ -30,48 +30,50 @@ make test
 
 ## Results
 
-Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit bfcf9cd, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, line_range_low_cold, lock_flag, near_window_alone, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`. line_range_low_cold is run at typical transistors with the supply at 1.08 V and −40 °C, and its figure stands in the typ column.
+Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit b67a1ba, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, line_range_low_cold, lock_flag, near_window_alone, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`. line_range_low_cold is run at typical transistors with the supply at 1.08 V and −40 °C, and its figure stands in the typ column.
 
 | Row | Limit | Unit | typ | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_typ | ≤ 1 | LSB | 9.093e-06 | not run | not run | schematic | met |
-| function | ≤ 1 | LSB | 9.093e-06 | no value | 0.5 | schematic | pending |
+| function_typ | ≤ 1 | LSB | 0.5 | not run | not run | schematic | met |
+| function | ≤ 1 | LSB | 0.5 | no value | no value | schematic | pending |
 | power | ≤ 18 | mW | 24.43 | not run | not run | schematic | pending |
-| cold_lock | ≤ 200 | cycles | 70.97 | no value | 76.88 | schematic | pending |
-| loop_gain | ≥ 0.05 and ≤ 0.2 | per cycle | 0.1692 | no value | 0.1523 | schematic | pending |
+| cold_lock | ≤ 200 | cycles | 68.97 | no value | 74.88 | schematic | pending |
+| loop_gain | ≥ 0.05 and ≤ 0.2 | per cycle | 0.1815 | no value | 0.1556 | schematic | pending |
 | relock | ≤ 32 | cycles | not run | not run | 11.8 | schematic | met |
-| static_phase_error | ≤ 3 | ps | 1.74 | no value | 1.02 | schematic | pending |
-| bias_stability | ≥ 45 | deg | 57.5 | 59.04 | 51.62 | schematic | met |
-| bias_startup | ≤ 5 | ns | 3.892 | 4.758 | 4.355 | schematic | met |
-| trim_step_min | ≥ 0.6 | ps | 0.72 | no value | 0.62 | schematic | pending |
-| trim_step_max | ≤ 1 | ps | 0.793 | no value | 0.72 | schematic | pending |
-| trim_range | ≥ 18 | ps | 23.58 | no value | 19.91 | schematic | pending |
+| static_phase_error | ≤ 3 | ps | 1.298 | no value | 1.826 | schematic | pending |
+| bias_stability | ≥ 45 | deg | 56.58 | 58.3 | 51.15 | schematic | met |
+| bias_startup | ≤ 5 | ns | 4.101 | 5.213 | 4.41 | schematic | pending |
+| trim_step_min | ≥ 0.6 | ps | 0.72 | no value | 0.63 | schematic | pending |
+| trim_step_max | ≤ 1 | ps | 0.79 | no value | 0.73 | schematic | pending |
+| trim_range | ≥ 18 | ps | 23.57 | no value | 20.14 | schematic | pending |
 | dnl_after_trim | ≤ 0.5 | LSB | no value | not run | not run | schematic | pending |
 | dnl_before_trim | printed | LSB | no value | not run | not run | schematic | stretch |
 | precision | ≤ 5 | ps | no value | not run | not run | schematic | pending |
 | inl_after_trim | ≤ 0.6 | LSB | no value | not run | not run | schematic | stretch |
 | model_agreement | ≤ 1 | ps | no value | no value | no value | schematic | pending |
-| powerdown_current | ≤ 20 | uA | not run | not run | 8.289 | schematic | stretch |
+| powerdown_current | ≤ 20 | uA | not run | not run | 8.337 | schematic | stretch |
 | logic_bench | ≤ 0 | count | no value | not run | not run | schematic | pending |
 | logic_reset | ≤ 0 | count | no value | not run | not run | schematic | pending |
 | logic_slack | ≥ 0 | ns | no value | not run | not run | schematic | pending |
 | logic_route | ≤ 0 | count | no value | not run | not run | schematic | pending |
-| line_range_low | ≤ 0.9 | T | 0.752 | 2.176 | 0.4497 | schematic | pending |
-| line_range_high | ≥ 1.3 | T | 7.168 | 16.32 | 3.226 | schematic | met |
-| line_range_low_cold | ≤ 0.9 | T | 0.8494 | not run | not run | schematic | met |
+| line_range_low | ≤ 0.9 | T | 0.7558 | 2.191 | 0.4492 | schematic | pending |
+| line_range_high | ≥ 1.3 | T | 7.486 | 17.21 | 3.321 | schematic | met |
+| line_range_low_cold | ≤ 0.9 | T | 0.849 | not run | not run | schematic | met |
+| cold_lock_fast_cold | ≤ 200 | cycles | not run | not run | 58.87 | schematic | met |
+| ladder_taps_fast_cold | ≤ 0 | count | not run | not run | no value | schematic | pending |
 | near_window_alone | ≥ 7 and ≤ 13 | ps | 8.531 | no value | 11 | schematic | pending |
-| lock_flag | ≥ 7 and ≤ 13 | ps | 7.341 | no value | 12.92 | schematic | pending |
-| powerdown_current_low | ≤ 20 | uA | not run | not run | 8.208 | schematic | stretch |
-| static_phase_error_mismatch | ≤ 3 | ps | no value in 4 of 5 seeds | not run | not run | schematic | pending |
-| trim_step_min_mismatch | ≥ 0.6 | ps | 0.63 to 0.88 (5 seeds) | not run | not run | schematic | met |
-| trim_step_max_mismatch | ≤ 1 | ps | 0.71 to 0.974 (5 seeds) | not run | not run | schematic | met |
-| tap_error | ≤ 3 | ps | 2.505 | not run | not run | extracted | met |
+| lock_flag | ≥ 7 and ≤ 13 | ps | 7.216 | no value | 11.58 | schematic | pending |
+| powerdown_current_low | ≤ 20 | uA | not run | not run | 8.252 | schematic | stretch |
+| static_phase_error_mismatch | ≤ 3 | ps | no value in 5 of 5 seeds | not run | not run | schematic | pending |
+| trim_step_min_mismatch | ≥ 0.6 | ps | 0.63 to 0.9 (5 seeds) | not run | not run | schematic | met |
+| trim_step_max_mismatch | ≤ 1 | ps | 0.705 to 0.99 (5 seeds) | not run | not run | schematic | met |
+| tap_error | ≤ 3 | ps | 2.364 | not run | not run | extracted | met |
 
-The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ they gave codes 0 and 32 and at fast_hot 60 and 29 (0.50 LSB), and at slow_cold the line does not settle. Linearity over all codes is left to the model.
+The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ they gave codes 63 and 32 (0.50 LSB). At fast_hot they gave 59 and 28, so the first event fell one bin short of the wrap bins and the run gives no value, and at slow_cold the line does not settle. Linearity over all codes is left to the model.
 
 The trim testbench counts the trim word of one tap buffer from 0 to 31, one code every two periods, and times each code in its second period on a 2 ps time step, so every step is taken on the same devices. trim runs it at the lock point that it finds on a line whose cells are loaded as in the loop, and trim_mismatch at the lock-point table's vctrl over five mismatch seeds. cold_lock prints the near window as the error at which the near-window detector stops flagging pairs outside while the loop settles, and near_window sweeps fb against ref, one picosecond a cycle, on the detector alone at the lock point's bias and prints both window edges and the detector's current.
 
-The macro does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). With typical transistors at 1.08 V and −40 °C, inside the specified ranges, the line is 0.849 T at vctrl 0.15 V (line_range_low_cold, schematic), and the loop locks there at vctrl 0.283 V with a static phase error of 3.1 ps (cold_lock at that crossing, schematic, outside CI). With fast transistors at 1.32 V and −40 °C the ladder drivers and the fb converter stop switching just below the vctrl at which the line is one period long, so there the loop has no fb edge at T and no bin exists (ladder_taps_fast_cold, schematic). The macro draws about 24.4 mW at typ (function, schematic), mostly in its tap buffers, after three rounds on the buffer. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, so four of five seeds of the static phase error do not settle within their record. The drawn line and ladder lock when extracted at typ, with a tap error of 2.51 ps (ladder_taps, extracted), but the macro's testbenches still simulate the schematic line (section Layout).
+The macro does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). With typical transistors at 1.08 V and −40 °C, inside the specified ranges, the line is 0.849 T at vctrl 0.15 V (line_range_low_cold, schematic), and the loop locked there at vctrl 0.283 V with a static phase error of 3.1 ps with the PFD and replica clamp before their present changes (cold_lock at that crossing, schematic, outside CI, not rerun since). With fast transistors at 1.32 V and −40 °C the ladder drivers and the fb converter stop switching just below the vctrl at which the line is one period long, so there the loop has no fb edge at T and no bin exists (ladder_taps_fast_cold, schematic). The macro draws about 24.4 mW at typ (function, schematic), mostly in its tap buffers, after three rounds on the buffer. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, so none of five seeds of the static phase error settles within its record. The drawn line and ladder lock when extracted at typ, with a tap error of 2.51 ps (ladder_taps, extracted), but the macro's testbenches still simulate the schematic line (section Layout).
 
 ### Power by block at typ
 
@@ -94,21 +96,22 @@ Each testbench runs ngspice on one thread. The table gives the elapsed time that
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| siadel bias_stability | 0.2 | 0.2 | 0.2 |
-| siadel cold_lock | 10.6 | 9.5 | 10.6 |
-| siadel function | 6.4 | 3.8 | 7.8 |
-| siadel line_range | 1.1, 1.1 at temp -40 vdd 1.08 | 1.1 | 1.0 |
-| siadel near_window | 0.8 | 0.9 | 0.9 |
-| siadel phase_error | 2.5, 13.6 for 5 seeds | 2.3 | 3.0 |
-| siadel powerdown | not run | not run | 2.9 |
-| siadel powerdown_low | not run | not run | 2.7 |
-| siadel relock | not run | not run | 5.8 |
-| siadel startup | 1.7 | 1.6 | 1.6 |
-| siadel trim | 2.9 | 2.8 | 2.8 |
-| siadel trim_mismatch | not run, 3.6 for 5 seeds | not run | not run |
-| line_ladder ladder_taps | 5.9 | not run | not run |
+| siadel bias_stability | 0.5 | 0.4 | 0.4 |
+| siadel cold_lock | 21.5 | 19.0 | 21.5, 20.0 at temp -40 |
+| siadel function | 12.1 | 8.4 | 13.5 |
+| siadel ladder_taps | not run | not run | not run, 15.7 at temp -40 |
+| siadel line_range | 2.8, 2.6 at temp -40 vdd 1.08 | 3.1 | 2.4 |
+| siadel near_window | 1.7 | 1.8 | 2.2 |
+| siadel phase_error | 5.1, 26.3 for 5 seeds | 4.4 | 4.7 |
+| siadel powerdown | not run | not run | 6.8 |
+| siadel powerdown_low | not run | not run | 6.3 |
+| siadel relock | not run | not run | 11.1 |
+| siadel startup | 5.1 | 4.6 | 4.0 |
+| siadel trim | 7.2 | 7.5 | 6.6 |
+| siadel trim_mismatch | not run, 7.4 for 5 seeds | not run | not run |
+| line_ladder ladder_taps | 11.2 | not run | not run |
 
-The whole CI run on a clean clone of that commit with an empty HOME took 22.5 minutes of wall time on 8 cores and 120.3 minutes of CPU time (user time of `.ci/run`), within the 240-minute aim, and the ngspice runs in the table report 112 minutes between them. line_range_low_cold reruns line_range at typical transistors with the supply at 1.08 V and −40 °C, which the table shows beside the typ run. The longest single runs are cold_lock (a 54 ns and a 64 ns record a corner, at reltol 1e-4, since at 1e-3 the records stopped with a time step too small once the near-window detector was first added), which took 10.6 minutes at typ and at fast_hot, and the function testbench (two events, 8 ns of the whole circuit). The drawn line and ladder's own sign-off passed, with its extracted tap testbench locking at typ.
+The whole CI run on a clean clone of that commit with an empty HOME took 58.6 minutes of wall time on 8 cores and 285.2 minutes of CPU time (user time of `.ci/run`), over the 240-minute aim, and the ngspice runs in the table report 285 minutes between them. Benches that did not change took about twice their time of the CI of bfcf9cd in this run (line_ladder ladder_taps 11.2 against 5.9 minutes), and the two rows at fast transistors, 1.32 V and −40 °C add 35.7 minutes. line_range_low_cold reruns line_range at typical transistors with the supply at 1.08 V and −40 °C, which the table shows beside the typ run. The longest single run is cold_lock at typ and at fast_hot, 21.5 minutes, within the 25-minute limit. The drawn line and ladder's own sign-off passed, with its extracted tap testbench locking at typ.
 
 ## Ports
 
