@@ -10,7 +10,7 @@ GROUP = 8
 # holds on a loaded machine. The first event's delay after a clock edge puts its code in the wrap
 # bins 60 to 63 and 0: it gave codes 0 at typ and 60 at fast_hot with the tap buffers at code 16
 # (function, schematic, whole sign-off of CI of bfcf9cd).
-FIRST_EVENT = {"typ": "0.74n + 0.6n", "slow_cold": "0.74n + 0.6n", "fast_hot": "0.74n + 0.525n"}
+FIRST_EVENT = {"typ": "0.74n + 0.6n", "slow_cold": "0.74n + 0.6n", "fast_hot": "0.74n + 0.535n"}
 EVENTS = 2
 SPACING = "{4n + period/4}"
 

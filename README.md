@@ -69,7 +69,7 @@ Every figure in the table comes from the whole sign-off of CI (`make test`) on a
 | trim_step_max_mismatch | ≤ 1 | ps | 0.705 to 0.99 (5 seeds) | not run | not run | schematic | met |
 | tap_error | ≤ 3 | ps | 2.364 | not run | not run | extracted | met |
 
-The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ they gave codes 63 and 32 (0.50 LSB). At fast_hot they gave 59 and 28, so the first event fell one bin short of the wrap bins and the run gives no value, and at slow_cold the line does not settle. Linearity over all codes is left to the model.
+The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ they gave codes 63 and 32 (0.50 LSB). At fast_hot they gave 59 and 28 there, one bin short of the wrap bins, so the run gave no value; with the first event 10 ps later, as the testbench now has it, they are 60 and 29, 0.50 LSB (function at fast_hot alone, schematic, outside CI). At slow_cold the line does not settle. Linearity over all codes is left to the model.
 
 The trim testbench counts the trim word of one tap buffer from 0 to 31, one code every two periods, and times each code in its second period on a 2 ps time step, so every step is taken on the same devices. trim runs it at the lock point that it finds on a line whose cells are loaded as in the loop, and trim_mismatch at the lock-point table's vctrl over five mismatch seeds. cold_lock prints the near window as the error at which the near-window detector stops flagging pairs outside while the loop settles, and near_window sweeps fb against ref, one picosecond a cycle, on the detector alone at the lock point's bias and prints both window edges and the detector's current.
 
