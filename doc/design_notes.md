@@ -276,3 +276,7 @@ At that crossing the line reaches T only near vctrl 0.64 V, where the cells swin
 On the drivers alone at that crossing (ladder_taps' circuit with one variant of the driver, schematic, outside CI), the inverter's NMOS at 1 µm and the mirror at twice its diode each moved the failure by about 10 mV of vctrl. The input stage at 1.5 times its width, 1.5 µm PMOS, a 0.45 µm diode and a 1.5 µm mirror, kept the taps switching to vctrl 0.66 V and the converters to about 0.66 V.
 
 The first attempt carried that input stage into the drivers, the converters and the drivers' load copies, in the schematic and the drawn block, and is not kept yet. At the crossing the line was then one period long at vctrl 0.651 V with every tap switching (ladder_taps at that crossing, schematic). The drawn block kept its outline and stayed clean in DRC and LVS, and extracted at typ it locked at vctrl 0.401 V with a tap error of 1.43 ps (line_ladder sign-off of a scratch copy). Each cell output carries about 1 fF more, so at typical transistors, 1.08 V and −40 °C the line at vctrl 0.15 V became 0.893 T against 0.849 T, and the lock points moved to 0.4261 V at typ and 0.6792 V at fast_hot (phase_error, schematic), with the function testbench's first events 60 and 85 ps earlier. function gave codes 0 and 32 at typ and 60 and 28 at fast_hot, trim 0.69 to 0.761 ps at typ and 0.60 to 0.69 ps at fast_hot, and near_window_alone 8.53 and 10.0 ps, but cold_lock at typ gave a lock_flag of 6.44 ps against at least 7, with a loop gain of 0.187 (all schematic, scratch copy). lock_flag is the mean of the last error outside the window and the first inside, so it moves with the settling trajectory by up to a loop step, and it had also fallen to 6.29 ps with one of the PFD variants above.
+
+## Function event at fast_hot after the PFD change
+
+The PFD's precharge change moved the static phase error at fast_hot from 1.02 to −1.83 ps, and the function testbench's first event there then fell one bin short of the wrap bins: codes 59 and 28, so the run gave no value (CI of b67a1ba, schematic). The first event now comes 10 ps later at fast_hot, and the run gives codes 60 and 29, 0.50 LSB (function at fast_hot alone, schematic, outside CI).
