@@ -277,6 +277,10 @@ On the drivers alone at that crossing (ladder_taps' circuit with one variant of 
 
 The first attempt carried that input stage into the drivers, the converters and the drivers' load copies, in the schematic and the drawn block, and is not kept yet. At the crossing the line was then one period long at vctrl 0.651 V with every tap switching (ladder_taps at that crossing, schematic). The drawn block kept its outline and stayed clean in DRC and LVS, and extracted at typ it locked at vctrl 0.401 V with a tap error of 1.43 ps (line_ladder sign-off of a scratch copy). Each cell output carries about 1 fF more, so at typical transistors, 1.08 V and −40 °C the line at vctrl 0.15 V became 0.893 T against 0.849 T, and the lock points moved to 0.4261 V at typ and 0.6792 V at fast_hot (phase_error, schematic), with the function testbench's first events 60 and 85 ps earlier. function gave codes 0 and 32 at typ and 60 and 28 at fast_hot, trim 0.69 to 0.761 ps at typ and 0.60 to 0.69 ps at fast_hot, and near_window_alone 8.53 and 10.0 ps, but cold_lock at typ gave a lock_flag of 6.44 ps against at least 7, with a loop gain of 0.187 (all schematic, scratch copy). lock_flag is the mean of the last error outside the window and the first inside, so it moves with the settling trajectory by up to a loop step, and it had also fallen to 6.29 ps with one of the PFD variants above.
 
+The second attempt left the load on the cell outputs as it was and worked inside the drivers and converters. On the drivers alone at the crossing (a scratch copy of ladder_taps' circuit at four vctrl values, schematic, outside CI), much of XM2's current went into the power-down hold XM10, a 0.15 by 2 µm NMOS with its gate at vdd, which is strong at fast transistors and cold. With the hold 4 µm long every tap and both converters switched up to vctrl 0.68 V, and at 8 µm up to 0.72 V, but the drawn tile takes no more than 3.5 µm: at 4 µm the block failed DRC and LVS. A bleed of 0.3 µm or 0.5 µm length and a mirror at twice its diode each failed DRC in the drawn tile as well. Once the converters switch, the line at the crossing is one period long at vctrl 0.661 to 0.662 V, not 0.646 V, since the failing converters had delayed fb.
+
+With the 3.5 µm hold in the drivers, the converters and the load copies, ladder_taps at the crossing found T at vctrl 0.6614 V with no tap missing (ladder_taps at fast_hot with −40 °C, schematic), the function testbench at typ gave codes 60 and 29, 0.50 LSB, with its first event 30 ps earlier (function, schematic), and the drawn block stayed clean in DRC and LVS. But extracted at typ its tap error rose to 4.33 ps against 2.36 ps (line_ladder sign-off of a scratch copy), so it was not kept. With the sw inverter's PMOS also cut to 0.5 µm, as wide as its NMOS, the taps switched to 0.68 V with margin and cold_lock at typ gave lock_flag 10.76 ps and a loop gain of 0.175 (schematic), but the extracted tap error was 5.84 ps. The block's schematic without wire loads gives 9.20 ps of tap error at typ as it stands, 6.00 ps with the longer hold and 4.42 ps with both changes (ladder_taps on the line_ladder schematic, outside CI), so the schematic does not predict the drawn tap error, and a change to the driver's edges has to be judged extracted.
+
 ## Function event at fast_hot after the PFD change
 
 The PFD's precharge change moved the static phase error at fast_hot from 1.02 to −1.83 ps, and the function testbench's first event there then fell one bin short of the wrap bins: codes 59 and 28, so the run gave no value (CI of b67a1ba, schematic). The first event now comes 10 ps later at fast_hot, and the run gives codes 60 and 29, 0.50 LSB (function at fast_hot alone, schematic, outside CI).
