@@ -279,7 +279,7 @@ The first attempt carried that input stage into the drivers, the converters and 
 
 The second attempt left the load on the cell outputs as it was and worked inside the drivers and converters. On the drivers alone at the crossing (a scratch copy of ladder_taps' circuit at four vctrl values, schematic, outside CI), much of XM2's current went into the power-down hold XM10, a 0.15 by 2 µm NMOS with its gate at vdd, which is strong at fast transistors and cold. With the hold 4 µm long every tap and both converters switched up to vctrl 0.68 V, and at 8 µm up to 0.72 V, but the drawn tile takes no more than 3.5 µm: at 4 µm the block failed DRC and LVS. A bleed of 0.3 µm or 0.5 µm length and a mirror at twice its diode each failed DRC in the drawn tile as well. Once the converters switch, the line at the crossing is one period long at vctrl 0.661 to 0.662 V, not 0.646 V, since the failing converters had delayed fb.
 
-With the 3.5 µm hold in the drivers, the converters and the load copies, ladder_taps at the crossing found T at vctrl 0.6614 V with no tap missing (ladder_taps at fast_hot with −40 °C, schematic), the function testbench at typ gave codes 60 and 29, 0.50 LSB, with its first event 30 ps earlier (function, schematic), and the drawn block stayed clean in DRC and LVS. But extracted at typ its tap error rose to 4.33 ps against 2.36 ps (line_ladder sign-off of a scratch copy), so it was not kept. With the sw inverter's PMOS also cut to 0.5 µm, as wide as its NMOS, the taps switched to 0.68 V with margin and cold_lock at typ gave lock_flag 10.76 ps and a loop gain of 0.175 (schematic), but the extracted tap error was 5.84 ps. The block's schematic without wire loads gives 9.20 ps of tap error at typ as it stands, 6.00 ps with the longer hold and 4.42 ps with both changes (ladder_taps on the line_ladder schematic, outside CI), so the schematic does not predict the drawn tap error, and a change to the driver's edges has to be judged extracted. The cause of the extracted error is not found yet: with the longer hold, neighbouring stages alternate by 2 to 3 ps and the taps bow by up to 5.8 ps along the line (ladder_taps, extracted, scratch copy), where the present drawing shows neither.
+With the 3.5 µm hold in the drivers, the converters and the load copies, ladder_taps at the crossing found T at vctrl 0.6614 V with no tap missing (ladder_taps at fast_hot with −40 °C, schematic), the function testbench at typ gave codes 60 and 29, 0.50 LSB, with its first event 30 ps earlier (function, schematic), and the drawn block stayed clean in DRC and LVS. But extracted at typ its tap error rose to 4.33 ps against 2.36 ps (line_ladder sign-off of a scratch copy), so it was not kept. With the sw inverter's PMOS also cut to 0.5 µm, as wide as its NMOS, the taps switched to 0.68 V with margin and cold_lock at typ gave lock_flag 10.76 ps and a loop gain of 0.175 (schematic), but the extracted tap error was 5.84 ps. The block's schematic without wire loads gives 9.20 ps of tap error at typ as it stands, 6.00 ps with the longer hold and 4.42 ps with both changes (ladder_taps on the line_ladder schematic, outside CI), so the schematic does not predict the drawn tap error, and a change to the driver's edges has to be judged extracted. The cause of the extracted error is not found yet: with the longer hold, neighbouring stages alternate by 2 to 3 ps and the taps bow by up to 5.8 ps along the line (ladder_taps, extracted, scratch copy), where the present drawing's tap errors stay within 2.4 ps (ladder_taps, extracted, CI of b67a1ba).
 
 ## Function event at fast_hot after the PFD change
 
