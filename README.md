@@ -30,12 +30,12 @@ make test
 
 ## Results
 
-Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit b67a1ba, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, line_range_low_cold, lock_flag, near_window_alone, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`. line_range_low_cold is run at typical transistors with the supply at 1.08 V and −40 °C, and its figure stands in the typ column.
+Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit 04bdd36, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, line_range_low_cold, lock_flag, near_window_alone, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`. line_range_low_cold is run at typical transistors with the supply at 1.08 V and −40 °C, and its figure stands in the typ column.
 
 | Row | Limit | Unit | typ | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | function_typ | ≤ 1 | LSB | 0.5 | not run | not run | schematic | met |
-| function | ≤ 1 | LSB | 0.5 | no value | no value | schematic | pending |
+| function | ≤ 1 | LSB | 0.5 | no value | 0.5 | schematic | pending |
 | power | ≤ 18 | mW | 24.43 | not run | not run | schematic | pending |
 | cold_lock | ≤ 200 | cycles | 68.97 | no value | 74.88 | schematic | pending |
 | loop_gain | ≥ 0.05 and ≤ 0.2 | per cycle | 0.1815 | no value | 0.1556 | schematic | pending |
@@ -69,11 +69,11 @@ Every figure in the table comes from the whole sign-off of CI (`make test`) on a
 | trim_step_max_mismatch | ≤ 1 | ps | 0.705 to 0.99 (5 seeds) | not run | not run | schematic | met |
 | tap_error | ≤ 3 | ps | 2.364 | not run | not run | extracted | met |
 
-The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ they gave codes 63 and 32 (0.50 LSB). At fast_hot they gave 59 and 28 there, one bin short of the wrap bins, so the run gave no value; with the first event 10 ps later, as the testbench now has it, they are 60 and 29, 0.50 LSB (function at fast_hot alone, schematic, outside CI). At slow_cold the line does not settle. Linearity over all codes is left to the model.
+The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ they gave codes 63 and 32 (0.50 LSB). At fast_hot they gave 60 and 29 (0.50 LSB), with the first event 10 ps later than before the PFD change, which had moved them to 59 and 28. At slow_cold the line does not settle. Linearity over all codes is left to the model.
 
 The trim testbench counts the trim word of one tap buffer from 0 to 31, one code every two periods, and times each code in its second period on a 2 ps time step, so every step is taken on the same devices. trim runs it at the lock point that it finds on a line whose cells are loaded as in the loop, and trim_mismatch at the lock-point table's vctrl over five mismatch seeds. cold_lock prints the near window as the error at which the near-window detector stops flagging pairs outside while the loop settles, and near_window sweeps fb against ref, one picosecond a cycle, on the detector alone at the lock point's bias and prints both window edges and the detector's current.
 
-The macro does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). With typical transistors at 1.08 V and −40 °C, inside the specified ranges, the line is 0.849 T at vctrl 0.15 V (line_range_low_cold, schematic), and the loop locked there at vctrl 0.283 V with a static phase error of 3.1 ps with the PFD and replica clamp before their present changes (cold_lock at that crossing, schematic, outside CI, not rerun since). With fast transistors at 1.32 V and −40 °C the ladder drivers and the fb converter stop switching just below the vctrl at which the line is one period long, so there the loop has no fb edge at T and no bin exists (ladder_taps_fast_cold, schematic). The macro draws about 24.4 mW at typ (function, schematic), mostly in its tap buffers, after three rounds on the buffer. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, so none of five seeds of the static phase error settles within its record. The drawn line and ladder lock when extracted at typ, with a tap error of 2.51 ps (ladder_taps, extracted), but the macro's testbenches still simulate the schematic line (section Layout).
+The macro does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). With typical transistors at 1.08 V and −40 °C, inside the specified ranges, the line is 0.849 T at vctrl 0.15 V (line_range_low_cold, schematic), and the loop locked there at vctrl 0.283 V with a static phase error of 3.1 ps with the PFD and replica clamp before their present changes (cold_lock at that crossing, schematic, outside CI, not rerun since). With fast transistors at 1.32 V and −40 °C the ladder drivers and the fb converter stop switching just below the vctrl at which the line is one period long, so there the loop has no fb edge at T and no bin exists (ladder_taps_fast_cold, schematic). The macro draws about 24.4 mW at typ (function, schematic), mostly in its tap buffers, after three rounds on the buffer. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, so none of five seeds of the static phase error settles within its record. The drawn line and ladder lock when extracted at typ, with a tap error of 2.36 ps (ladder_taps, extracted), but the macro's testbenches still simulate the schematic line (section Layout).
 
 ### Power by block at typ
 
@@ -96,22 +96,22 @@ Each testbench runs ngspice on one thread. The table gives the elapsed time that
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| siadel bias_stability | 0.5 | 0.4 | 0.4 |
-| siadel cold_lock | 21.5 | 19.0 | 21.5, 20.0 at temp -40 |
-| siadel function | 12.1 | 8.4 | 13.5 |
-| siadel ladder_taps | not run | not run | not run, 15.7 at temp -40 |
-| siadel line_range | 2.8, 2.6 at temp -40 vdd 1.08 | 3.1 | 2.4 |
-| siadel near_window | 1.7 | 1.8 | 2.2 |
-| siadel phase_error | 5.1, 26.3 for 5 seeds | 4.4 | 4.7 |
-| siadel powerdown | not run | not run | 6.8 |
-| siadel powerdown_low | not run | not run | 6.3 |
-| siadel relock | not run | not run | 11.1 |
-| siadel startup | 5.1 | 4.6 | 4.0 |
-| siadel trim | 7.2 | 7.5 | 6.6 |
-| siadel trim_mismatch | not run, 7.4 for 5 seeds | not run | not run |
-| line_ladder ladder_taps | 11.2 | not run | not run |
+| siadel bias_stability | 0.4 | 0.5 | 0.5 |
+| siadel cold_lock | 24.9 | 21.2 | 25.3, 21.2 at temp -40 |
+| siadel function | 14.6 | 10.0 | 16.6 |
+| siadel ladder_taps | not run | not run | not run, 17.3 at temp -40 |
+| siadel line_range | 2.8, 2.8 at temp -40 vdd 1.08 | 3.3 | 2.5 |
+| siadel near_window | 2.3 | 2.4 | 2.6 |
+| siadel phase_error | 6.8, 28.3 for 5 seeds | 5.5 | 5.5 |
+| siadel powerdown | not run | not run | 6.9 |
+| siadel powerdown_low | not run | not run | 5.4 |
+| siadel relock | not run | not run | 11.5 |
+| siadel startup | 3.9 | 5.4 | 5.1 |
+| siadel trim | 8.0 | 7.1 | 6.9 |
+| siadel trim_mismatch | not run, 8.3 for 5 seeds | not run | not run |
+| line_ladder ladder_taps | 13.6 | not run | not run |
 
-The whole CI run on a clean clone of that commit with an empty HOME took 58.6 minutes of wall time on 8 cores and 285.2 minutes of CPU time (user time of `.ci/run`), over the 240-minute aim, and the ngspice runs in the table report 285 minutes between them. Benches that did not change took about twice their time of the CI of bfcf9cd in this run (line_ladder ladder_taps 11.2 against 5.9 minutes), and the two rows at fast transistors, 1.32 V and −40 °C add 35.7 minutes. line_range_low_cold reruns line_range at typical transistors with the supply at 1.08 V and −40 °C, which the table shows beside the typ run. The longest single run is cold_lock at typ and at fast_hot, 21.5 minutes, within the 25-minute limit. The drawn line and ladder's own sign-off passed, with its extracted tap testbench locking at typ.
+The whole CI run on a clean clone of that commit with an empty HOME took 64.7 minutes of wall time on 8 cores and 316.5 minutes of CPU time (user time of `.ci/run`), over the 240-minute aim, and the ngspice runs in the table report 299 minutes between them. Benches that did not change took about twice their time of the CI of bfcf9cd in this run (line_ladder ladder_taps 13.6 against 5.9 minutes), and the two rows at fast transistors, 1.32 V and −40 °C add 38.5 minutes. line_range_low_cold reruns line_range at typical transistors with the supply at 1.08 V and −40 °C, which the table shows beside the typ run. The longest single run is cold_lock at fast_hot, 25.3 minutes, over the 25-minute limit (listed with ci_time in `signoff/pending`). The drawn line and ladder's own sign-off passed, with its extracted tap testbench locking at typ.
 
 ## Ports
 
