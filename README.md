@@ -73,7 +73,7 @@ The function testbench starts the whole circuit in its running state at the corn
 
 The trim testbench counts the trim word of one tap buffer from 0 to 31, one code every two periods, and times each code in its second period on a 2 ps time step, so every step is taken on the same devices. trim runs it at the lock point that it finds on a line whose cells are loaded as in the loop, and trim_mismatch at the lock-point table's vctrl over five mismatch seeds. cold_lock prints the near window as the error at which the near-window detector stops flagging pairs outside while the loop settles, and near_window sweeps fb against ref, one picosecond a cycle, on the detector alone at the lock point's bias and prints both window edges and the detector's current.
 
-The macro does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). With typical transistors at 1.08 V and −40 °C, inside the specified ranges, the line is 0.849 T at vctrl 0.15 V (line_range_low_cold, schematic), and the loop locked there at vctrl 0.283 V with a static phase error of 3.1 ps with the PFD and replica clamp before their present changes (cold_lock at that crossing, schematic, outside CI, not rerun since). With fast transistors at 1.32 V and −40 °C the ladder drivers and the fb converter stop switching just below the vctrl at which the line is one period long, so there the loop has no fb edge at T and no bin exists (ladder_taps_fast_cold, schematic). The macro draws about 24.4 mW at typ (function, schematic), mostly in its tap buffers, after three rounds on the buffer. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, so none of five seeds of the static phase error settles within its record. The drawn line and ladder lock when extracted at typ, with a tap error of 2.36 ps (ladder_taps, extracted), but the macro's testbenches still simulate the schematic line (section Layout).
+The macro does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). With typical transistors at 1.08 V and −40 °C, inside the specified ranges, the line is 0.849 T at vctrl 0.15 V (line_range_low_cold, schematic), and the loop locked there at vctrl 0.283 V with a static phase error of 3.1 ps with the PFD and replica clamp before their present changes (cold_lock at that crossing, schematic, outside CI, not rerun since). With fast transistors at 1.32 V and −40 °C the loop locks and the lock flag rises, but the ladder drivers stop switching just below the vctrl at which the line is one period long, so no bin exists there (ladder_taps_fast_cold, schematic). The macro draws about 24.4 mW at typ (function, schematic), mostly in its tap buffers, after three rounds on the buffer. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, so none of five seeds of the static phase error settles within its record. The drawn line and ladder lock when extracted at typ, with a tap error of 2.36 ps (ladder_taps, extracted), but the macro's testbenches still simulate the schematic line (section Layout).
 
 ### Power by block at typ
 
