@@ -15,7 +15,7 @@ XM2 sw inn vdd vdd sg13_lv_pmos w=1u l=0.13u ; as the ladder driver
 XM3 mid mid vss vss sg13_lv_nmos w=0.3u l=0.13u ; as the ladder driver
 XM4 sw mid vss vss sg13_lv_nmos w=1u l=0.13u ; as the ladder driver
 XM5 mid vdd vss vss sg13_lv_nmos w=0.15u l=1u ; as the ladder driver
-XM6 sw vdd vss vss sg13_lv_nmos w=0.15u l=2u ; as the ladder driver
+XM6 sw vdd vss vss sg13_lv_nmos w=0.15u l=3.5u ; as the ladder driver
 XCW1 sw vss cparasitic c=2.9f ; the inverter a ladder driver has here, plus wiring
 .ends dl_driver_load
 
@@ -41,7 +41,7 @@ XM2 sw cn vdd vdd sg13_lv_pmos w=1u l=0.13u ; as the ladder driver
 XM3 mid mid vss vss sg13_lv_nmos w=0.3u l=0.13u ; as the ladder driver
 XM4 sw mid vss vss sg13_lv_nmos w=1u l=0.13u ; as the ladder driver
 XM7 mid vdd vss vss sg13_lv_nmos w=0.15u l=1u ; as the ladder driver
-XM8 sw vdd vss vss sg13_lv_nmos w=0.15u l=2u ; as the ladder driver
+XM8 sw vdd vss vss sg13_lv_nmos w=0.15u l=3.5u ; as the ladder driver
 XCW4 sw vss cparasitic c=0.3f ; wiring
 Xinv1 sw swb vdd vss dl_inv
 XM5 out swb vss vss sg13_lv_nmos w=1u l=0.13u ; drives the PFD input

@@ -7,7 +7,7 @@ XM2 sw inn vdd vdd sg13_lv_pmos w=1u l=0.13u ; matches XM1, pulls sw up when inp
 XM3 mid mid vss vss sg13_lv_nmos w=0.3u l=0.13u ; mirror diode, small for gain
 XM4 sw mid vss vss sg13_lv_nmos w=1u l=0.13u ; pulls sw down when inp is low, three times the diode
 XM5 mid vdd vss vss sg13_lv_nmos w=0.15u l=1u ; bleeds the mirror so that it turns off within an edge
-XM10 sw vdd vss vss sg13_lv_nmos w=0.15u l=2u ; holds sw low in power-down, when both inputs sit at vdd and nothing else drives it
+XM10 sw vdd vss vss sg13_lv_nmos w=0.15u l=3.5u ; holds sw low in power-down, when both inputs sit at vdd and nothing else drives it; long so that it takes little of XM2's current at fast transistors and cold, 3.5 um is the longest the drawn tile holds
 XCW1 sw vss cparasitic c=0.3f ; wiring
 XCW2 mid vss cparasitic c=0.3f ; wiring
 XM6 swb sw vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives XM8 and XM9, fan-out near five

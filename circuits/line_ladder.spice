@@ -19,7 +19,7 @@ XM2 sw inn vdd vdd sg13_lv_pmos w=1u l=0.13u ; as ip_driver
 XM3 mid mid vss vss sg13_lv_nmos w=0.3u l=0.13u ; as ip_driver
 XM4 sw mid vss vss sg13_lv_nmos w=1u l=0.13u ; as ip_driver
 XM5 mid vdd vss vss sg13_lv_nmos w=0.15u l=1u ; as ip_driver
-XM10 sw vdd vss vss sg13_lv_nmos w=0.15u l=2u ; as ip_driver
+XM10 sw vdd vss vss sg13_lv_nmos w=0.15u l=3.5u ; as ip_driver
 XM6 swb sw vss vss sg13_lv_nmos w=0.5u l=0.13u ; as ip_driver
 XM7 swb sw vdd vdd sg13_lv_pmos w=1u l=0.13u ; as ip_driver
 XM8 out swb vss vss sg13_lv_nmos w=1.5u l=0.13u ; as ip_driver
@@ -34,7 +34,7 @@ XM2 sw inn vdd vdd sg13_lv_pmos w=1u l=0.13u ; as the ladder driver
 XM3 mid mid vss vss sg13_lv_nmos w=0.3u l=0.13u ; as the ladder driver
 XM4 sw mid vss vss sg13_lv_nmos w=1u l=0.13u ; as the ladder driver
 XM5 mid vdd vss vss sg13_lv_nmos w=0.15u l=1u ; as the ladder driver
-XM6 sw vdd vss vss sg13_lv_nmos w=0.15u l=2u ; as the ladder driver
+XM6 sw vdd vss vss sg13_lv_nmos w=0.15u l=3.5u ; as the ladder driver
 XM7 swb sw vss vss sg13_lv_nmos w=0.5u l=0.13u ; as the ladder driver
 XM8 swb sw vdd vdd sg13_lv_pmos w=1u l=0.13u ; as the ladder driver
 .ends ll_driver_load
@@ -56,7 +56,7 @@ XM2 sw cn vdd vdd sg13_lv_pmos w=1u l=0.13u ; as dl_converter
 XM3 mid mid vss vss sg13_lv_nmos w=0.3u l=0.13u ; as dl_converter
 XM4 sw mid vss vss sg13_lv_nmos w=1u l=0.13u ; as dl_converter
 XM7 mid vdd vss vss sg13_lv_nmos w=0.15u l=1u ; as dl_converter
-XM8 sw vdd vss vss sg13_lv_nmos w=0.15u l=2u ; as dl_converter
+XM8 sw vdd vss vss sg13_lv_nmos w=0.15u l=3.5u ; as dl_converter
 Xinv1 sw swb vdd vss ll_inv
 XM5 out swb vss vss sg13_lv_nmos w=1u l=0.13u ; as dl_converter
 XM6 out swb vdd vdd sg13_lv_pmos w=2u l=0.13u ; as dl_converter

@@ -626,9 +626,10 @@ crossed-corner runs outside CI. No requirement was eased.
        converters stop switching once the cells' low level passes about
        0.63 V, just below the vctrl where the line is one period long.
      - serious
-     - A stronger driver input stage, drawn.
-     - ``ladder_taps_fast_cold``
-     - Open.
+     - A 3.5 µm power-down hold in the drivers and converters, drawn.
+     - ``ladder_taps_fast_cold``; ``tap_error`` of line_ladder
+     - Done, no tap missing at vctrl 0.661 V; the extracted tap error at
+       typ rose to 4.33 ps, listed.
 
 Review after the corners work
 -----------------------------

@@ -8,9 +8,9 @@ GROUP = 8
 
 # Whole-circuit events: two, half a period apart in phase, which is what a run of 25 CPU minutes
 # holds on a loaded machine. The first event's delay after a clock edge puts its code in the wrap
-# bins 60 to 63 and 0: it gave codes 0 at typ and 60 at fast_hot with the tap buffers at code 16
-# (function, schematic, whole sign-off of CI of bfcf9cd).
-FIRST_EVENT = {"typ": "0.74n + 0.6n", "slow_cold": "0.74n + 0.6n", "fast_hot": "0.74n + 0.535n"}
+# bins 60 to 63 and 0: it gave codes 60 at typ and 61 at fast_hot with the tap buffers at code 16
+# (function, schematic, runs of `signoff sim` at each corner with the ladder drivers' 3.5 um hold).
+FIRST_EVENT = {"typ": "0.74n + 0.57n", "slow_cold": "0.74n + 0.57n", "fast_hot": "0.74n + 0.535n"}
 EVENTS = 2
 SPACING = "{4n + period/4}"
 

@@ -73,7 +73,7 @@ The function testbench starts the whole circuit in its running state at the corn
 
 The trim testbench counts the trim word of one tap buffer from 0 to 31, one code every two periods, and times each code in its second period on a 2 ps time step, so every step is taken on the same devices. trim runs it at the lock point that it finds on a line whose cells are loaded as in the loop, and trim_mismatch at the lock-point table's vctrl over five mismatch seeds. cold_lock prints the near window as the error at which the near-window detector stops flagging pairs outside while the loop settles, and near_window sweeps fb against ref, one picosecond a cycle, on the detector alone at the lock point's bias and prints both window edges and the detector's current.
 
-The macro does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). With typical transistors at 1.08 V and −40 °C, inside the specified ranges, the line is 0.849 T at vctrl 0.15 V (line_range_low_cold, schematic), and the loop locked there at vctrl 0.283 V with a static phase error of 3.1 ps with the PFD and replica clamp before their present changes (cold_lock at that crossing, schematic, outside CI, not rerun since). With fast transistors at 1.32 V and −40 °C the loop locks and the lock flag rises, but the ladder drivers stop switching just below the vctrl at which the line is one period long, so no bin exists there (ladder_taps_fast_cold, schematic). The macro draws about 24.4 mW at typ (function, schematic), mostly in its tap buffers, after three rounds on the buffer. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, so none of five seeds of the static phase error settles within its record. The drawn line and ladder lock when extracted at typ, with a tap error of 2.36 ps (ladder_taps, extracted), but the macro's testbenches still simulate the schematic line (section Layout).
+The macro does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). With typical transistors at 1.08 V and −40 °C, inside the specified ranges, the line is 0.849 T at vctrl 0.15 V (line_range_low_cold, schematic), and the loop locked there at vctrl 0.283 V with a static phase error of 3.1 ps with the PFD and replica clamp before their present changes (cold_lock at that crossing, schematic, outside CI, not rerun since). With fast transistors at 1.32 V and −40 °C the line is one period long at vctrl 0.661 V, and every tap switches there (ladder_taps_fast_cold, schematic). The macro draws about 24.4 mW at typ (function, schematic), mostly in its tap buffers, after three rounds on the buffer. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, so none of five seeds of the static phase error settles within its record. The drawn line and ladder lock when extracted at typ, but with a tap error of 4.33 ps against the architecture's 3 ps (ladder_taps, extracted), and the macro's testbenches still simulate the schematic line (section Layout).
 
 ### Power by block at typ
 
@@ -175,11 +175,11 @@ The block is clean in DRC and matches its schematic. Its extracted wiring is giv
 | Mirror node mid of the drivers, loads and converters | 2.76 to 3.21 fF |
 | Switching node sw of the drivers, loads and converters | 2.56 to 2.88 fF |
 | Cell tail | 3.32 to 3.41 fF |
-| Driven taps | 14.9 to 15.2 fF |
+| Driven taps | 14.9 to 15.4 fF |
 | Interpolated taps | 1.76 to 2.38 fF |
 | vbn and vbnf | 34.8 fF and 17.7 fF |
 
-The block is 155.2 µm by 77.8 µm. Extracted, it locks in its own tap testbench at typ: fb follows ref by one period at vctrl 0.413 V, the largest tap error is 2.51 ps and the bins lie between 8.19 and 11.12 ps (ladder_taps in `signoff run signoff/line_ladder.toml`, outside CI).
+The block is 155.2 µm by 77.8 µm. Extracted, it locks in its own tap testbench at typ: fb follows ref by one period at vctrl 0.412 V, the largest tap error is 4.33 ps and the bins lie between 8.43 and 11.43 ps (ladder_taps in `signoff run signoff/line_ladder.toml`). The error bows along the line, and some driven taps lie up to 1.6 ps earlier than their interpolated neighbours; the 3 ps budget is missed and listed in `signoff/pending`.
 
 With the present drawing at typ, a wake-up at its lock point stalls and restarts the acquisition from vss. The loop then locks, with a static phase error within 3 ps (a wake-up with the extracted line_ladder in the loop and the schematic pump and bias, extracted, outside CI, with the PFD and replica clamp before their present changes). With the first cut's drawing in the loop fixture, in runs outside CI, the static phase error at typ was 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0` with the block's extracted netlist named in the configuration). cold_lock at typ gave no figure, because the loop, though converging from both starts, settled within 10 ps too near the end of its records, which cannot grow within the 25-minute limit of a run. With that drawing at fast_hot, a wake-up near its lock point stalled and restarted the acquisition from vss, so relock and static_phase_error failed with the drawn line there, and the block's own tap testbench found the ladder drivers silent at lock at fast_hot, in the schematic block as well (design notes, Third layout of the line and ladder). cold_lock, relock and the runs at fast_hot have not been repeated on the present drawing. So `signoff/siadel.toml` does not yet name the extraction, and the integration is listed in `signoff/pending`.
 
