@@ -30,50 +30,50 @@ make test
 
 ## Results
 
-Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit 04bdd36, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, line_range_low_cold, lock_flag, near_window_alone, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`. line_range_low_cold is run at typical transistors with the supply at 1.08 V and −40 °C, and its figure stands in the typ column.
+Every figure in the table comes from the whole sign-off of CI (`make test`) on a clean clone of commit 2235810, printed by `tools/results_table.py` from its run folders, unless the text names another run. The macro's own rows are simulated on the schematic, with estimated wire loads. The drawn line and ladder are judged alone, extracted, in their own configuration. Limits are the specification's, except line_range_low, line_range_high, line_range_low_cold, lock_flag, near_window_alone, the three mismatch rows and tap_error, which are the project's own, and the stretch rows, which gate nothing. A row marked pending is listed with its reason in `signoff/pending`. line_range_low_cold is run at typical transistors with the supply at 1.08 V and −40 °C, and its figure stands in the typ column.
 
 | Row | Limit | Unit | typ | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | function_typ | ≤ 1 | LSB | 0.5 | not run | not run | schematic | met |
-| function | ≤ 1 | LSB | 0.5 | no value | 0.5 | schematic | pending |
-| power | ≤ 18 | mW | 24.43 | not run | not run | schematic | pending |
-| cold_lock | ≤ 200 | cycles | 68.97 | no value | 74.88 | schematic | pending |
-| loop_gain | ≥ 0.05 and ≤ 0.2 | per cycle | 0.1815 | no value | 0.1556 | schematic | pending |
+| function | ≤ 1 | LSB | 0.5 | no value | 0.4999 | schematic | pending |
+| power | ≤ 18 | mW | 24.42 | not run | not run | schematic | pending |
+| cold_lock | ≤ 200 | cycles | 69.97 | no value | 74.88 | schematic | pending |
+| loop_gain | ≥ 0.05 and ≤ 0.2 | per cycle | 0.181 | no value | 0.1525 | schematic | pending |
 | relock | ≤ 32 | cycles | not run | not run | 11.8 | schematic | met |
-| static_phase_error | ≤ 3 | ps | 1.298 | no value | 1.826 | schematic | pending |
+| static_phase_error | ≤ 3 | ps | 1.113 | no value | 2.065 | schematic | pending |
 | bias_stability | ≥ 45 | deg | 56.58 | 58.3 | 51.15 | schematic | met |
 | bias_startup | ≤ 5 | ns | 4.101 | 5.213 | 4.41 | schematic | pending |
-| trim_step_min | ≥ 0.6 | ps | 0.72 | no value | 0.63 | schematic | pending |
-| trim_step_max | ≤ 1 | ps | 0.79 | no value | 0.73 | schematic | pending |
-| trim_range | ≥ 18 | ps | 23.57 | no value | 20.14 | schematic | pending |
+| trim_step_min | ≥ 0.6 | ps | 0.72 | no value | 0.62 | schematic | pending |
+| trim_step_max | ≤ 1 | ps | 0.787 | no value | 0.72 | schematic | pending |
+| trim_range | ≥ 18 | ps | 23.55 | no value | 19.89 | schematic | pending |
 | dnl_after_trim | ≤ 0.5 | LSB | no value | not run | not run | schematic | pending |
 | dnl_before_trim | printed | LSB | no value | not run | not run | schematic | stretch |
 | precision | ≤ 5 | ps | no value | not run | not run | schematic | pending |
 | inl_after_trim | ≤ 0.6 | LSB | no value | not run | not run | schematic | stretch |
 | model_agreement | ≤ 1 | ps | no value | no value | no value | schematic | pending |
-| powerdown_current | ≤ 20 | uA | not run | not run | 8.337 | schematic | stretch |
+| powerdown_current | ≤ 20 | uA | not run | not run | 8.385 | schematic | stretch |
 | logic_bench | ≤ 0 | count | no value | not run | not run | schematic | pending |
 | logic_reset | ≤ 0 | count | no value | not run | not run | schematic | pending |
 | logic_slack | ≥ 0 | ns | no value | not run | not run | schematic | pending |
 | logic_route | ≤ 0 | count | no value | not run | not run | schematic | pending |
-| line_range_low | ≤ 0.9 | T | 0.7558 | 2.191 | 0.4492 | schematic | pending |
-| line_range_high | ≥ 1.3 | T | 7.486 | 17.21 | 3.321 | schematic | met |
-| line_range_low_cold | ≤ 0.9 | T | 0.849 | not run | not run | schematic | met |
+| line_range_low | ≤ 0.9 | T | 0.7559 | 2.191 | 0.4492 | schematic | pending |
+| line_range_high | ≥ 1.3 | T | 7.485 | 17.21 | 3.321 | schematic | met |
+| line_range_low_cold | ≤ 0.9 | T | 0.8491 | not run | not run | schematic | met |
 | cold_lock_fast_cold | ≤ 200 | cycles | not run | not run | 58.87 | schematic | met |
-| ladder_taps_fast_cold | ≤ 0 | count | not run | not run | no value | schematic | pending |
+| ladder_taps_fast_cold | ≤ 0 | count | not run | not run | 0 | schematic | met |
 | near_window_alone | ≥ 7 and ≤ 13 | ps | 8.531 | no value | 11 | schematic | pending |
-| lock_flag | ≥ 7 and ≤ 13 | ps | 7.216 | no value | 11.58 | schematic | pending |
-| powerdown_current_low | ≤ 20 | uA | not run | not run | 8.252 | schematic | stretch |
-| static_phase_error_mismatch | ≤ 3 | ps | no value in 5 of 5 seeds | not run | not run | schematic | pending |
+| lock_flag | ≥ 7 and ≤ 13 | ps | 7.421 | no value | 11.65 | schematic | pending |
+| powerdown_current_low | ≤ 20 | uA | not run | not run | 8.31 | schematic | stretch |
+| static_phase_error_mismatch | ≤ 3 | ps | no value in 4 of 5 seeds | not run | not run | schematic | pending |
 | trim_step_min_mismatch | ≥ 0.6 | ps | 0.63 to 0.9 (5 seeds) | not run | not run | schematic | met |
 | trim_step_max_mismatch | ≤ 1 | ps | 0.705 to 0.99 (5 seeds) | not run | not run | schematic | met |
-| tap_error | ≤ 3 | ps | 2.364 | not run | not run | extracted | met |
+| tap_error | ≤ 3 | ps | 4.327 | not run | not run | extracted | pending |
 
 The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ they gave codes 63 and 32 (0.50 LSB). At fast_hot they gave 60 and 29 (0.50 LSB), with the first event 10 ps later than before the PFD change, which had moved them to 59 and 28. At slow_cold the line does not settle. Linearity over all codes is left to the model.
 
 The trim testbench counts the trim word of one tap buffer from 0 to 31, one code every two periods, and times each code in its second period on a 2 ps time step, so every step is taken on the same devices. trim runs it at the lock point that it finds on a line whose cells are loaded as in the loop, and trim_mismatch at the lock-point table's vctrl over five mismatch seeds. cold_lock prints the near window as the error at which the near-window detector stops flagging pairs outside while the loop settles, and near_window sweeps fb against ref, one picosecond a cycle, on the detector alone at the lock point's bias and prints both window edges and the detector's current.
 
-The macro does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). With typical transistors at 1.08 V and −40 °C, inside the specified ranges, the line is 0.849 T at vctrl 0.15 V (line_range_low_cold, schematic), and the loop locked there at vctrl 0.283 V with a static phase error of 3.1 ps with the PFD and replica clamp before their present changes (cold_lock at that crossing, schematic, outside CI, not rerun since). With fast transistors at 1.32 V and −40 °C the line is one period long at vctrl 0.661 V, and every tap switches there (ladder_taps_fast_cold, schematic). The macro draws about 24.4 mW at typ (function, schematic), mostly in its tap buffers, after three rounds on the buffer. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, so none of five seeds of the static phase error settles within its record. The drawn line and ladder lock when extracted at typ, but with a tap error of 4.33 ps against the architecture's 3 ps (ladder_taps, extracted), and the macro's testbenches still simulate the schematic line (section Layout).
+The macro does not yet meet its specification. The line cannot reach T at slow_cold at any vctrl, so every loop row there is open, and three resizings of the line have not closed it within the power limit (doc/design_notes.md). With typical transistors at 1.08 V and −40 °C, inside the specified ranges, the line is 0.849 T at vctrl 0.15 V (line_range_low_cold, schematic), and the loop locked there at vctrl 0.283 V with a static phase error of 3.1 ps with the PFD and replica clamp before their present changes (cold_lock at that crossing, schematic, outside CI, not rerun since). With fast transistors at 1.32 V and −40 °C the line is one period long at vctrl 0.661 V, and every tap switches there (ladder_taps_fast_cold, schematic). The macro draws about 24.4 mW at typ (function, schematic), mostly in its tap buffers, after three rounds on the buffer. Under mismatch the fb and ref converters spread by 16 to 18 ps rms, so four of five seeds of the static phase error do not settle within their record, and the fifth settles 7.67 ps off. The drawn line and ladder lock when extracted at typ, but with a tap error of 4.33 ps against the architecture's 3 ps (ladder_taps, extracted), and the macro's testbenches still simulate the schematic line (section Layout).
 
 ### Power by block at typ
 
@@ -96,22 +96,22 @@ Each testbench runs ngspice on one thread. The table gives the elapsed time that
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| siadel bias_stability | 0.4 | 0.5 | 0.5 |
-| siadel cold_lock | 24.9 | 21.2 | 25.3, 21.2 at temp -40 |
-| siadel function | 14.6 | 10.0 | 16.6 |
-| siadel ladder_taps | not run | not run | not run, 17.3 at temp -40 |
-| siadel line_range | 2.8, 2.8 at temp -40 vdd 1.08 | 3.3 | 2.5 |
-| siadel near_window | 2.3 | 2.4 | 2.6 |
-| siadel phase_error | 6.8, 28.3 for 5 seeds | 5.5 | 5.5 |
-| siadel powerdown | not run | not run | 6.9 |
-| siadel powerdown_low | not run | not run | 5.4 |
-| siadel relock | not run | not run | 11.5 |
-| siadel startup | 3.9 | 5.4 | 5.1 |
-| siadel trim | 8.0 | 7.1 | 6.9 |
-| siadel trim_mismatch | not run, 8.3 for 5 seeds | not run | not run |
-| line_ladder ladder_taps | 13.6 | not run | not run |
+| siadel bias_stability | 0.3 | 0.2 | 0.2 |
+| siadel cold_lock | 16.2 | 14.6 | 17.5, 15.7 at temp -40 |
+| siadel function | 8.3 | 6.4 | 10.5 |
+| siadel ladder_taps | not run | not run | not run, 7.5 at temp -40 |
+| siadel line_range | 1.8, 2.0 at temp -40 vdd 1.08 | 1.8 | 1.9 |
+| siadel near_window | 1.1 | 1.1 | 0.9 |
+| siadel phase_error | 3.9, 20.0 for 5 seeds | 3.5 | 3.9 |
+| siadel powerdown | not run | not run | 4.8 |
+| siadel powerdown_low | not run | not run | 3.9 |
+| siadel relock | not run | not run | 7.7 |
+| siadel startup | 2.2 | 2.2 | 2.2 |
+| siadel trim | 4.2 | 4.2 | 4.3 |
+| siadel trim_mismatch | not run, 3.8 for 5 seeds | not run | not run |
+| line_ladder ladder_taps | 10.0 | not run | not run |
 
-The whole CI run on a clean clone of that commit with an empty HOME took 64.7 minutes of wall time on 8 cores and 316.5 minutes of CPU time (user time of `.ci/run`), over the 240-minute aim, and the ngspice runs in the table report 299 minutes between them. Benches that did not change took about twice their time of the CI of bfcf9cd in this run (line_ladder ladder_taps 13.6 against 5.9 minutes), and the two rows at fast transistors, 1.32 V and −40 °C add 38.5 minutes. line_range_low_cold reruns line_range at typical transistors with the supply at 1.08 V and −40 °C, which the table shows beside the typ run. The longest single run is cold_lock at fast_hot, 25.3 minutes, over the 25-minute limit (listed with ci_time in `signoff/pending`). The drawn line and ladder's own sign-off passed, with its extracted tap testbench locking at typ.
+The whole CI run on a clean clone of that commit with an empty HOME took 43.8 minutes of wall time on 8 cores and 198.9 minutes of CPU time (user time of `.ci/run`), within the 240-minute aim, and the ngspice runs in the table report 189 minutes between them. The two rows at fast transistors, 1.32 V and −40 °C add 23.2 minutes. line_range_low_cold reruns line_range at typical transistors with the supply at 1.08 V and −40 °C, which the table shows beside the typ run. The longest single run is cold_lock at fast_hot, 17.5 minutes. The same benches took up to twice as long in the CI of 04bdd36 on this machine (cold_lock at fast_hot 25.3 minutes), so the times vary with the machine's load. The drawn line and ladder's own sign-off is open on its listed tap error, with its extracted tap testbench locking at typ.
 
 ## Ports
 
@@ -122,7 +122,7 @@ The whole CI run on a clean clone of that commit with an empty HOME took 64.7 mi
 | enable | input | 1 | Asynchronous. High runs the macro. Low stops the line, holds the loop-filter charge and resets the logic |
 | trim | input | 320 | Static. Word k is trim[5k+4:5k] and sets tap buffer k. Code 0 adds no capacitance. Change it only while enable is low |
 | code | output | 6 | Bin of the last event, registered on the event's falling edge |
-| lock | output | 1 | High after four consecutive windows of 8 cycles with every compared pair inside the near window, about ±7.3 ps at typ and ±12.9 ps at fast_hot (lock_flag, schematic) |
+| lock | output | 1 | High after four consecutive windows of 8 cycles with every compared pair inside the near window, about ±7.4 ps at typ and ±11.7 ps at fast_hot (lock_flag, schematic) |
 | vdd, vss | supply | | 1.08 V to 1.32 V, −40 °C to 85 °C |
 
 Code c means that the event fell between the edges of taps c and c+1, up to a constant offset that the PLL absorbs.
