@@ -259,8 +259,8 @@ its cell scaled. No requirement was eased.
        60 to 63 or 0, each code printed. The testbench fails when no code
        falls in the wrap bins.
      - ``function`` at every corner
-     - Met at typ and fast_hot: codes 0 and 32 (0.00 LSB) at typ and 60 and
-       29 (0.50 LSB) at fast_hot (function, schematic, CI of bfcf9cd).
+     - Met at typ and fast_hot: codes 60 and 29 at typ and 61 and 30 at
+       fast_hot, 0.50 LSB at both (function, schematic, CI of 2235810).
    * - W5
      - The lock flag rose 28 cycles after the error settled within 10 ps, so
        the near window is wider than 10 ps and tracks neither the line nor

@@ -69,7 +69,7 @@ Every figure in the table comes from the whole sign-off of CI (`make test`) on a
 | trim_step_max_mismatch | ≤ 1 | ps | 0.705 to 0.99 (5 seeds) | not run | not run | schematic | met |
 | tap_error | ≤ 3 | ps | 4.327 | not run | not run | extracted | pending |
 
-The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ they gave codes 63 and 32 (0.50 LSB). At fast_hot they gave 60 and 29 (0.50 LSB), with the first event 10 ps later than before the PFD change, which had moved them to 59 and 28. At slow_cold the line does not settle. Linearity over all codes is left to the model.
+The function testbench starts the whole circuit in its running state at the corner's lock point and converts two events half a period apart, the first placed in the wrap bins. At typ they gave codes 60 and 29 and at fast_hot 61 and 30, 0.50 LSB at both (function, schematic). At slow_cold the line does not settle. Linearity over all codes is left to the model.
 
 The trim testbench counts the trim word of one tap buffer from 0 to 31, one code every two periods, and times each code in its second period on a 2 ps time step, so every step is taken on the same devices. trim runs it at the lock point that it finds on a line whose cells are loaded as in the loop, and trim_mismatch at the lock-point table's vctrl over five mismatch seeds. cold_lock prints the near window as the error at which the near-window detector stops flagging pairs outside while the loop settles, and near_window sweeps fb against ref, one picosecond a cycle, on the detector alone at the lock point's bias and prints both window edges and the detector's current.
 
@@ -179,7 +179,7 @@ The block is clean in DRC and matches its schematic. Its extracted wiring is giv
 | Interpolated taps | 1.76 to 2.38 fF |
 | vbn and vbnf | 34.8 fF and 17.7 fF |
 
-The block is 155.2 µm by 77.8 µm. Extracted, it locks in its own tap testbench at typ: fb follows ref by one period at vctrl 0.412 V, the largest tap error is 4.33 ps and the bins lie between 8.43 and 11.43 ps (ladder_taps in `signoff run signoff/line_ladder.toml`). The error bows along the line, and some driven taps lie up to 1.6 ps earlier than their interpolated neighbours; the 3 ps budget is missed and listed in `signoff/pending`.
+The block is 155.2 µm by 77.8 µm. Extracted, it locks in its own tap testbench at typ: fb follows ref by one period at vctrl 0.412 V, the largest tap error is 4.33 ps and the bins lie between 8.43 and 11.43 ps (ladder_taps in `signoff run signoff/line_ladder.toml`). This misses the 3 ps budget, because the ladder drivers' delay of about 145 ps from the cell to their switching node spreads by 6.5 ps across the stages (design notes, Ladder drivers at fast transistors, 1.32 V and −40 °C), and it is listed in `signoff/pending`.
 
 With the present drawing at typ, a wake-up at its lock point stalls and restarts the acquisition from vss. The loop then locks, with a static phase error within 3 ps (a wake-up with the extracted line_ladder in the loop and the schematic pump and bias, extracted, outside CI, with the PFD and replica clamp before their present changes). With the first cut's drawing in the loop fixture, in runs outside CI, the static phase error at typ was 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0` with the block's extracted netlist named in the configuration). cold_lock at typ gave no figure, because the loop, though converging from both starts, settled within 10 ps too near the end of its records, which cannot grow within the 25-minute limit of a run. With that drawing at fast_hot, a wake-up near its lock point stalled and restarted the acquisition from vss, so relock and static_phase_error failed with the drawn line there, and the block's own tap testbench found the ladder drivers silent at lock at fast_hot, in the schematic block as well (design notes, Third layout of the line and ladder). cold_lock, relock and the runs at fast_hot have not been repeated on the present drawing. So `signoff/siadel.toml` does not yet name the extraction, and the integration is listed in `signoff/pending`.
 

@@ -281,7 +281,7 @@ The second attempt left the load on the cell outputs as it was and worked inside
 
 With the 3.5 µm hold in the drivers, the converters and the load copies, ladder_taps at the crossing found T at vctrl 0.6614 V with no tap missing (ladder_taps at fast_hot with −40 °C, schematic), the function testbench at typ gave codes 60 and 29, 0.50 LSB, with its first event 30 ps earlier (function, schematic), and the drawn block stayed clean in DRC and LVS. But extracted at typ its tap error rose to 4.33 ps against 2.36 ps (line_ladder sign-off of a scratch copy), so it was not kept. With the sw inverter's PMOS also cut to 0.5 µm, as wide as its NMOS, the taps switched to 0.68 V with margin and cold_lock at typ gave lock_flag 10.76 ps and a loop gain of 0.175 (schematic), but the extracted tap error was 5.84 ps. The block's schematic without wire loads gives 9.20 ps of tap error at typ as it stands, 6.00 ps with the longer hold and 4.42 ps with both changes (ladder_taps on the line_ladder schematic, outside CI), so the schematic does not predict the drawn tap error, and a change to the driver's edges has to be judged extracted. The cause of the extracted error is not found yet: with the longer hold, neighbouring stages alternate by 2 to 3 ps and the taps bow by up to 5.8 ps along the line (ladder_taps, extracted, scratch copy), where the present drawing's tap errors stay within 2.4 ps (ladder_taps, extracted, CI of b67a1ba).
 
-The third attempt keeps the 3.5 µm hold alone, in the drivers, the converters and the load copies, and it is the circuit now. The crossing lies inside the specification's supply and temperature ranges, while the 3 ps budget for the drawn tap error is the architecture's, and the trim's 18 ps of range takes the larger error. At the crossing fb follows ref by one period at vctrl 0.6614 V with every tap switching (ladder_taps at fast_hot with −40 °C, schematic), and every tap still rises above 1.13 V at 0.675 V, 14 mV higher, and above 0.71 V at 0.68 V (the same circuit at fixed vctrl, schematic, outside CI). The rows of the specification held in runs of this circuit before the whole sign-off (`signoff sim` of each bench, schematic): cold_lock 69.97 and 74.88 cycles with loop gains of 0.181 and 0.153 at typ and fast_hot, and 58.87 cycles at the crossing; relock 11.8 cycles; static phase error 1.11 and 2.06 ps; trim steps 0.72 to 0.787 ps with 23.5 ps of range at typ and 0.62 to 0.72 ps with 19.9 ps at fast_hot; function 0.50 LSB at both, with the first event at typ 30 ps earlier so that its code stays in the wrap bins; and the line at typical transistors, 1.08 V and −40 °C 0.849 T at vctrl 0.15 V. lock_flag is 7.42 ps at typ and 11.65 ps at fast_hot. The whole sign-off of CI of 2235810 gave the same figures. Extracted at typ the block locks at vctrl 0.412 V with a tap error of 4.33 ps and bins of 8.43 to 11.43 ps (ladder_taps in `signoff run signoff/line_ladder.toml`), so tap_error stays listed in `signoff/pending`. The error bows along the line, from +2.6 ps near tap 25 to −4.3 ps at tap 60, and the driven taps 4, 12, 28, 44, 52 and 60 lie 0.5 to 1.6 ps earlier than their interpolated neighbours.
+The third attempt keeps the 3.5 µm hold alone, in the drivers, the converters and the load copies, and it is the circuit now. The crossing lies inside the specification's supply and temperature ranges, while the 3 ps budget for the drawn tap error is the architecture's, and the trim's 18 ps of range takes the larger error. At the crossing fb follows ref by one period at vctrl 0.6614 V with every tap switching (ladder_taps at fast_hot with −40 °C, schematic), and every tap still rises above 1.13 V at 0.675 V, 14 mV higher, and above 0.71 V at 0.68 V (the same circuit at fixed vctrl, schematic, outside CI). The rows of the specification held in runs of this circuit before the whole sign-off (`signoff sim` of each bench, schematic): cold_lock 69.97 and 74.88 cycles with loop gains of 0.181 and 0.153 at typ and fast_hot, and 58.87 cycles at the crossing; relock 11.8 cycles; static phase error 1.11 and 2.06 ps; trim steps 0.72 to 0.787 ps with 23.5 ps of range at typ and 0.62 to 0.72 ps with 19.9 ps at fast_hot; function 0.50 LSB at both, with the first event at typ 30 ps earlier so that its code stays in the wrap bins; and the line at typical transistors, 1.08 V and −40 °C 0.849 T at vctrl 0.15 V. lock_flag is 7.42 ps at typ and 11.65 ps at fast_hot. The whole sign-off of CI of 2235810 gave the same figures. Extracted at typ the block locks at vctrl 0.412 V with a tap error of 4.33 ps and bins of 8.43 to 11.43 ps (ladder_taps in `signoff run signoff/line_ladder.toml`), so tap_error stays listed in `signoff/pending`. The error bows along the line, from +2.6 ps near tap 25 to −4.3 ps at tap 60, and the driven taps 4, 12, 28, 44, 52 and 60 lie 0.5 to 1.6 ps earlier than their interpolated neighbours. Its cause is the drivers' input stage. With the extracted block held at its lock point at typ and every cell output, sw node and driven tap recorded (a scratch copy of ladder_taps' extracted run, outside CI), the stage delays stay within 39.4 to 40.6 ps with either hold, but the delay from a cell's differential crossing to its driver's sw crossing spreads over 141.0 to 147.5 ps with the 3.5 µm hold, against 147.3 to 150.2 ps with the 2 µm hold, alternating by about 2 ps between neighbouring stages of the upper half and falling along the lower half to stage 16. The drivers' own wiring is the same in every stage within 0.1 fF, so the spread comes from how the slow sw node, some 145 ps behind the cell, responds to the small differences in each cell's output edges; which difference sets it is not found. The fix is the one the converter study already asks for: a driver whose delay is a small multiple of a stage delay, so that the same differences move its output by a fraction of a picosecond.
 
 ## Function event at fast_hot after the PFD change
 
