@@ -179,7 +179,7 @@ The block is clean in DRC and matches its schematic. Its extracted wiring is giv
 | Interpolated taps | 1.76 to 2.38 fF |
 | vbn and vbnf | 34.8 fF and 17.7 fF |
 
-The block is 155.2 µm by 77.8 µm. Extracted, it locks in its own tap testbench at typ: fb follows ref by one period at vctrl 0.412 V, the largest tap error is 4.33 ps and the bins lie between 8.43 and 11.43 ps (ladder_taps in `signoff run signoff/line_ladder.toml`). This misses the 3 ps budget, because the ladder drivers' delay of about 145 ps from the cell to their switching node spreads by 6.5 ps across the stages (design notes, Ladder drivers at fast transistors, 1.32 V and −40 °C), and it is listed in `signoff/pending`.
+The block is 155.2 µm by 77.8 µm. Extracted, it locks in its own tap testbench at typ: fb follows ref by one period at vctrl 0.412 V, the largest tap error is 4.33 ps and the bins lie between 8.43 and 11.43 ps (ladder_taps in `signoff run signoff/line_ladder.toml`). This misses the 3 ps budget, because the ladder drivers' delay of about 145 ps from the cell to their switching node spreads by 6.5 ps across the stages (a probe of the extracted block at its lock point, outside CI; design notes, Ladder drivers at fast transistors, 1.32 V and −40 °C), and it is listed in `signoff/pending`.
 
 With the present drawing at typ, a wake-up at its lock point stalls and restarts the acquisition from vss. The loop then locks, with a static phase error within 3 ps (a wake-up with the extracted line_ladder in the loop and the schematic pump and bias, extracted, outside CI, with the PFD and replica clamp before their present changes). With the first cut's drawing in the loop fixture, in runs outside CI, the static phase error at typ was 2.61 ps at vctrl 0.356 V (`signoff sim signoff/siadel.toml phase_error --corner typ --samples 0` with the block's extracted netlist named in the configuration). cold_lock at typ gave no figure, because the loop, though converging from both starts, settled within 10 ps too near the end of its records, which cannot grow within the 25-minute limit of a run. With that drawing at fast_hot, a wake-up near its lock point stalled and restarted the acquisition from vss, so relock and static_phase_error failed with the drawn line there, and the block's own tap testbench found the ladder drivers silent at lock at fast_hot, in the schematic block as well (design notes, Third layout of the line and ladder). cold_lock, relock and the runs at fast_hot have not been repeated on the present drawing. So `signoff/siadel.toml` does not yet name the extraction, and the integration is listed in `signoff/pending`.
 
